@@ -1,0 +1,37 @@
+Readout amplifier supply rejection
+.param ib=5u
+
+vdd vdd 0 dc {vdd} ac 1
+vss vss 0 0
+* VREF comes from outside the macro and carries no ripple
+vmid mid 0 {vdd/2}
+rref mid vref 100
+iib ib vss {ib}
+isum 0 sum 0
+csum sum vss 3p
+cout out vss 10p
+
+xdut vdd vss vref sum out out ib readout_amp
+
+* Tie every node to ground through 1 Tohm. Nodes that join two rppd segments
+* otherwise leave the matrix singular, and the operating point can settle with
+* those nodes unconverged or with nodes at hundreds of volts near full scale.
+.option rshunt=1e12
+
+.control
+set num_threads=1
+let worst = 0
+foreach icopy 25u 0 -25u
+  alter isum dc = $icopy
+  ac dec 20 1k 1meg
+  let transfer = vecmax(vm(out))
+  echo "icopy $icopy: largest transfer $&transfer V/V"
+  if transfer > worst
+    let worst = transfer
+  end
+end
+
+* report
+echo "psr_v_per_v = $&worst"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Potentiostat macro trim and measurements"""

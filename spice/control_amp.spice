@@ -1,0 +1,70 @@
+* Control amplifier
+.subckt control_amp VDD VSS VSET RE GP GN IB
+
+* Bias from the 5 uA reference
+xbias   IB     IB     VDD VDD sg13_hv_pmos w=4u l=4u
+xbiasp1 bias_n IB     VDD VDD sg13_hv_pmos w=4u l=4u
+xbiasn  bias_n bias_n VSS VSS sg13_hv_nmos w=35u l=10u
+
+* NMOS input pair, works from 0.8 V to the top rail
+* Long input and load devices keep flicker noise at the RE input low.
+xtailn  tail_n bias_n VSS    VSS sg13_hv_nmos w=35u l=10u m=3
+xinn1   fold_p1 RE    tail_n VSS sg13_hv_nmos w=80u l=8u
+xinn2   fold_p2 VSET  tail_n VSS sg13_hv_nmos w=80u l=8u
+
+* PMOS input pair, works from the bottom rail to VDD - 0.85 V
+xtailp  tail_p IB     VDD    VDD sg13_hv_pmos w=4u l=4u m=3
+xinp1   fold_n1 RE    tail_p VDD sg13_hv_pmos w=80u l=6u
+xinp2   fold_n2 VSET  tail_p VDD sg13_hv_pmos w=80u l=6u
+
+* Tail current switch
+* Near the top of the input range the tail current leaves the PMOS pair
+* through these two halves into the same folding nodes, so the bottom
+* cascodes, and with them the class-AB current, keep their current over the
+* whole input range. They stay off at mid-supply, where their noise would
+* reach the input.
+xswitch1   fold_n1  switch   tail_p   VDD sg13_hv_pmos w=4u l=10u
+xswitch2   fold_n2  switch   tail_p   VDD sg13_hv_pmos w=4u l=10u
+xswitch_d1 switch_1 switch_1 VDD      VDD sg13_hv_pmos w=0.8u l=10u
+xswitch_d2 switch   switch   switch_1 VDD sg13_hv_pmos w=10u l=1u
+xswitch_s  switch   bias_n   VSS      VSS sg13_hv_nmos w=7u l=10u
+
+* Summing circuit, top mirror
+xtop1   fold_p1 sum_1  VDD VDD sg13_hv_pmos w=60u l=6u
+xtop2   fold_p2 sum_1  VDD VDD sg13_hv_pmos w=60u l=6u
+xtopc1  sum_1   cas_p  fold_p1 VDD sg13_hv_pmos w=20u l=1u
+xtopc2  GP      cas_p  fold_p2 VDD sg13_hv_pmos w=20u l=1u
+
+* Summing circuit, bottom sources
+xbot1   fold_n1 bias_n VSS VSS sg13_hv_nmos w=44u l=10u m=2
+xbot2   fold_n2 bias_n VSS VSS sg13_hv_nmos w=44u l=10u m=2
+xbotc1  sink_1  cas_n  fold_n1 VSS sg13_hv_nmos w=20u l=1u
+xbotc2  GN      cas_n  fold_n2 VSS sg13_hv_nmos w=20u l=1u
+
+* Floating current source of the mirror branch
+xfloatp1 sink_1 float_p sum_1  VDD sg13_hv_pmos w=2.5u l=2.5u
+xfloatn1 sum_1  float_n sink_1 VSS sg13_hv_nmos w=1.25u l=2u
+
+* Class-AB control of the output gates
+xclassp  GN float_p GP VDD sg13_hv_pmos w=2.5u l=2.5u
+xclassn  GP float_n GN VSS sg13_hv_nmos w=1.25u l=2u
+
+* Translinear loop, PMOS side
+* 100 output units at 1 uA set 10 nA a unit, so 20 uA idles in the 2030-unit output.
+xtlp_out  tl_p    tl_p    VDD  VDD sg13_hv_pmos w=1.5u l=3u m=100
+xtlp_ab   float_p float_p tl_p VDD sg13_hv_pmos w=1u l=2.5u
+xtlp_sink float_p bias_n  VSS  VSS sg13_hv_nmos w=7u l=10u
+
+* Translinear loop, NMOS side
+xtln_out  tl_n    tl_n    VSS  VSS sg13_hv_nmos w=1.5u l=6u m=100
+xtln_ab   float_n float_n tl_n VSS sg13_hv_nmos w=0.5u l=2u
+xtln_src  float_n IB      VDD  VDD sg13_hv_pmos w=0.8u l=4u
+
+* Cascode gate biases
+xcasn_src  cas_n   IB      VDD     VDD sg13_hv_pmos w=4u l=4u
+xcasn_dio  cas_n   cas_n   cas_n_r VSS sg13_hv_nmos w=4u l=1u
+xcasn_res  cas_n_r VSS     VSS     rppd w=0.5u l=77u  $ 40 kohm, 0.2 V under the bottom sources
+xcasp_res  VDD     cas_p_r VSS     rppd w=0.5u l=115u  $ 60 kohm, 0.3 V over the top mirror
+xcasp_dio  cas_p   cas_p   cas_p_r VDD sg13_hv_pmos w=6u l=1u
+xcasp_sink cas_p   bias_n  VSS     VSS sg13_hv_nmos w=35u l=10u
+.ends control_amp
