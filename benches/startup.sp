@@ -13,7 +13,8 @@ cvcasn vcasn 0 40p
 xdut vdd 0 ctrl read vcasp vcasn bias_generator
 
 * Working state, used by the operating point only
-.nodeset v(xdut.ngate)=0.55 v(xdut.ncasc)=1.3 v(xdut.pgate)={vdd-0.7} v(xdut.pcasc)={vdd-1.3}
+.nodeset v(xdut.ngate)=0.55 v(xdut.ncasc)=1.3 v(xdut.pgate)={vdd-1.0} v(xdut.pcasc)={vdd-1.7}
++ v(xdut.start)=0 v(xdut.run)={vdd}
 
 .option method=gear reltol=1e-4
 .csparam ramp={ramp}

@@ -11,9 +11,9 @@ xr_core       nres    VSS     VSS     rppd w=0.5u l=110u $ 56 kohm, 1 uA a branc
 * Core PMOS mirror
 * Tie each PMOS cascode bulk to its own source. With the body effect the two
 * stacked diodes leave too little headroom at ss, 0 C and 3.0 V.
-xp_diode      pgate   pgate   VDD     VDD     sg13_hv_pmos w=16u l=2u
+xp_diode      pgate   pgate   VDD     VDD     sg13_hv_pmos w=4u l=8u
 xp_diode_cas  pcasc   pcasc   pgate   pgate   sg13_hv_pmos w=16u l=1u
-xp_copy       pcopy   pgate   VDD     VDD     sg13_hv_pmos w=16u l=2u
+xp_copy       pcopy   pgate   VDD     VDD     sg13_hv_pmos w=4u l=8u
 xp_copy_cas   ncasc   pcasc   pcopy   pcopy   sg13_hv_pmos w=16u l=1u
 
 * Start-up, weak chain
@@ -41,16 +41,22 @@ xw_pgate      pgate   VSS     cparasitic c=20f
 xw_pcasc      pcasc   VSS     cparasitic c=20f
 xw_nres       nres    VSS     cparasitic c=10f
 
+* Output mirror reference
+xp_out        ofeed   pgate   VDD     VDD     sg13_hv_pmos w=4u l=8u
+xp_out_cas    ogate   pcasc   ofeed   ofeed   sg13_hv_pmos w=16u l=1u
+xo_ref_cas    ogate   ncasc   oref    VSS     sg13_hv_nmos w=20u l=2u
+xo_ref        oref    ogate   VSS     VSS     sg13_hv_nmos w=3u l=10u $ strong inversion for matching
+
 * Output sinks, 5 uA each
-xo_ctrl       ctrl    ngate   VSS     VSS     sg13_hv_nmos w=10u l=1u m=20
+xo_ctrl       ctrl    ogate   VSS     VSS     sg13_hv_nmos w=3u l=10u m=5
 xo_ctrl_cas   IB_CTRL ncasc   ctrl    VSS     sg13_hv_nmos w=20u l=2u m=5
-xo_read       read    ngate   VSS     VSS     sg13_hv_nmos w=10u l=1u m=20
+xo_read       read    ogate   VSS     VSS     sg13_hv_nmos w=3u l=10u m=5
 xo_read_cas   IB_READ ncasc   read    VSS     sg13_hv_nmos w=20u l=2u m=5
 
 * VCASP replica, 4 cascode units at 1 uA
 * The follower adds about VGS/R to the replica resistor current. This cancels
 * most of the core's PTAT slope, which alone moves the 0.25 V by +25% at 85 C.
-xo_vcasp      psink   ngate   VSS     VSS     sg13_hv_nmos w=10u l=1u m=4
+xo_vcasp      psink   ogate   VSS     VSS     sg13_hv_nmos w=3u l=10u
 xo_vcasp_cas  VCASP   ncasc   psink   VSS     sg13_hv_nmos w=20u l=2u
 xp_replica    VCASP   VCASP   psource VDD     sg13_hv_pmos w=1.5u l=1u m=4
 xr_vcasp      VDD     psource VSS     rppd w=0.5u l=240u
@@ -58,10 +64,14 @@ xf_vcasp      psource ncasc   pfollow VSS     sg13_hv_nmos w=20u l=2u
 xr_pfollow    pfollow VSS     VSS     rppd w=0.5u l=1080u
 
 * VCASN replica, 4 cascode units at 1 uA
-xp_vcasn      nfeed   pgate   VDD     VDD     sg13_hv_pmos w=16u l=2u
+xp_vcasn      nfeed   pgate   VDD     VDD     sg13_hv_pmos w=4u l=8u
 xp_vcasn_cas  VCASN   pcasc   nfeed   nfeed   sg13_hv_pmos w=16u l=1u
 xn_replica    VCASN   VCASN   nsource VSS     sg13_hv_nmos w=1.5u l=1u m=4
-xr_vcasn      nsource VSS     VSS     rppd w=0.5u l=240u
-xf_vcasn      nsource pcasc   nfollow nfollow sg13_hv_pmos w=16u l=1u
-xr_nfollow    VDD     nfollow VSS     rppd w=0.5u l=1650u
+xr_vcasn      nsource VSS     VSS     rppd w=0.5u l=225u
+
+* Follower current, mirrored into nsource
+xf_vcasn      nmirror ncasc   nfollow VSS     sg13_hv_nmos w=20u l=2u
+xr_nfollow    nfollow VSS     VSS     rppd w=0.5u l=1080u
+xq_diode      nmirror nmirror VDD     VDD     sg13_hv_pmos w=4u l=8u
+xq_copy       nsource nmirror VDD     VDD     sg13_hv_pmos w=4u l=8u
 .ends

@@ -19,7 +19,8 @@ iunit_n unit_n 0 0.25u
 
 xdut vdd 0 ctrl read vcasp vcasn bias_generator
 
-.nodeset v(xdut.ngate)=0.55 v(xdut.ncasc)=1.3 v(xdut.pgate)={vdd-0.7} v(xdut.pcasc)={vdd-1.3}
+.nodeset v(xdut.ngate)=0.55 v(xdut.ncasc)=1.3 v(xdut.pgate)={vdd-1.0} v(xdut.pcasc)={vdd-1.7}
++ v(xdut.start)=0 v(xdut.run)={vdd}
 
 .control
 set num_threads=1
