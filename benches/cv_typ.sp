@@ -10,7 +10,7 @@ xdut vdd 0 vset vref re ce out trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 t
 
 .control
 set num_threads=1
-save out vref vtrue#branch
+save out vref vset vtrue#branch
 
 * Triangle
 tran 2m 12.8 0 5m
@@ -19,6 +19,11 @@ let error = abs(readout - vtrue#branch)
 meas tran error_max max error
 meas tran true_max max vtrue#branch
 meas tran true_min min vtrue#branch
+
+* Record for the voltammogram plot
+set wr_singlescale
+set wr_vecnames
+wrdata voltammogram.txt v(vset) v(vref) v(out) vtrue#branch
 
 * Figures
 let error_ua = error_max*1e6

@@ -1,46 +1,54 @@
 Bias generator start-up
 
-* Supply ramp from 0 V and loads
-vsupply vdd_source 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-rsupply vdd_source vdd 1
-vctrl_meter vdd ctrl_top 0
-xload_ctrl ctrl ctrl ctrl_top ctrl_top sg13_hv_pmos w=10u l=2u
-vread_meter vdd read_top 0
-xload_read read read read_top read_top sg13_hv_pmos w=10u l=2u
+.param ramp=1u
+.csparam ramp_time={ramp}
+.csparam stop_time={5*ramp+200u}
+
+* Ramp the supply from 0 V
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+rsupply supply vdd 1
+
+* Load the outputs
+vctrl ctrl_load ctrl 0
+xload_ctrl ctrl_load ctrl_load vdd vdd sg13_hv_pmos w=10u l=2u
+xload_read read read vdd vdd sg13_hv_pmos w=10u l=2u
 cvcasp vcasp vdd 40p
 cvcasn vcasn 0 40p
 
 xdut vdd 0 ctrl read vcasp vcasn bias_generator
 
-* Working state, used by the operating point only
-.nodeset v(xdut.ngate)=0.55 v(xdut.ncasc)=1.3 v(xdut.pgate)={vdd-1.0} v(xdut.pcasc)={vdd-1.7}
-+ v(xdut.start)=0 v(xdut.run)={vdd}
+* Guide the operating point to the working state
+* The transient starts from 0 V with uic and does not see these values.
+.nodeset v(xdut.nmos_gate)=0.55 v(xdut.nmos_cascode)=1.3 v(xdut.pmos_gate)={vdd-0.85}
++ v(xdut.pmos_cascode)={vdd-1.7} v(xdut.kick_gate)=0
 
 .option method=gear reltol=1e-4
-.csparam ramp={ramp}
-.csparam settle={5*ramp+200u}
-.csparam supply={vdd}
+.save i(vctrl) v(vdd) v(xdut.degeneration)
 
 .control
-set num_threads=1
-save vdd xdut.nres i(vctrl_meter)
+* Ramp up from all nodes at 0 V
+let max_step = stop_time/2000
+tran $&max_step $&stop_time 0 $&max_step uic
+let ctrl_end = i(vctrl)[length(i(vctrl))-1]
+let vdd_end = v(vdd)[length(v(vdd))-1]
+echo "vdd_end = $&vdd_end"
+let ib_ctrl_end_ua = ctrl_end*1e6
+echo "ib_ctrl_end_ua = $&ib_ctrl_end_ua"
+set ctrl_end_value = $&ctrl_end
 
-* Ramp from all nodes at 0 V
-let step = ramp / 200
-tran $&step $&settle uic
-let last = length(time) - 1
-let i_end = i(vctrl_meter)[last]
-
-* Operating point at the final supply
-* The PWL would hold the supply at its t=0 value of 0 V, so flatten it first.
-alter @vsupply[pwl] = [ 0 $&supply 1 $&supply ]
+* Solve the working state
 op
+let core_mv = v(xdut.degeneration)*1e3
+let ib_ctrl_op_ua = i(vctrl)*1e6
+echo "core_mv = $&core_mv"
+echo "ib_ctrl_op_ua = $&ib_ctrl_op_ua"
 
-* Ratio, 0 unless the core drop exceeds half its 56 mV design value
-let started_ratio = 0
-if v(xdut.nres) > 0.028
-  let started_ratio = tran1.i_end / i(vctrl_meter)
+* Compare, with zero when the working state was missed
+let started_ratio = $ctrl_end_value/i(vctrl)
+if core_mv < 37 or ib_ctrl_op_ua < 2.5
+  let started_ratio = 0
 end
 echo "started_ratio = $&started_ratio"
 .endc
+
 .end

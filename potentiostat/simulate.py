@@ -9,7 +9,7 @@ from pathlib import Path
 from potentiostat.measure import Reading
 
 ROOT = Path(__file__).resolve().parent.parent
-OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
+OPTIONS = "method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12"
 DUT = (
     "xdut vdd 0 vset vref re ce out trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 "
     "trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 potentiostat"

@@ -1,77 +1,62 @@
 * Bias generator
 .subckt bias_generator VDD VSS IB_CTRL IB_READ VCASP VCASN
 
-* Core NMOS pair, 1:8 in weak inversion
-xn_diode      ngate   ngate   VSS     VSS     sg13_hv_nmos w=10u l=1u m=4
-xn_diode_cas  ncasc   ncasc   ngate   VSS     sg13_hv_nmos w=20u l=2u
-xn_wide       nwide   ngate   nres    VSS     sg13_hv_nmos w=10u l=1u m=32
-xn_wide_cas   pcasc   ncasc   nwide   VSS     sg13_hv_nmos w=20u l=2u
-xr_core       nres    VSS     VSS     rppd w=0.5u l=110u $ 56 kohm, 1 uA a branch
+* Core NMOS, 1:8 near weak inversion
+xn_diode      nmos_gate    nmos_gate    VSS          VSS sg13_hv_nmos w=10u l=2u m=4
+xn_diode_cas  nmos_cascode nmos_cascode nmos_gate    VSS sg13_hv_nmos w=10u l=4u m=4
+xn_wide       wide_drain   nmos_gate    degeneration VSS sg13_hv_nmos w=10u l=2u m=32
+xn_wide_cas   pmos_cascode nmos_cascode wide_drain   VSS sg13_hv_nmos w=10u l=4u m=4
+xr_core       degeneration VSS VSS rppd w=1u l=223u  $ 58 kohm, sets 2 uA a branch
+* The resistor from wide_drain (one VGS above VSS) adds a VGS/R share to the
+* PTAT current. The share falls as the PTAT part rises with temperature, which
+* keeps the currents and the cascode margins flat over corners.
+xr_ctat       wide_drain   VSS VSS rppd w=0.5u l=1593u  $ 830 kohm
 
 * Core PMOS mirror
-* Tie each PMOS cascode bulk to its own source. With the body effect the two
-* stacked diodes leave too little headroom at ss, 0 C and 3.0 V.
-xp_diode      pgate   pgate   VDD     VDD     sg13_hv_pmos w=4u l=8u
-xp_diode_cas  pcasc   pcasc   pgate   pgate   sg13_hv_pmos w=16u l=1u
-xp_copy       pcopy   pgate   VDD     VDD     sg13_hv_pmos w=4u l=8u
-xp_copy_cas   ncasc   pcasc   pcopy   pcopy   sg13_hv_pmos w=16u l=1u
+xp_diode      pmos_gate    pmos_gate    VDD          VDD sg13_hv_pmos w=8u l=2u
+xp_diode_cas  pmos_cascode pmos_cascode pmos_gate    pmos_gate sg13_hv_pmos w=8u l=2u
+xp_copy       copy_drain   pmos_gate    VDD          VDD sg13_hv_pmos w=8u l=2u
+xp_copy_cas   nmos_cascode pmos_cascode copy_drain   copy_drain sg13_hv_pmos w=8u l=2u
 
-* Start-up, weak chain
-* The chain conducts a few nA at most. It lifts start past the inverter
-* threshold whenever the core is off, so the latch has no stable off state.
-xs_weak1      weak1   weak1   VDD     VDD     sg13_hv_pmos w=0.3u l=10u
-xs_weak2      weak2   weak2   weak1   VDD     sg13_hv_pmos w=0.3u l=10u
-xs_weak3      start   ncasc   weak2   VDD     sg13_hv_pmos w=0.3u l=10u
+* Start-up pull-up
+* A long, weak chain that the sense device overrides once the core runs. Its
+* gate follows out_cascode, so it draws about 60 nA then (120 nA at fast_hot).
+xs_pull1  VDD     out_cascode pull1     VDD sg13_hv_pmos w=0.3u l=10u
+xs_pull2  pull1   out_cascode pull2     VDD sg13_hv_pmos w=0.3u l=10u
+xs_pull3  pull2   out_cascode pull3     VDD sg13_hv_pmos w=0.3u l=10u
+xs_pull4  pull3   out_cascode pull4     VDD sg13_hv_pmos w=0.3u l=10u
+xs_pull5  pull4   out_cascode pull5     VDD sg13_hv_pmos w=0.3u l=10u
+xs_pull6  pull5   out_cascode pull6     VDD sg13_hv_pmos w=0.3u l=10u
+xs_pull7  pull6   out_cascode pull7     VDD sg13_hv_pmos w=0.3u l=10u
+xs_pull8  pull7   out_cascode pull8     VDD sg13_hv_pmos w=0.3u l=10u
+xs_pull9  pull8   out_cascode pull9     VDD sg13_hv_pmos w=0.3u l=10u
+xs_pull10 pull9   out_cascode kick_gate VDD sg13_hv_pmos w=0.3u l=10u
 
-* Start-up, latched pull-up
-xs_drop       drop    drop    VDD     VDD     sg13_hv_pmos w=0.3u l=10u
-xs_pull       start   run     drop    VDD     sg13_hv_pmos w=0.3u l=10u
-xs_inv_p      run     start   VDD     VDD     sg13_hv_pmos w=0.3u l=10u $ low threshold
-xs_inv_n      run     start   VSS     VSS     sg13_hv_nmos w=2u l=1u
-xc_start      VDD     start   cap_cmim w=6u l=6u $ powers the latch up in its start state
-
-* Start-up, sense and kick
-xs_sense      start   ngate   VSS     VSS     sg13_hv_nmos w=10u l=1u m=4 $ copies xn_diode 1:1
-xs_kick       pcasc   start   ngate   VSS     sg13_hv_nmos w=0.5u l=2u
-
-* Wire loads
-xw_ngate      ngate   VSS     cparasitic c=50f
-xw_ncasc      ncasc   VSS     cparasitic c=50f
-xw_pgate      pgate   VSS     cparasitic c=20f
-xw_pcasc      pcasc   VSS     cparasitic c=20f
-xw_nres       nres    VSS     cparasitic c=10f
+* Start-up sense and kick
+xs_sense  kick_gate    nmos_gate VSS          VSS sg13_hv_nmos w=10u l=2u m=4
+xs_kick   pmos_cascode kick_gate nmos_cascode VSS sg13_hv_nmos w=1u l=1u
 
 * Output mirror reference
-xp_out        ofeed   pgate   VDD     VDD     sg13_hv_pmos w=4u l=8u
-xp_out_cas    ogate   pcasc   ofeed   ofeed   sg13_hv_pmos w=16u l=1u
-xo_ref_cas    ogate   ncasc   oref    VSS     sg13_hv_nmos w=20u l=2u
-xo_ref        oref    ogate   VSS     VSS     sg13_hv_nmos w=3u l=10u $ strong inversion for matching
+xp_ref     ref_drain   pmos_gate    VDD       VDD sg13_hv_pmos w=8u l=2u
+xp_ref_cas out_cascode pmos_cascode ref_drain ref_drain sg13_hv_pmos w=8u l=2u
+xo_ref_cas out_cascode out_cascode  out_gate  VSS sg13_hv_nmos w=4u l=1u m=2
+xo_ref     out_gate    out_gate     VSS       VSS sg13_hv_nmos w=4u l=4u m=2
 
 * Output sinks, 5 uA each
-xo_ctrl       ctrl    ogate   VSS     VSS     sg13_hv_nmos w=3u l=10u m=5
-xo_ctrl_cas   IB_CTRL ncasc   ctrl    VSS     sg13_hv_nmos w=20u l=2u m=5
-xo_read       read    ogate   VSS     VSS     sg13_hv_nmos w=3u l=10u m=5
-xo_read_cas   IB_READ ncasc   read    VSS     sg13_hv_nmos w=20u l=2u m=5
+xo_ctrl     ctrl_drain out_gate    VSS        VSS sg13_hv_nmos w=4u l=4u m=5
+xo_ctrl_cas IB_CTRL    out_cascode ctrl_drain VSS sg13_hv_nmos w=4u l=1u m=5
+xo_read     read_drain out_gate    VSS        VSS sg13_hv_nmos w=4u l=4u m=5
+xo_read_cas IB_READ    out_cascode read_drain VSS sg13_hv_nmos w=4u l=1u m=5
 
-* VCASP replica, 4 cascode units at 1 uA
-* The follower adds about VGS/R to the replica resistor current. This cancels
-* most of the core's PTAT slope, which alone moves the 0.25 V by +25% at 85 C.
-xo_vcasp      psink   ogate   VSS     VSS     sg13_hv_nmos w=3u l=10u
-xo_vcasp_cas  VCASP   ncasc   psink   VSS     sg13_hv_nmos w=20u l=2u
-xp_replica    VCASP   VCASP   psource VDD     sg13_hv_pmos w=1.5u l=1u m=4
-xr_vcasp      VDD     psource VSS     rppd w=0.5u l=240u
-xf_vcasp      psource ncasc   pfollow VSS     sg13_hv_nmos w=20u l=2u
-xr_pfollow    pfollow VSS     VSS     rppd w=0.5u l=1080u
+* VCASP replica, four cascode units at 1 uA
+xo_vcasp     vcasp_sink  out_gate    VSS          VSS sg13_hv_nmos w=4u l=4u
+xo_vcasp_cas VCASP       out_cascode vcasp_sink   VSS sg13_hv_nmos w=4u l=1u
+xp_vcasp     VCASP       VCASP       vcasp_source VDD sg13_hv_pmos w=1.5u l=1u m=4
+xr_vcasp     VDD vcasp_source VSS rppd w=0.5u l=480u  $ 0.25 V at 1 uA
 
-* VCASN replica, 4 cascode units at 1 uA
-xp_vcasn      nfeed   pgate   VDD     VDD     sg13_hv_pmos w=4u l=8u
-xp_vcasn_cas  VCASN   pcasc   nfeed   nfeed   sg13_hv_pmos w=16u l=1u
-xn_replica    VCASN   VCASN   nsource VSS     sg13_hv_nmos w=1.5u l=1u m=4
-xr_vcasn      nsource VSS     VSS     rppd w=0.5u l=225u
-
-* Follower current, mirrored into nsource
-xf_vcasn      nmirror ncasc   nfollow VSS     sg13_hv_nmos w=20u l=2u
-xr_nfollow    nfollow VSS     VSS     rppd w=0.5u l=1080u
-xq_diode      nmirror nmirror VDD     VDD     sg13_hv_pmos w=4u l=8u
-xq_copy       nsource nmirror VDD     VDD     sg13_hv_pmos w=4u l=8u
+* VCASN replica, four cascode units at 1 uA
+xp_vcasn     vcasn_drain  pmos_gate    VDD          VDD sg13_hv_pmos w=4u l=2u  $ half a core copy
+xp_vcasn_cas VCASN        pmos_cascode vcasn_drain  vcasn_drain sg13_hv_pmos w=4u l=2u
+xn_vcasn     VCASN        VCASN        vcasn_source VSS sg13_hv_nmos w=1.5u l=1u m=4
+xr_vcasn     vcasn_source VSS VSS rppd w=0.5u l=455u  $ 0.24 V at 1 uA, centres the margin over corners
 .ends

@@ -1,0 +1,50 @@
+# Potentiostat macro
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CV_RUN := build/signoff/potentiostat.sim.cv_typ/spec/cv_typ/tt
+BLOCK_BENCHES := bias_op startup readout_dc readout_loop readout_noise readout_psr
+CROSSINGS := slow_hot_low fast_hot_low slow_cold_bcs fast_hot_wcs
+MACRO_BENCHES := gain cv re_track trim_sweep loop
+
+.PHONY: all voltammogram test unit signoff blocks crossings clean
+
+all: voltammogram
+
+# Typical voltammogram and its plot
+voltammogram:
+	$(SIGNOFF) sim signoff/potentiostat.toml cv_typ --corner tt
+	$(PYTHON) scripts/plot_voltammogram.py $(CV_RUN)/voltammogram.txt doc/voltammogram.png
+
+# Unit tests, then every sign-off configuration whole
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# Block benches at typical
+blocks:
+	@for bench in $(BLOCK_BENCHES); do \
+	  $(SIGNOFF) sim design/blocks.toml $$bench --corner tt || exit 1; \
+	done
+
+# Crossings outside sign-off, recorded in doc/design_notes.rst
+crossings:
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(BLOCK_BENCHES); do \
+	    $(SIGNOFF) sim design/blocks.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	  for bench in $(MACRO_BENCHES); do \
+	    $(SIGNOFF) sim design/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

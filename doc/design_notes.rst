@@ -1,0 +1,130 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause
+and the fix now in the circuit or bench. Figures are from the named bench at
+the named corner, on the schematic.
+
+Control amplifier and mirrors
+-----------------------------
+
+**Quiescent current rose when the class-AB devices were widened.** Widening
+the floating class-AB pair from 6u to 10u took the output's idle current from
+34 uA to 70 uA. The translinear loop holds the sum of the output device's VSG
+and the class-AB device's VSG, so a wider class-AB device, with less VSG,
+leaves more for the output. The class-AB devices are now narrower and longer,
+and the output idles at 22 uA at tt (core bench with ideal bias).
+
+**The idle half fell to 0.6 uA at the top of the input range.** Near VSET =
+VREF + 0.8 V the PMOS input pair turns off, its tail current stops reaching the
+bottom folding nodes, and the current through the class-AB pair rises by half.
+The class-AB pair then drove the idle NMOS down to 0.6 uA. Two PMOS switch
+halves now take the tail current into the same folding nodes when the pair
+turns off, so the class-AB current holds over the whole input range.
+
+**The idle half made the trim step larger than 1%.** With the plan's 2010
+output units and 85 fixed units, trim_sweep measured a step of 1.013% at
+250 uA. A sourced reading is I_P k_P - I_N k_N against a true current of
+I_P - I_N, so one code step moves the ratio by (1 + I_N/I_cell) times the
+design step, and I_N was still 4.5 uA. The output is now 2030 units with 86
+fixed units (design step 0.985%, range +-15.27%), and the class-AB devices run
+in strong inversion so that the idle half falls to about 2.4 uA at 250 uA.
+trim_sweep now gives 0.992% at tt.
+
+**Flicker noise of the control amplifier dominated the readout noise.** The
+first cut read 36 nA rms at tt (noise bench, Cdl 1 uF, vcell 0), almost all of
+it real cell current from 33 uV rms of noise at RE. The bottom current sources
+(49%), the top mirror (32%), the NMOS input pair (12%) and the tail switch
+(7%) made it. In strong inversion a current source's flicker referred to the
+input grows as I/L², so the sources and the mirror now have L = 10 um and
+6 um, the input pairs are 80u/8u (NMOS) and 80u/6u (PMOS), and the tail switch
+stays off at mid-supply. The noise fell to 4.8 nA to 15 nA. At +-500 uA the
+copy devices' flicker, multiplied by 20, now dominates, and the row is still
+missed there.
+
+**Phase margin fell to 45 degrees at 500 uA sunk.** When the NMOS output sinks
+the full current, the PMOS output is nearly off, and the half of the signal
+that the summing circuit puts on GP reaches GN only through the class-AB PMOS.
+That device's gm and the 30 pF on GP make a pole near 250 kHz, close to the
+335 kHz crossover (loop bench, tt, Cdl 100 nF). A capacitor between GP and GN
+raised the margin to 65 degrees with 9.6 pF but doubled the supply transfer
+when sourcing, so it is not in the design.
+
+Bias generator
+--------------
+
+**Cascode margin too dependent on temperature.** With a plain PTAT beta
+multiplier the replica drop that sets VCASP and VCASN went from 0.249 V at
+slow_cold to 0.348 V at fast_hot, because both the current and the replica
+drop scale with absolute temperature. An 830 kohm resistor from the wide
+device's drain to VSS adds a VGS/R share that falls as the PTAT part rises.
+The margins now lie from 0.242 V to 0.264 V and the output currents move by
+-10% to +14% over corners and crossings (bias_op bench).
+
+**Supply sensitivity of 0.54%/V.** The wide device's drain moved 6.5 mV per
+volt of VDD through the short cascode above it, and the VGS/R share followed.
+Both core NMOS cascodes are now 4 um long, for 0.15%/V to 0.32%/V.
+
+**No headroom at slow_cold with bcs resistors.** With bulks at VDD, body
+effect raised the PMOS cascode diode's VSG to 1.33 V and pushed an NMOS
+cascode into triode at 3.0 V. The PMOS cascodes now have their bulks at their
+sources, in wells of their own, and twice the W/L.
+
+**Start-up transient stopped with 'timestep too small'.** At slow_cold with the
+1 ms ramp the core snaps on near 1.3 V, and a maximum step of a fiftieth of
+the ramp could not follow it. The startup bench uses a maximum step of a
+two-thousandth of the run.
+
+**Operating point needed source stepping.** With node sets on two core nodes
+only, both gmin stepping methods failed before source stepping recovered. The
+bench now sets all four core nodes and the start-up gate.
+
+Readout amplifier
+-----------------
+
+**Noise over budget in the first cut.** With a PMOS pair and plain NMOS sinks
+of L = 10 um the readout amplifier's input noise was 8.7 uV rms from 1 Hz to
+1 kHz against 6 uV. The folding sources now have rppd degeneration and the
+pair is larger, for 3.3 uV at tt.
+
+**Cascode compensation rang.** Compensation into the cascode with a PMOS
+output stage rang at 16 MHz with 0.05 dB of gain margin, because the 5 uA
+cascode put the folding node's pole near 0.6 MHz. The amplifier now has an
+NMOS pair and an NMOS output stage with a Miller capacitor and a zero
+resistor, whose gate is referred to VSS.
+
+**Phase margin of 22 degrees with the first Miller sizing.** The 60 uA output
+stage put its pole near 4 MHz, below the gain-bandwidth. The output stage now
+carries 80 uA, with 25 pF and 3.9 kohm, for 78 to 122 degrees at every corner
+and bias.
+
+**Cascode bias collapsed at high bias current.** A diode-connected cascode
+bias let the folding nodes fall to 1.0 V at +45% bias. The bias is now a
+wide-swing replica.
+
+**False operating points with rppd chains.** Nodes between rppd segments left
+the matrix singular, and some operating points converged to voltages of
+hundreds of volts. Every configuration now sets rshunt=1e12.
+
+**Supply transfer at high bias.** At slow_hot_low with +45% bias the output
+stage's pull-up was nearly in triode, for 0.024 V/V. Wider bias mirrors
+lowered its VDSAT, for 0.0064 V/V.
+
+Benches and trim
+----------------
+
+**The production trim rejected every wcs part.** At 3.3 V the 500 uA reading
+at codes 16 and 16 reads 0.545 V when rppd is 10% high, inside the 0.1 V band
+above the 0.45 V swing limit, so the trim rejected it as clipped. The gain
+and cv benches start the trim at codes 12 and 12, where such a part reads
+0.59 V.
+
+**ngspice vectors do not outlive their plot.** A value kept with let before a
+second operating point is not found after it. The decks keep such values in
+control-language variables (set NAME = "$&vector"), and trim_sweep writes its
+ratios into the first operating point's plot by name.
+
+**The noise bench measured nothing.** The input source had no AC value, and a
+save list kept the noise vectors from being written. The bench now sets the
+AC value with alter, saves nothing, and reads the integrated plot that the
+noise analysis leaves current.

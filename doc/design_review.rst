@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before circuit work by readers who had only the
+specification, the locked rows and the plan. Each finding below names the case
+that failed by hand calculation, its severity, the fix now in the design, and
+the bench, test or run that covers it. A second review of the plan later added
+the cases S1 to S3, each checked by the shortest simulation that shows it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - A single-stage readout OTA delivers the copy current from its input
+       transconductance, so the transimpedance falls to Rf - 1/Gm, 5.4% low
+       with a 50 uA tail.
+     - Serious
+     - readout_amp is a folded-cascode input stage with a class-A output
+       stage that carries the Rf current.
+     - cv_error_typ, gain_error_source, gain_error_sink; the gain bench prints
+       the SUM movement between 10 uA and 500 uA (sum_movement_mv).
+     - Yes
+   * - R2
+     - VDD ripple across the output PMOS's VSG, left by the control loop and
+       read by the copies, gives 37 uA/V at fast_hot with a Miller capacitor
+       from CE to GP.
+     - Serious
+     - No Miller capacitor to GP. The dominant pole is the output gates'
+       own capacitance, which ties GP to VDD and GN to VSS above the pole.
+     - supply_transfer at vcell -0.8, 0 and 0.8 V, every corner, 10 samples.
+     - Yes (schematic; extracted core not drawn yet)
+   * - R3
+     - The gain-after-trim budget summed to 2.02% to 2.17%.
+     - Serious
+     - Trim target 0.35% below 2 kohm, both codes solved together, the
+       chosen codes and their neighbours measured, acceptance within
+       +-0.65%. Units of 4.5 um² (PMOS) and 9 um² (NMOS).
+     - gain_error_source and gain_error_sink at every corner with 10 samples;
+       trim tests of the joint solve and the neighbour choice.
+     - Yes
+   * - R4
+     - With 84.7% fixed and 0.985% steps, a -0.3% ratio shift fails
+       trim_high and about 1 ohm of source metal fails trim_low.
+     - Serious
+     - Every output, copy and trim device is one unit finger. The output is
+       2030 units and the copy 86 fixed and 31 switched units (step 0.985%,
+       range +-15.27%), see the design notes on the idle-half coupling.
+     - trim_step, trim_low and trim_high at all three corners.
+     - Yes (schematic); again on the extracted mirrors once drawn
+   * - R5
+     - The rows need 60 to 120 CPU minutes, not 15.
+     - Minor
+     - Each trim batch and the 64 codes of trim_sweep run in one ngspice
+       session.
+     - The CI time measured and recorded in the README.
+     - Yes
+   * - R6
+     - The beta multiplier's current rises 31% to 42% at ff, 85 C and bcs.
+     - Minor
+     - bias_generator adds a VGS/R share to its PTAT current, so its outputs
+       move by -10% to +14% over the corners and crossings.
+     - The bias_op and readout benches at the crossings, recorded in the
+       design notes.
+     - Yes
+   * - R7
+     - The trim takes clipped readings as valid and picks a code 2.1% high.
+     - Minor
+     - Readings within 0.1 V of the 0.45 V swing limit are rejected. The
+       production trim starts at codes 12 and 12, where the wcs part still
+       reads inside the limit.
+     - Trim test with a clipped reading, which must fail.
+     - Yes
+   * - R8
+     - The cv_typ triangle of 6.4 s never reached both ends.
+     - Minor
+     - 12.8 s, from VREF to +0.8 V, -0.8 V and back.
+     - cv_typ.
+     - Yes
+   * - R9
+     - Noise and offset divided by a fixed 2 kohm read 9% low untrimmed at
+       fast_hot.
+     - Minor
+     - Both benches divide by the transimpedance measured in the same run.
+     - noise and offset benches. A known-answer test of the deck arithmetic
+       does not exist yet.
+     - Partly
+   * - S1
+     - Output headroom at ss, 3.0 V, 85 C and 500 uA sourced is never run in
+       sign-off.
+     - Serious
+     - Run the gain, cv and re_track benches at that crossing.
+     - The crossing runs of design/crossings.toml, recorded in the design
+       notes.
+     - Yes
+   * - S2
+     - A 0.4 LSB (1 sigma) carry from code 15 to 16 breaks the +-0.65%
+       trim residual at 2 sigma.
+     - Serious
+     - The 500 uA unit current density is held near strong inversion, so a
+       unit's current mismatch is about 2.1% (PMOS) and 2.6% (NMOS) and the
+       carry about 0.12 and 0.14 LSB.
+     - gain rows with 10 samples at every corner.
+     - Yes
+   * - S3
+     - alterparam with reset might draw new mismatch at every trim step.
+     - Serious
+     - In the ngspice used here a reset keeps the sample's draw. The gain and
+       cv benches run each trim batch as its own ngspice run with the
+       sample's seed, read the start codes again at the end and stop if any
+       reading moved.
+     - The gain and cv benches (repeat_uv).
+     - Yes
