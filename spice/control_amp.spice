@@ -30,8 +30,8 @@ xswitch_d2 switch   switch   switch_1 VDD sg13_hv_pmos w=10u l=1u
 xswitch_s  switch   bias_n   VSS      VSS sg13_hv_nmos w=7u l=10u
 
 * Summing circuit, top mirror
-xtop1   fold_p1 sum_1  VDD VDD sg13_hv_pmos w=60u l=6u
-xtop2   fold_p2 sum_1  VDD VDD sg13_hv_pmos w=60u l=6u
+xtop1   fold_p1 sum_1  VDD VDD sg13_hv_pmos w=100u l=10u
+xtop2   fold_p2 sum_1  VDD VDD sg13_hv_pmos w=100u l=10u
 xtopc1  sum_1   cas_p  fold_p1 VDD sg13_hv_pmos w=20u l=1u
 xtopc2  GP      cas_p  fold_p2 VDD sg13_hv_pmos w=20u l=1u
 
@@ -51,12 +51,12 @@ xclassn  GP float_n GN VSS sg13_hv_nmos w=1.25u l=2u
 
 * Translinear loop, PMOS side
 * 100 output units at 1 uA set 10 nA a unit, so 20 uA idles in the 2030-unit output.
-xtlp_out  tl_p    tl_p    VDD  VDD sg13_hv_pmos w=1.5u l=3u m=100
+xtlp_out  tl_p    tl_p    VDD  VDD sg13_hv_pmos w=1.5u l=10u m=100
 xtlp_ab   float_p float_p tl_p VDD sg13_hv_pmos w=1u l=2.5u
 xtlp_sink float_p bias_n  VSS  VSS sg13_hv_nmos w=7u l=10u
 
 * Translinear loop, NMOS side
-xtln_out  tl_n    tl_n    VSS  VSS sg13_hv_nmos w=1.5u l=6u m=100
+xtln_out  tl_n    tl_n    VSS  VSS sg13_hv_nmos w=1.5u l=10u m=100
 xtln_ab   float_n float_n tl_n VSS sg13_hv_nmos w=0.5u l=2u
 xtln_src  float_n IB      VDD  VDD sg13_hv_pmos w=0.8u l=4u
 
@@ -67,4 +67,10 @@ xcasn_res  cas_n_r VSS     VSS     rppd w=0.5u l=77u  $ 40 kohm, 0.2 V under the
 xcasp_res  VDD     cas_p_r VSS     rppd w=0.5u l=115u  $ 60 kohm, 0.3 V over the top mirror
 xcasp_dio  cas_p   cas_p   cas_p_r VDD sg13_hv_pmos w=6u l=1u
 xcasp_sink cas_p   bias_n  VSS     VSS sg13_hv_nmos w=35u l=10u
+
+* Bypass of the class-AB pair
+* At full current the idle half's class-AB device and the 100 pF on its gate
+* make a pole near the loop crossover. This capacitor carries the signal
+* across instead. A larger one lets VDD ripple from GP reach GN.
+xbypass GP GN cap_cmim w=82u l=82u  $ 10 pF
 .ends control_amp
