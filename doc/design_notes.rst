@@ -36,19 +36,33 @@ first cut read 36 nA rms at tt (noise bench, Cdl 1 uF, vcell 0), almost all of
 it real cell current from 33 uV rms of noise at RE. The bottom current sources
 (49%), the top mirror (32%), the NMOS input pair (12%) and the tail switch
 (7%) made it. In strong inversion a current source's flicker referred to the
-input grows as I/L², so the sources and the mirror now have L = 10 um and
-6 um, the input pairs are 80u/8u (NMOS) and 80u/6u (PMOS), and the tail switch
-stays off at mid-supply. The noise fell to 4.8 nA to 15 nA. At +-500 uA the
-copy devices' flicker, multiplied by 20, now dominates, and the row is still
-missed there.
+input grows as I/L², so the sources and the mirror now have L = 10 um, the
+input pairs are 80u/8u (NMOS) and 80u/6u (PMOS), and the tail switch stays
+off at mid-supply. The noise at zero current fell to 4 nA to 8 nA.
+
+**Copy flicker noise at full current.** After that fix the row was still
+missed at +-500 uA, with 15.5 nA at slow_cold. The copy devices' flicker,
+which the readout sees 20 times over, made 60% to 85% of it. Referred to the
+cell it goes as I/L² of the unit, so both units went from 3 um (PMOS) and
+6 um (NMOS) to 10 um, the kit's longest. The worst case is now 9.7 nA at
+fast_hot, 500 uA sourced, where the tail switch is on and adds its own noise.
 
 **Phase margin fell to 45 degrees at 500 uA sunk.** When the NMOS output sinks
 the full current, the PMOS output is nearly off, and the half of the signal
 that the summing circuit puts on GP reaches GN only through the class-AB PMOS.
-That device's gm and the 30 pF on GP make a pole near 250 kHz, close to the
-335 kHz crossover (loop bench, tt, Cdl 100 nF). A capacitor between GP and GN
-raised the margin to 65 degrees with 9.6 pF but doubled the supply transfer
-when sourcing, so it is not in the design.
+That device's gm and the capacitance on GP make a pole near the crossover
+(loop bench, tt, Cdl 100 nF). Doubling the class-AB current raised the margin
+but added noise at zero current. A 10 pF capacitor from GP to GN carries the
+signal across instead, for 53.6 degrees at tt and fast_hot. With 22 pF the
+supply transfer at 500 uA sunk rose from 19 uA/V to 29 uA/V, because GN
+then follows the ripple on GP.
+
+**Resistors to split the tail switch current broke the gain.** A single
+switch device with two 20 kohm rppd resistors into the folding nodes was
+tried, to take the switch's flicker noise out. The resistors joined the two
+folding nodes through 40 kohm, which shunted the cascodes' source impedance,
+so the first stage lost most of its gain and the class-AB bias noise reached
+the cell (15.7 nA at fast_hot). The two switch halves are back.
 
 Bias generator
 --------------

@@ -44,7 +44,7 @@ Findings
      - Serious
      - Trim target 0.35% below 2 kohm, both codes solved together, the
        chosen codes and their neighbours measured, acceptance within
-       +-0.65%. Units of 4.5 um² (PMOS) and 9 um² (NMOS).
+       +-0.65%. Units of 15 um² in both halves.
      - gain_error_source and gain_error_sink at every corner with 10 samples;
        trim tests of the joint solve and the neighbour choice.
      - Yes
@@ -106,9 +106,10 @@ Findings
      - A 0.4 LSB (1 sigma) carry from code 15 to 16 breaks the +-0.65%
        trim residual at 2 sigma.
      - Serious
-     - The 500 uA unit current density is held near strong inversion, so a
-       unit's current mismatch is about 2.1% (PMOS) and 2.6% (NMOS) and the
-       carry about 0.12 and 0.14 LSB.
+     - Units of 1.5 um by 10 um run in strong inversion at 0.25 uA, so by
+       the kit's mismatch coefficients a unit's current mismatch is about
+       0.5% (PMOS) and 1.3% (NMOS) and the carry about 0.03 and 0.07 LSB
+       (1 sigma, estimated, not simulated alone).
      - gain rows with 10 samples at every corner.
      - Yes
    * - S3

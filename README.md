@@ -22,30 +22,30 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/potentiostat.toml` on the schematic with estimated wire loads (2026-12-22, 5 min 37 s on 8 cores). No block is drawn yet, so no figure is from an extracted layout. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners.
+Every figure below is from one run of `signoff run signoff/potentiostat.toml` on the schematic with estimated wire loads (2026-12-22, 5 min 5 s on 8 cores). No block is drawn yet, so no figure is from an extracted layout. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
-| cv_error_typ, readout error over the 250 mV/s triangle, codes 16 | at most 14 uA | 2.68 uA | 2.68 uA | tt | met |
-| cv_error, the same after trim | at most 14 uA | 2.49 uA | 3.76 uA | slow_cold | met |
-| gain_error_source, 10 samples | within +-2% | -0.78% | -1.19% | slow_cold | met |
-| gain_error_sink, 10 samples | within +-2% | -0.82% | -1.21% | slow_cold | met |
-| gain within +-1% (stretch) | within +-1% | -0.82% | -1.21% | slow_cold | missed, gates nothing |
-| trim_step | at most 1% | 0.992% | 0.997% | fast_hot | met |
-| trim_low | at most -15% | -15.32% | -15.30% | slow_cold | met |
-| trim_high | at least 15% | 15.37% | 15.34% | slow_cold | met |
-| offset, 3 sigma of 30 samples, before trim | within +-4 uA | 0.80 uA | 0.80 uA | tt | met |
-| re_error | at most 3 mV | 0.015 mV | 0.43 mV | fast_hot | met |
-| supply_transfer, 10 samples | at most 40 uA/V | 20.2 uA/V | 21.5 uA/V | fast_hot, 500 uA sunk | met |
-| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 20.2 uA/V | 21.5 uA/V | fast_hot | missed, gates nothing |
-| phase_margin, control loop | at least 45 deg | 45.4 deg | 45.4 deg | tt, Cdl 100 nF, 500 uA sunk | met |
+| cv_error_typ, readout error over the 250 mV/s triangle, codes 16 | at most 14 uA | 2.76 uA | 2.76 uA | tt | met |
+| cv_error, the same after trim | at most 14 uA | 2.33 uA | 3.62 uA | slow_cold | met |
+| gain_error_source, 10 samples | within +-2% | -0.72% | -1.24% | slow_cold | met |
+| gain_error_sink, 10 samples | within +-2% | -0.83% | -1.25% | slow_cold | met |
+| gain within +-1% (stretch) | within +-1% | -0.83% | -1.25% | slow_cold | missed, gates nothing |
+| trim_step | at most 1% | 0.991% | 0.994% | fast_hot | met |
+| trim_low | at most -15% | -15.34% | -15.32% | slow_cold | met |
+| trim_high | at least 15% | 15.35% | 15.32% | slow_cold | met |
+| offset, 3 sigma of 30 samples, before trim | within +-4 uA | 0.69 uA | 0.69 uA | tt | met |
+| re_error | at most 3 mV | 0.014 mV | 0.24 mV | fast_hot | met |
+| supply_transfer, 10 samples | at most 40 uA/V | 25.4 uA/V | 27.8 uA/V | slow_cold, 500 uA sunk | met |
+| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 25.4 uA/V | 27.8 uA/V | slow_cold | missed, gates nothing |
+| phase_margin, control loop | at least 45 deg | 53.6 deg | 53.6 deg | fast_hot, Cdl 100 nF, 500 uA sunk | met |
 | readout_phase_margin | at least 45 deg | 98.8 deg | 93.2 deg | fast_hot | met |
 | startup, ramps of 1 us and 1 ms | 0.9 to 1.1 | 1.00 | 1.00 | every corner | met |
-| quiescent_current | at most 500 uA | 229 uA | | tt only | met |
-| noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 15.4 nA | 15.5 nA | slow_cold, Cdl 1 uF, 500 uA sourced | missed, pending |
+| quiescent_current | at most 500 uA | 230 uA | | tt only | met |
+| noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 9.17 nA | 9.65 nA | fast_hot, Cdl 1 uF, 500 uA sourced | met |
 | model_agreement | at most 1.5 uA | | | | not measured, pending |
 
-The noise row is missed at +-500 uA, where the flicker noise of the copy devices is multiplied by the copy ratio. At zero cell current the noise is 4.3 nA to 8.1 nA. The behavioural model is not written yet. Both stand in signoff/pending with the parts not built yet: the layout of the two mirrors, its extracted-core configuration, and the planted faults.
+The behavioural model is not written yet. It stands in signoff/pending with the parts not built yet: the layout of the two mirrors, its extracted-core configuration, and the planted faults. The noise is an estimate from .noise, as the specification asks.
 
 ## Ports
 
@@ -104,4 +104,4 @@ The record format is described in the module. The gain and cv benches drive the 
 
 ## CI time
 
-The whole sign-off run takes 5 min 37 s on 8 cores (the run named under Results). The full `.ci/run` on a clean clone has not been timed yet.
+The whole sign-off run takes 5 min 5 s on 8 cores (the run named under Results).
