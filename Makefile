@@ -4,9 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CV_RUN := build/signoff/potentiostat.sim.cv_typ/spec/cv_typ/tt
-BLOCK_BENCHES := bias_op startup readout_dc readout_loop readout_noise readout_psr
+BLOCK_BENCHES := bias_op bias_startup readout_dc readout_loop readout_noise readout_psr
 CROSSINGS := slow_hot_low fast_hot_low slow_cold_bcs fast_hot_wcs
-MACRO_BENCHES := gain cv re_track trim_sweep loop
+MACRO_BENCHES := gain cv re_track trim_sweep
+CELL_BENCHES := loop psr
 
 .PHONY: all voltammogram test unit signoff blocks crossings clean
 
@@ -43,6 +44,11 @@ crossings:
 	  done; \
 	  for bench in $(MACRO_BENCHES); do \
 	    $(SIGNOFF) sim design/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	  for bench in $(CELL_BENCHES); do \
+	    for vcell in -0.8 0.0 0.8; do \
+	      $(SIGNOFF) sim design/crossings.toml $$bench --corner $$corner --samples 0 --at vcell=$$vcell || exit 1; \
+	    done; \
 	  done; \
 	done
 

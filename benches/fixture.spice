@@ -3,7 +3,10 @@
 * The trim pins are static; a bench that changes a code alters their sources.
 
 * Supply and mid-supply
-vsupply supply 0 {vdd}
+* The supply is steady unless a deck sets supply_start below 1, which ramps
+* it from vdd*supply_start to vdd in the time ramp.
+.param supply_start=1 ramp=1u
+vsupply supply 0 dc {vdd} pwl(0 {vdd*supply_start} {ramp} {vdd})
 rsupply supply vdd 1
 vmid mid 0 {vdd/2}
 vreference reference 0 {vdd/2}

@@ -1,54 +1,41 @@
-Bias generator start-up
-
-.param ramp=1u
-.csparam ramp_time={ramp}
+* Bias generator start-up
+.include spice/potentiostat.spice
+.include benches/cell_dummy.spice
+.include benches/fixture.spice
+.param cdl=1u code_p=16 code_n=16
+.param supply_start=0 ramp=1u
 .csparam stop_time={5*ramp+200u}
 
-* Ramp the supply from 0 V
-vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-rsupply supply vdd 1
-
-* Load the outputs
-vctrl ctrl_load ctrl 0
-xload_ctrl ctrl_load ctrl_load vdd vdd sg13_hv_pmos w=10u l=2u
-xload_read read read vdd vdd sg13_hv_pmos w=10u l=2u
-cvcasp vcasp vdd 40p
-cvcasn vcasn 0 40p
-
-xdut vdd 0 ctrl read vcasp vcasn bias_generator
-
-* Guide the operating point to the working state
-* The transient starts from 0 V with uic and does not see these values.
-.nodeset v(xdut.nmos_gate)=0.55 v(xdut.nmos_cascode)=1.3 v(xdut.pmos_gate)={vdd-0.85}
-+ v(xdut.pmos_cascode)={vdd-1.7} v(xdut.kick_gate)=0
-
-.option method=gear reltol=1e-4
-.save i(vctrl) v(vdd) v(xdut.degeneration)
+vset set_source 0 {vdd/2}
+xdut vdd 0 vset vref re ce out trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 potentiostat
 
 .control
-* Ramp up from all nodes at 0 V
-let max_step = stop_time/2000
+set num_threads=1
+set numdgt=10
+save vdd xdut.xcore.xbias.degeneration
+
+* Ramp from all nodes at 0 V, with every block as the generator's load
+let max_step = stop_time/20000
 tran $&max_step $&stop_time 0 $&max_step uic
-let ctrl_end = i(vctrl)[length(i(vctrl))-1]
-let vdd_end = v(vdd)[length(v(vdd))-1]
+let points = length(v(vdd))
+let vdd_end = v(vdd)[points-1]
+let core_end = v(xdut.xcore.xbias.degeneration)[points-1]
+set core_end = "$&core_end"
 echo "vdd_end = $&vdd_end"
-let ib_ctrl_end_ua = ctrl_end*1e6
-echo "ib_ctrl_end_ua = $&ib_ctrl_end_ua"
-set ctrl_end_value = $&ctrl_end
 
-* Solve the working state
+* Working state
 op
-let core_mv = v(xdut.degeneration)*1e3
-let ib_ctrl_op_ua = i(vctrl)*1e6
-echo "core_mv = $&core_mv"
-echo "ib_ctrl_op_ua = $&ib_ctrl_op_ua"
+let core_end_mv = $core_end*1e3
+let core_op_mv = v(xdut.xcore.xbias.degeneration)*1e3
 
-* Compare, with zero when the working state was missed
-let started_ratio = $ctrl_end_value/i(vctrl)
-if core_mv < 37 or ib_ctrl_op_ua < 2.5
+* Reference current, as the drop on the core resistor, against its working value
+* A working state below a third of the design drop counts as a failed start.
+let started_ratio = core_end_mv/core_op_mv
+if core_op_mv < 40
   let started_ratio = 0
 end
+echo "core_end_mv = $&core_end_mv"
+echo "core_op_mv = $&core_op_mv"
 echo "started_ratio = $&started_ratio"
 .endc
-
 .end
