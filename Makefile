@@ -5,9 +5,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CV_RUN := build/signoff/potentiostat.sim.cv_typ/spec/cv_typ/tt
 BLOCK_BENCHES := bias_op bias_startup readout_dc readout_loop readout_noise readout_psr
-CROSSINGS := slow_hot_low fast_hot_low slow_cold_bcs fast_hot_wcs
+CROSSINGS := slow_hot_low,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 MACRO_BENCHES := gain cv re_track trim_sweep
-CELL_BENCHES := loop psr
 
 .PHONY: all voltammogram test unit signoff blocks crossings clean
 
@@ -38,19 +37,10 @@ blocks:
 
 # Crossings outside sign-off, recorded in doc/design_notes.rst
 crossings:
-	@for corner in $(CROSSINGS); do \
-	  for bench in $(BLOCK_BENCHES); do \
-	    $(SIGNOFF) sim design/blocks.toml $$bench --corner $$corner || exit 1; \
-	  done; \
-	  for bench in $(MACRO_BENCHES); do \
-	    $(SIGNOFF) sim design/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
-	  done; \
-	  for bench in $(CELL_BENCHES); do \
-	    for vcell in -0.8 0.0 0.8; do \
-	      $(SIGNOFF) sim design/crossings.toml $$bench --corner $$corner --samples 0 --at vcell=$$vcell || exit 1; \
-	    done; \
-	  done; \
-	done
+	$(SIGNOFF) sim design/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
+	$(SIGNOFF) sim design/crossings.toml $(MACRO_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/macro
+	$(SIGNOFF) sim design/crossings.toml loop --corner $(CROSSINGS) --samples 0 --at vcell=-0.8,0.0,0.8 --at cdl=100n,1u --out build/crossings/loop
+	$(SIGNOFF) sim design/crossings.toml psr --corner $(CROSSINGS) --samples 0 --at vcell=-0.8,0.0,0.8 --out build/crossings/psr
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ Design notes
 
 Each entry is a failure met while the first cut was designed, with its cause
 and the fix now in the circuit or bench. Figures are from the named bench at
-the named corner, on the schematic.
+the named corner, on the schematic. The crossing runs close the file.
 
 Control amplifier and mirrors
 -----------------------------
@@ -142,3 +142,65 @@ ratios into the first operating point's plot by name.
 save list kept the noise vectors from being written. The bench now sets the
 AC value with alter, saves nothing, and reads the integrated plot that the
 noise analysis leaves current.
+
+Crossings
+---------
+
+Each block's benches and the macro's gain, cv, re_track, trim_sweep, loop and
+psr benches were run once outside sign-off, without mismatch, at the crossings
+that the specification's ranges allow (``make crossings``, design/blocks.toml
+and design/crossings.toml). The loop bench ran at Cdl 100 nF and 1 uF and the
+loop and psr benches at vcell -0.8 V, 0 V and 0.8 V, and each column gives the
+worst case. Nothing failed, so no crossing was added as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain error, source and sink
+     - cv error
+     - RE error
+     - Trim step, code 0, code 31
+     - Phase margin
+     - Supply transfer
+     - Bias current
+   * - ss, 3.0 V, 85 C, wcs
+     - +0.81%, +0.87%
+     - 4.24 uA
+     - 0.05 mV
+     - 0.992%, -15.36%, +15.37%
+     - 54.4 deg
+     - 26.5 uA/V
+     - 4.87 uA
+   * - ff, 3.0 V, 85 C, bcs
+     - +0.48%, +0.53%
+     - 2.57 uA
+     - 0.28 mV
+     - 0.994%, -15.38%, +15.40%
+     - 53.0 deg
+     - 28.4 uA/V
+     - 5.64 uA
+   * - ss, 3.0 V, 0 C, bcs
+     - -1.07%, -1.01%
+     - 5.28 uA
+     - 0.01 mV
+     - 0.990%, -15.32%, +15.33%
+     - 56.9 deg
+     - 29.7 uA/V
+     - 5.72 uA
+   * - ff, 3.6 V, 85 C, wcs
+     - +0.83%, +0.89%
+     - 4.35 uA
+     - 0.16 mV
+     - 0.993%, -15.37%, +15.39%
+     - 54.3 deg
+     - 23.3 uA/V
+     - 4.52 uA
+
+The first crossing is the headroom case of 500 uA sourced at the slowest,
+hottest and lowest supply, where CE sits 0.6 V below VDD. The output cascode
+kept the copy ratio there: the gain error moved by +0.8% from the trim, most
+of it the rppd drift from 27 C to 85 C. The start-up, readout amplifier and
+bias benches also passed at every crossing (started_ratio 1, readout phase
+margin at least 86.9 degrees, and SUM within 0.04 mV of VREF with 29 uA in
+Rf, where OUT came as close as 0.21 V to a rail).
