@@ -91,9 +91,10 @@ Findings
        fast_hot.
      - Minor
      - Both benches divide by the transimpedance measured in the same run.
-     - noise and offset benches. A known-answer test of the deck arithmetic
-       does not exist yet.
-     - Partly
+     - noise and offset benches; a test runs the offset, psr and noise decks
+       on a linear stand-in of known transimpedance, offset, supply coupling
+       and noise.
+     - Yes
    * - S1
      - Output headroom at ss, 3.0 V, 85 C and 500 uA sourced is never run in
        sign-off.

@@ -1,0 +1,47 @@
+"""Known answers of the deck benches' arithmetic"""
+
+import math
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from potentiostat.simulate import figures
+
+ROOT = Path(__file__).resolve().parent.parent
+STAND_IN = ROOT / "tests/cases/linear_potentiostat.spice"
+BOLTZMANN = 1.380649e-23
+
+
+def run_deck(tmp_path, bench, parameters=""):
+    """Run a bench deck on the linear stand-in at 3.3 V and 27 C, and return its figures."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    text = text.replace(".include spice/potentiostat.spice", f".include {STAND_IN}")
+    text = text.replace(".include benches/", f".include {ROOT}/benches/")
+    text = text.replace("\n.end\n", f"\n.param vdd=3.3 {parameters}\n.temp 27\n.end\n")
+    deck = tmp_path / f"{bench}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    print(f"{bench}: ngspice exited with {result.returncode}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    return figures(result.stdout)
+
+
+def test_offset_divides_by_the_measured_transimpedance(tmp_path):
+    values = run_deck(tmp_path, "offset")
+    assert values["transimpedance_kohm"] == pytest.approx(1.83, rel=1e-3)
+    assert values["offset_ua"] == pytest.approx(1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("vcell", ["-0.8", "0.0", "0.8"])
+def test_supply_transfer_known_answer(tmp_path, vcell):
+    values = run_deck(tmp_path, "psr", f"vcell={vcell}")
+    assert values["transimpedance_kohm"] == pytest.approx(1.83, rel=1e-3)
+    assert values["transfer_ua_per_v"] == pytest.approx(0.02 / 1830 * 1e6, rel=1e-2)
+
+
+def test_noise_divides_by_the_measured_transimpedance(tmp_path):
+    values = run_deck(tmp_path, "noise", "vcell=0.0")
+    output = math.sqrt(4 * BOLTZMANN * 300.15 * 1e6 * 999)
+    assert values["output_uv_rms"] == pytest.approx(output * 1e6, rel=0.03)
+    assert values["input_na_rms"] == pytest.approx(output / 1830 * 1e9, rel=0.03)
