@@ -7,6 +7,13 @@ that failed by hand calculation, its severity, the fix now in the design, and
 the bench, test or run that covers it. A second review of the plan later added
 the cases S1 to S3, each checked by the shortest simulation that shows it.
 
+The first cut changed the plan in four places: 2030 output and 86 fixed copy
+units with 10 um units, no compensation capacitor from CE (the output gates
+hold the dominant pole, with 10 pF between GP and GN), trim start codes of 12
+and 12, and an NMOS-input readout amplifier with a class-A NMOS output. The
+design notes give the reason for each. These changes have not yet had a
+review of their own.
+
 Findings
 --------
 
