@@ -86,8 +86,16 @@ sources, in wells of their own, and twice the W/L.
 
 **Start-up transient stopped with 'timestep too small'.** At slow_cold with the
 1 ms ramp the core snaps on near 1.3 V, and a maximum step of a fiftieth of
-the ramp could not follow it. The startup bench uses a maximum step of a
-two-thousandth of the run.
+the ramp could not follow it. The block's start-up bench uses a maximum step
+of a two-thousandth of the run. The macro's startup bench, with every block
+as the generator's load, stopped the same way at tt until its maximum step
+was a twenty-thousandth of the run.
+
+**A latched start-up broke the macro's operating points.** A second version of
+the generator, with a latched pull-up as its start-up, passed its own benches
+but made the whole macro's operating points fail at slow_cold, where they fell
+back to a transient operating point (noise bench at 500 uA sunk, 328 nA). The
+generator without a latch is kept.
 
 **Operating point needed source stepping.** With node sets on two core nodes
 only, both gmin stepping methods failed before source stepping recovered. The
@@ -132,6 +140,13 @@ at codes 16 and 16 reads 0.545 V when rppd is 10% high, inside the 0.1 V band
 above the 0.45 V swing limit, so the trim rejected it as clipped. The gain
 and cv benches start the trim at codes 12 and 12, where such a part reads
 0.59 V.
+
+**Operating points failed at slow_cold.** Some operating points of the whole
+macro at ss, 0 C and 3.0 V converged only through ngspice's transient
+fallback, to wrong states (a trim_sweep step of 94%, a gain run that read
+51 uA at 10 uA). Newton could not meet the default absolute current tolerance
+of 1 pA. Every run now sets abstol=1e-11, and the command benches stop on any
+fallback.
 
 **ngspice vectors do not outlive their plot.** A value kept with let before a
 second operating point is not found after it. The decks keep such values in
