@@ -8,9 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from potentiostat import simulate, trim
 from potentiostat.measure import readout_error
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gain import trim_part
-
 
 def main():
     bench = simulate.environment()
@@ -18,7 +15,7 @@ def main():
     print(f"cv at {bench['SIGNOFF_CORNER']}, {bench['SIGNOFF_VDD']} V, {bench['SIGNOFF_TEMP']} C", flush=True)
 
     # Trim at 3.3 V and 27 C
-    result, _ = trim_part(bench)
+    result, _ = simulate.trim_sample(bench)
     print(f"trimmed codes {result.code_p} {result.code_n}", flush=True)
 
     # Triangle at the corner, 250 mV/s, Cdl 1 uF

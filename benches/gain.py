@@ -8,41 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from potentiostat import simulate, trim
 from potentiostat.measure import gain_errors, slopes
 
-TRIM_VDD = 3.3
-TRIM_TEMP = 27
-
-# The production start codes: at wcs rppd the 500 uA reading at codes 16 and 16
-# lies in the clip band at 3.3 V.
-START = (12, 12)
-
-
-def trim_part(bench):
-    """Run the production trim at 3.3 V and 27 C on this corner's process and sample."""
-    batches = []
-
-    def measure(pairs):
-        name = f"trim_{len(batches) + 1}"
-        readings, _ = simulate.measure(
-            bench["SIGNOFF_DIR"], bench["SIGNOFF_HEADER"], bench["SIGNOFF_NETLIST"], pairs, name,
-            TRIM_VDD, vdd=TRIM_VDD, temp=TRIM_TEMP,
-        )
-        batches.append(readings)
-        print(f"{name}: {len(readings)} readings at codes {pairs}", flush=True)
-        return readings
-
-    result = trim.trim(measure, start=START)
-
-    # Check that the sample kept its mismatch: a start reading taken again in a
-    # later run must agree exactly.
-    again, _ = simulate.measure(
-        bench["SIGNOFF_DIR"], bench["SIGNOFF_HEADER"], bench["SIGNOFF_NETLIST"], [START], "trim_repeat",
-        TRIM_VDD, vdd=TRIM_VDD, temp=TRIM_TEMP,
-    )
-    repeat_uv = max(abs(first.out_v - second.out_v) for first, second in zip(batches[0], again)) * 1e6
-    if repeat_uv > 1.0:
-        raise simulate.SimulationError(f"a repeated start reading moved by {repeat_uv:.2f} uV, so the sample changed")
-    return result, repeat_uv
-
 
 def main():
     bench = simulate.environment()
@@ -50,7 +15,7 @@ def main():
     print(f"gain at {bench['SIGNOFF_CORNER']}, {bench['SIGNOFF_VDD']} V, {bench['SIGNOFF_TEMP']} C", flush=True)
 
     # Trim at 3.3 V and 27 C
-    result, repeat_uv = trim_part(bench)
+    result, repeat_uv = simulate.trim_sample(bench)
     print(f"trimmed codes {result.code_p} {result.code_n}: sourced {result.source_error_pct:+.3f}%, "
           f"sunk {result.sink_error_pct:+.3f}% against {trim.TARGET_KOHM} kohm", flush=True)
 

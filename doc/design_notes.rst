@@ -97,6 +97,11 @@ but made the whole macro's operating points fail at slow_cold, where they fell
 back to a transient operating point (noise bench at 500 uA sunk, 328 nA). The
 generator without a latch is kept.
 
+**Start-up pull-up much stronger than expected.** A single 0.3u/10u PMOS with
+its gate at VSS drew about 3 uA at 3.3 V, and ten in series with the gate on a
+core node still drew 87 nA after start-up. The chain's gate now follows the
+output mirror's cascode node, for 60 nA at tt and 120 nA at fast_hot.
+
 **Operating point needed source stepping.** With node sets on two core nodes
 only, both gmin stepping methods failed before source stepping recovered. The
 bench now sets all four core nodes and the start-up gate.
@@ -147,6 +152,10 @@ fallback, to wrong states (a trim_sweep step of 94%, a gain run that read
 51 uA at 10 uA). Newton could not meet the default absolute current tolerance
 of 1 pA. Every run now sets abstol=1e-11, and the command benches stop on any
 fallback.
+
+**The cv bench's triangle run found no supply level.** Its save list left out
+the supply node, so the trim pins could not be set from it and the run
+stopped. The node is now saved.
 
 **ngspice vectors do not outlive their plot.** A value kept with let before a
 second operating point is not found after it. The decks keep such values in

@@ -6,6 +6,9 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
+from potentiostat import trim
 from potentiostat.measure import Reading
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +20,12 @@ DUT = (
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 READING = re.compile(r"^reading\s+(.*)$")
 FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "transient op")
+
+# Production trim conditions. At wcs rppd the 500 uA reading at codes 16 and 16
+# lies in the clip band at 3.3 V, so the trim starts lower.
+TRIM_VDD = 3.3
+TRIM_TEMP = 27
+TRIM_START = (12, 12)
 
 # Cell currents of a tester record, and the set voltage that gives each
 # through the 1610 ohm of the cell dummy at DC.
@@ -189,8 +198,6 @@ def triangle_deck(header, netlist, code_p, code_n, supply, rate=0.25, cdl="1u"):
 
 def read_triangle(path):
     """Time, OUT, VREF and true current in uA from a wrdata file."""
-    import numpy as np
-
     rows = Path(path).read_text().split("\n")
     if len(rows) < 3 or rows[0].split()[:1] != ["time"]:
         raise SimulationError(f"{path}: no triangle record")
@@ -198,3 +205,26 @@ def read_triangle(path):
     if data.shape[1] != 4 or data.shape[0] < 100:
         raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
     return data[:, 0], data[:, 1], data[:, 2], data[:, 3] * 1e6
+
+
+def trim_sample(bench):
+    """Run the production trim at 3.3 V and 27 C on this corner's process and sample."""
+    folder, header, netlist = bench["SIGNOFF_DIR"], bench["SIGNOFF_HEADER"], bench["SIGNOFF_NETLIST"]
+    batches = []
+
+    def tester(pairs):
+        name = f"trim_{len(batches) + 1}"
+        readings, _ = measure(folder, header, netlist, pairs, name, TRIM_VDD, vdd=TRIM_VDD, temp=TRIM_TEMP)
+        batches.append(readings)
+        print(f"{name}: {len(readings)} readings at codes {pairs}", flush=True)
+        return readings
+
+    result = trim.trim(tester, start=TRIM_START)
+
+    # Check that the sample kept its mismatch: a start reading taken again in a
+    # later run must agree exactly.
+    again, _ = measure(folder, header, netlist, [TRIM_START], "trim_repeat", TRIM_VDD, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    repeat_uv = max(abs(first.out_v - second.out_v) for first, second in zip(batches[0], again)) * 1e6
+    if repeat_uv > 1.0:
+        raise SimulationError(f"a repeated start reading moved by {repeat_uv:.2f} uV, so the sample changed")
+    return result, repeat_uv

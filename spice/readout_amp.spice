@@ -1,49 +1,49 @@
 * Readout transimpedance amplifier
 .subckt readout_amp VDD VSS VREF SUM OUT FB IB
 
-* hold IB and mirror it
+* Hold IB and mirror it
 xmpb IB IB VDD VDD sg13_hv_pmos w=8u l=2u
-xmpn vbn IB VDD VDD sg13_hv_pmos w=8u l=2u
-xmnb vbn vbn VSS VSS sg13_hv_nmos w=4u l=2u
+xmpn bias_n IB VDD VDD sg13_hv_pmos w=8u l=2u
+xmnb bias_n bias_n VSS VSS sg13_hv_nmos w=4u l=2u
 
-* replicate a folding source at a quarter of its current
-xmnr vbp vbn VSS VSS sg13_hv_nmos w=4u l=2u
-xrr1 VDD vbpr1 VSS rppd w=1u l=57u
-xrr2 vbpr1 vbpr2 VSS rppd w=1u l=57u
-xrr3 vbpr2 vbpr3 VSS rppd w=1u l=57u
-xrr4 vbpr3 vbps VSS rppd w=1u l=57u
-xmpr vbp vbp vbps VDD sg13_hv_pmos w=12u l=6u
+* Replicate a folding source at a quarter of its current
+xmnr bias_p bias_n VSS VSS sg13_hv_nmos w=4u l=2u
+xrr1 VDD bias_p_r1 VSS rppd w=1u l=57u
+xrr2 bias_p_r1 bias_p_r2 VSS rppd w=1u l=57u
+xrr3 bias_p_r2 bias_p_r3 VSS rppd w=1u l=57u
+xrr4 bias_p_r3 bias_p_source VSS rppd w=1u l=57u
+xmpr bias_p bias_p bias_p_source VDD sg13_hv_pmos w=12u l=6u
 
-* bias the cascodes
+* Bias the cascodes
 * The diode runs at 9x the cascode current density, so 2 Vov of the cascode is left
 * across each folding source, and the resistors track the degeneration drop.
-xmnc vcasp vbn VSS VSS sg13_hv_nmos w=4u l=2u
-xrc1 VDD vcpr1 VSS rppd w=1u l=57u
-xrc2 vcpr1 vcpr2 VSS rppd w=1u l=57u
-xrc3 vcpr2 vcpr3 VSS rppd w=1u l=57u
-xrc4 vcpr3 vcasps VSS rppd w=1u l=57u
-xmpc vcasp vcasp vcasps vcasps sg13_hv_pmos w=1.1u l=2u
+xmnc cascode_p bias_n VSS VSS sg13_hv_nmos w=4u l=2u
+xrc1 VDD cascode_r1 VSS rppd w=1u l=57u
+xrc2 cascode_r1 cascode_r2 VSS rppd w=1u l=57u
+xrc3 cascode_r2 cascode_r3 VSS rppd w=1u l=57u
+xrc4 cascode_r3 cascode_source VSS rppd w=1u l=57u
+xmpc cascode_p cascode_p cascode_source cascode_source sg13_hv_pmos w=1.1u l=2u
 
-* input pair
-xmtail tail vbn VSS VSS sg13_hv_nmos w=4u l=2u m=4
+* Input pair
+xmtail tail bias_n VSS VSS sg13_hv_nmos w=4u l=2u m=4
 xm1 fold1 VREF tail VSS sg13_hv_nmos w=300u l=3u ng=10    $ area for flicker noise and offset
 xm2 fold2 SUM tail VSS sg13_hv_nmos w=300u l=3u ng=10
 
-* folding sources, degenerated for low flicker noise
-xr3 VDD s3 VSS rppd w=1u l=57u
-xr4 VDD s4 VSS rppd w=1u l=57u
-xm3 fold1 vbp s3 VDD sg13_hv_pmos w=48u l=6u
-xm4 fold2 vbp s4 VDD sg13_hv_pmos w=48u l=6u
+* Folding sources, degenerated for low flicker noise
+xr3 VDD source1 VSS rppd w=1u l=57u
+xr4 VDD source2 VSS rppd w=1u l=57u
+xm3 fold1 bias_p source1 VDD sg13_hv_pmos w=48u l=6u
+xm4 fold2 bias_p source2 VDD sg13_hv_pmos w=48u l=6u
 
-* cascodes in their own wells
-xm5 gate vcasp fold1 fold1 sg13_hv_pmos w=20u l=2u
-xm6 mirror vcasp fold2 fold2 sg13_hv_pmos w=20u l=2u
+* Cascodes in their own wells
+xm5 gate cascode_p fold1 fold1 sg13_hv_pmos w=20u l=2u
+xm6 mirror cascode_p fold2 fold2 sg13_hv_pmos w=20u l=2u
 
 * NMOS mirror
 xm7 gate mirror VSS VSS sg13_hv_nmos w=10u l=10u
 xm8 mirror mirror VSS VSS sg13_hv_nmos w=10u l=10u
 
-* output stage
+* Output stage
 * OUT is pulled up by a fixed 80 uA, so the sourcing limit is that current less
 * the Rf current. The NMOS gate stays referred to VSS, which keeps VDD out of
 * the Miller path.
@@ -58,13 +58,13 @@ xcc2 zero OUT cap_cmim w=65u l=65u
 xcc3 zero OUT cap_cmim w=65u l=65u
 xcc4 zero OUT cap_cmim w=65u l=65u
 
-* estimate wire loads
-xcw1 tail VSS cparasitic c=50f
-xcw2 fold1 VSS cparasitic c=50f
-xcw3 fold2 VSS cparasitic c=50f
-xcw4 mirror VSS cparasitic c=30f
-xcw5 gate VSS cparasitic c=30f
-xcw6 OUT VSS cparasitic c=50f
+* Estimated wire loads
+xwire1 tail VSS cparasitic c=50f
+xwire2 fold1 VSS cparasitic c=50f
+xwire3 fold2 VSS cparasitic c=50f
+xwire4 mirror VSS cparasitic c=30f
+xwire5 gate VSS cparasitic c=30f
+xwire6 OUT VSS cparasitic c=50f
 
 * Rf
 xrf SUM FB VSS readout_feedback

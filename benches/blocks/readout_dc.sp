@@ -20,11 +20,11 @@ xdut vdd vss vref sum out out ib readout_amp
 .control
 set num_threads=1
 
-* zero copy current
+* Zero copy current
 op
 set zero = $curplot
 
-* transimpedance from the 25 uA points
+* Transimpedance from the 25 uA points
 alter isum dc = 25u
 op
 set sink25 = $curplot
@@ -32,7 +32,7 @@ alter isum dc = -25u
 op
 set source25 = $curplot
 
-* full scale, 29 uA either way
+* Full scale, 29 uA either way
 alter isum dc = 29u
 op
 set sink29 = $curplot
@@ -40,7 +40,7 @@ alter isum dc = -29u
 op
 set source29 = $curplot
 
-* figures
+* Figures
 let out_zero = {$zero}.v(out)
 let offset_mv = 1e3*({$zero}.v(out) - {$zero}.v(vref))
 let iq_ua = -1e6*{$zero}.i(vdd)
@@ -54,7 +54,7 @@ let sum_error_mv = 1e3*max(abs(sum_sink), abs(sum_source))
 let swing_low_v = {$sink29}.v(out)
 let swing_high_v = {$source29}.v(vdd) - {$source29}.v(out)
 
-* report
+* Report
 echo "out_zero = $&out_zero"
 echo "offset_mv = $&offset_mv"
 echo "transimpedance_kohm = $&transimpedance_kohm"

@@ -10,7 +10,7 @@ isum 0 sum 0
 csum sum vss 3p
 cout out vss 10p
 
-* break the loop between OUT and FB
+* Break the loop between OUT and FB
 * vinj runs from FB to OUT and iinj feeds OUT. The loop-gain arithmetic below
 * depends on both signs.
 vinj fb out dc 0 ac 0
@@ -58,7 +58,7 @@ foreach icopy 25u 0 -25u
   end
 end
 
-* report
+* Report
 echo "phase_margin_deg = $&worst_pm"
 echo "crossover_hz = $&worst_fc"
 .endc

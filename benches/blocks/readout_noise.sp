@@ -20,7 +20,7 @@ xdut vdd vss vref sum out out ib readout_amp
 .control
 set num_threads=1
 
-* integrate 1 Hz to 1 kHz
+* Integrate 1 Hz to 1 kHz
 noise v(out) isum dec 20 1 1k
 setplot noise2
 

@@ -31,7 +31,7 @@ foreach icopy 25u 0 -25u
   end
 end
 
-* report
+* Report
 echo "psr_v_per_v = $&worst"
 .endc
 .end
