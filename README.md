@@ -104,4 +104,4 @@ The record format is described in the module. The gain and cv benches drive the 
 
 ## CI time
 
-The whole sign-off run takes 5 min 5 s on 8 cores (the run named under Results). A whole `.ci/run` on a clean clone, with an empty HOME, took 6 min 24 s on the same 8-core machine: the Python environment, 110 unit tests and the sign-off run, ending in SIGNOFF OPEN.
+The whole sign-off run takes 5 min 5 s on 8 cores (the run named under Results). A whole `.ci/run` on a clean clone, with an empty HOME, took 5 min 52 s on the same 8-core machine: the Python environment, 110 unit tests and the sign-off run, ending in SIGNOFF OPEN.
