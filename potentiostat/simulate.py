@@ -21,11 +21,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 READING = re.compile(r"^reading\s+(.*)$")
 FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "transient op")
 
-# Production trim conditions. At wcs rppd the 500 uA reading at codes 16 and 16
-# lies in the clip band at 3.3 V, so the trim starts lower.
+# Production trim conditions
 TRIM_VDD = 3.3
 TRIM_TEMP = 27
-TRIM_START = (12, 12)
 
 # Cell currents of a tester record, and the set voltage that gives each
 # through the 1610 ohm of the cell dummy at DC.
@@ -219,11 +217,11 @@ def trim_sample(bench):
         print(f"{name}: {len(readings)} readings at codes {pairs}", flush=True)
         return readings
 
-    result = trim.trim(tester, start=TRIM_START)
+    result = trim.trim(tester)
 
     # Check that the sample kept its mismatch: a start reading taken again in a
     # later run must agree exactly.
-    again, _ = measure(folder, header, netlist, [TRIM_START], "trim_repeat", TRIM_VDD, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    again, _ = measure(folder, header, netlist, [trim.START], "trim_repeat", TRIM_VDD, vdd=TRIM_VDD, temp=TRIM_TEMP)
     repeat_uv = max(abs(first.out_v - second.out_v) for first, second in zip(batches[0], again)) * 1e6
     if repeat_uv > 1.0:
         raise SimulationError(f"a repeated start reading moved by {repeat_uv:.2f} uV, so the sample changed")

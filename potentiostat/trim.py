@@ -21,8 +21,9 @@ Run it as
 
     python3 -m potentiostat.trim FIRST.csv [NEIGHBOURS.csv]
 
-FIRST.csv holds the four readings at the start codes (16, 16), and the proposed codes
-are printed from it alone. NEIGHBOURS.csv then holds four readings for every candidate:
+FIRST.csv holds the four readings at the start codes (12, 12), and the proposed codes
+are printed from it alone. The start is below the middle of the range because at codes
+(16, 16) a part whose rppd is 10% high reads within the clip band at 500 uA. NEIGHBOURS.csv then holds four readings for every candidate:
 the proposed pair and each pair one code away in either half, within 0 to 31. Both files
 give the chosen codes and slopes. Any rejection exits with status 1 and its reason.
 """
@@ -38,7 +39,7 @@ TARGET_KOHM = 1.993
 TOLERANCE_PCT = 0.65
 COUPLING = 0.027
 FIXED_UNITS = 86
-START = (16, 16)
+START = (12, 12)
 SUPPLY_V = 3.3
 SUPPLY_TOLERANCE = 0.02
 
@@ -64,6 +65,12 @@ class TrimResult:
     sink_error_pct: float
     proposal: Proposal
     readings: tuple
+
+
+def check_start(readings):
+    pairs = sorted({as_reading(item).codes for item in readings})
+    if pairs != [START]:
+        raise TrimError(f"first records must be taken at the start codes {START}, not at {', '.join(map(str, pairs))}")
 
 
 def read_records(path):
@@ -203,6 +210,7 @@ def main(arguments=None):
 
     try:
         first = read_records(arguments[0])
+        check_start(first)
         if len(arguments) == 1:
             print(describe(propose(first)))
             return 0
@@ -210,7 +218,7 @@ def main(arguments=None):
         # replay both files as the two measurement batches
         later = read_records(arguments[1])
         batches = iter((first, later))
-        result = trim(lambda pairs: next(batches), start=first[0].codes)
+        result = trim(lambda pairs: next(batches))
     except (TrimError, OSError) as error:
         print(f"trim rejected: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from potentiostat.measure import Reading, TrimError
-from potentiostat.trim import TARGET_KOHM, candidates, choose, propose, read_records, trim
+from potentiostat.trim import START, TARGET_KOHM, candidates, choose, propose, read_records, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -61,7 +61,7 @@ class Part:
 
 
 def first_readings(**options):
-    return Part(**options).measure([(16, 16)])
+    return Part(**options).measure([START])
 
 
 # known answers
@@ -109,13 +109,27 @@ def test_other_start_codes(start):
     assert (result.code_p, result.code_n) == (7, 24)
 
 
+# A part whose rppd is 10% high needs code 5.96 in both halves.
+def test_high_rppd_part_from_the_documented_start():
+    part = Part(5.96, 5.96)
+    result = trim(part.measure)
+    assert START == (12, 12)
+    assert part.batches[0] == [START]
+    assert (result.code_p, result.code_n) == (6, 6)
+
+
+def test_high_rppd_part_clips_from_the_middle_codes():
+    with pytest.raises(TrimError, match=r"clipped reading at codes \(16, 16\), \+501\.3 uA"):
+        trim(Part(5.96, 5.96).measure, start=(16, 16))
+
+
 def test_measure_called_in_two_batches():
     part = Part(7.2, 24.4)
     result = trim(part.measure)
-    assert part.batches == [[(16, 16)], candidates(7, 24)]
+    assert part.batches == [[START], candidates(7, 24)]
     assert part.batches[1] == [(7, 24), (6, 24), (8, 24), (7, 23), (7, 25)]
     assert len(result.readings) == 4 + 4 * 5
-    assert result.readings[:4] == tuple(part.measure([(16, 16)]))
+    assert result.readings[:4] == tuple(part.measure([START]))
 
 
 def test_candidates_stay_within_codes():
@@ -126,7 +140,7 @@ def test_candidates_stay_within_codes():
 # joint solve of both codes
 
 def test_coupling_solved_jointly():
-    readings = Part(7.2, 24.4, coupling=0.027).measure([(16, 16)])
+    readings = Part(7.2, 24.4, coupling=0.027).measure([START])
     joint = propose(readings, coupling=0.027)
     assert (joint.code_p, joint.code_n) == (7, 24)
     assert joint.exact_p == pytest.approx(7.2, abs=1e-6)
@@ -140,8 +154,8 @@ def test_coupling_solved_jointly():
 
 @pytest.mark.parametrize("half", ["p", "n"])
 @pytest.mark.parametrize("group_16, exact, proposed, chosen", [
-    (14.8, NOMINAL_CODE, 16, 15),
-    (17.2, 15.6, 14, 15),
+    (14.8, 15.6, 16, 17),
+    (17.2, 15.55, 16, 15),
 ])
 def test_neighbour_beats_proposal(half, group_16, exact, proposed, chosen):
     groups = (1, 2, 4, 8, group_16)
@@ -183,15 +197,15 @@ def test_no_code_within_tolerance():
 
 def test_sourced_current_moving_out_up():
     readings = first_readings()
-    readings[:2] = [Reading(16, 16, r.current_ua, 2 * r.vref_v - r.out_v, r.vref_v, r.vdd_v) for r in readings[:2]]
-    with pytest.raises(TrimError, match=r"swapped direction at codes \(16, 16\): sourced current of \+501\.3 uA moves OUT up"):
+    readings[:2] = [Reading(*START, r.current_ua, 2 * r.vref_v - r.out_v, r.vref_v, r.vdd_v) for r in readings[:2]]
+    with pytest.raises(TrimError, match=r"swapped direction at codes \(12, 12\): sourced current of \+501\.3 uA moves OUT up"):
         propose(readings)
 
 
 def test_source_and_sink_records_exchanged():
     readings = first_readings()
-    exchanged = [Reading(16, 16, -r.current_ua, r.out_v, r.vref_v, r.vdd_v) for r in readings]
-    with pytest.raises(TrimError, match=r"swapped direction at codes \(16, 16\): sourced current of \+499\.4 uA moves OUT up"):
+    exchanged = [Reading(*START, -r.current_ua, r.out_v, r.vref_v, r.vdd_v) for r in readings]
+    with pytest.raises(TrimError, match=r"swapped direction at codes \(12, 12\): sourced current of \+499\.4 uA moves OUT up"):
         propose(exchanged)
 
 
@@ -199,9 +213,9 @@ def test_source_and_sink_records_exchanged():
 def test_edges_exchanged(low, high, half):
     readings = first_readings()
     one, other = readings[low], readings[high]
-    readings[low] = Reading(16, 16, one.current_ua, other.out_v, one.vref_v, one.vdd_v)
-    readings[high] = Reading(16, 16, other.current_ua, one.out_v, other.vref_v, other.vdd_v)
-    with pytest.raises(TrimError, match=rf"swapped records at codes \(16, 16\): the {half} slope is -"):
+    readings[low] = Reading(*START, one.current_ua, other.out_v, one.vref_v, one.vdd_v)
+    readings[high] = Reading(*START, other.current_ua, one.out_v, other.vref_v, other.vdd_v)
+    with pytest.raises(TrimError, match=rf"swapped records at codes \(12, 12\): the {half} slope is -"):
         propose(readings)
 
 
@@ -210,7 +224,7 @@ def test_edges_exchanged(low, high, half):
 def test_missing_point():
     readings = first_readings()
     del readings[2]
-    with pytest.raises(TrimError, match=r"missing records: no reading at -10 uA for codes \(16, 16\)"):
+    with pytest.raises(TrimError, match=r"missing records: no reading at -10 uA for codes \(12, 12\)"):
         propose(readings)
 
 
@@ -221,8 +235,8 @@ def test_missing_code_pair():
 
 
 def test_missing_start_pair():
-    with pytest.raises(TrimError, match=r"missing records: no readings for codes \(16, 16\)"):
-        trim(Part(drop={(16, 16)}).measure)
+    with pytest.raises(TrimError, match=r"missing records: no readings for codes \(12, 12\)"):
+        trim(Part(drop={START}).measure)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -244,24 +258,24 @@ def test_duplicated_point():
     readings = first_readings()
     copy = readings[1]
     assert propose(readings + [copy]).code_p == 15
-    different = Reading(16, 16, copy.current_ua, copy.out_v + 0.001, copy.vref_v, copy.vdd_v)
-    with pytest.raises(TrimError, match=r"garbled records: two different readings at \+500 uA for codes \(16, 16\)"):
+    different = Reading(*START, copy.current_ua, copy.out_v + 0.001, copy.vref_v, copy.vdd_v)
+    with pytest.raises(TrimError, match=r"garbled records: two different readings at \+500 uA for codes \(12, 12\)"):
         propose(readings + [different])
 
 
 def test_current_at_no_point():
     readings = first_readings()
     stray = readings[0]
-    readings[0] = Reading(16, 16, 120.0, stray.out_v, stray.vref_v, stray.vdd_v)
-    with pytest.raises(TrimError, match=r"garbled reading at codes \(16, 16\): \+120\.00 uA is near none"):
+    readings[0] = Reading(*START, 120.0, stray.out_v, stray.vref_v, stray.vdd_v)
+    with pytest.raises(TrimError, match=r"garbled reading at codes \(12, 12\): \+120\.00 uA is near none"):
         propose(readings)
 
 
 # clipped, out of range and broken parts
 
 @pytest.mark.parametrize("options, message", [
-    ({"code_p": 0.3}, r"codes \(16, 16\), \+501\.3 uA: OUT 0\.470 V lies outside 0\.55 V to 2\.75 V"),
-    ({"code_n": 0.3}, r"codes \(16, 16\), -499\.4 uA: OUT 2\.818 V lies outside 0\.55 V to 2\.75 V"),
+    ({"code_p": 0.3}, r"codes \(12, 12\), \+501\.3 uA: OUT 0\.517 V lies outside 0\.55 V to 2\.75 V"),
+    ({"code_n": 0.3}, r"codes \(12, 12\), -499\.4 uA: OUT 2\.772 V lies outside 0\.55 V to 2\.75 V"),
 ])
 def test_clipped_reading(options, message):
     # A part that needs a code near 0 clips at 500 uA from the start codes.
@@ -278,7 +292,7 @@ def test_code_out_of_range(options, message):
         trim(Part(**options).measure)
 
 
-@pytest.mark.parametrize("code_p, slope", [(70.0, r"1\.3\d+"), (-10.0, r"2\.6\d+")])
+@pytest.mark.parametrize("code_p, slope", [(70.0, r"1\.2\d+"), (-14.0, r"2\.69\d+")])
 def test_slope_far_from_design(code_p, slope):
     part = Part(code_p, high_ua=380.0)
     with pytest.raises(TrimError, match=rf"sourced slope of {slope} kohm .* outside 1\.4 to 2\.6 kohm: wrong range"):
@@ -291,7 +305,7 @@ def test_supply(vdd, accepted):
     if accepted:
         assert trim(part.measure).code_p == 15
     else:
-        with pytest.raises(TrimError, match=rf"supply of {vdd:.3f} V at codes \(16, 16\).* outside 3\.3 V \+-2%"):
+        with pytest.raises(TrimError, match=rf"supply of {vdd:.3f} V at codes \(12, 12\).* outside 3\.3 V \+-2%"):
             trim(part.measure)
 
 
@@ -305,7 +319,7 @@ def run_trim(*names):
 def test_read_records():
     readings = read_records(CASES / "first.csv")
     assert len(readings) == 4
-    assert readings[1] == Reading(16, 16, 501.3, 0.557916, 1.65, 3.3)
+    assert readings[1] == Reading(12, 12, 501.3, 0.600743, 1.65, 3.3)
 
 
 def test_command_proposes_codes():
@@ -325,14 +339,15 @@ def test_command_chooses_codes():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("garbled_text.csv", r"garbled_text.csv line 4: garbled reading .*: out_v is not a number"),
-    ("garbled_fields.csv", r"garbled_fields.csv line 3: garbled reading .*: 5 fields, expected 6"),
-    ("garbled_nan.csv", r"garbled_nan.csv line 5: garbled reading .*: current_ua is not finite"),
-    ("duplicated.csv", r"two different readings at -500 uA for codes \(16, 16\)"),
-    ("missing_point.csv", r"missing records: no reading at \+500 uA for codes \(16, 16\)"),
-    ("swapped.csv", r"swapped direction at codes \(16, 16\): sourced current"),
-    ("clipped.csv", r"clipped reading at codes \(16, 16\), -499\.4 uA"),
+    ("garbled_text.csv", r"garbled_text.csv line 5: garbled reading .*: out_v is not a number"),
+    ("garbled_fields.csv", r"garbled_fields.csv line 4: garbled reading .*: 5 fields, expected 6"),
+    ("garbled_nan.csv", r"garbled_nan.csv line 6: garbled reading .*: current_ua is not finite"),
+    ("duplicated.csv", r"two different readings at -500 uA for codes \(12, 12\)"),
+    ("missing_point.csv", r"missing records: no reading at \+500 uA for codes \(12, 12\)"),
+    ("swapped.csv", r"swapped direction at codes \(12, 12\): sourced current"),
+    ("clipped.csv", r"clipped reading at codes \(12, 12\), -499\.4 uA"),
     ("empty.csv", r"missing records: .*empty.csv holds no readings"),
+    ("other_start.csv", r"first records must be taken at the start codes \(12, 12\), not at \(16, 16\)"),
 ])
 def test_command_rejects(name, message):
     run = run_trim(name)
