@@ -38,10 +38,16 @@ ac dec 20 1k 1meg
 let transfer = abs(v(out) - v(vref))/$transimpedance
 meas ac transfer_max max transfer from=1e3 to=1e6
 
+* Ripple of the true cell current, which the readout shows only through its own pole
+let cell = abs(vtrue#branch)
+meas ac cell_max max cell from=1e3 to=1e6
+
 * Figures
 let transfer_ua_per_v = transfer_max*1e6
 let transimpedance_kohm = $transimpedance/1e3
+let cell_ua_per_v = cell_max*1e6
 echo "transfer_ua_per_v = $&transfer_ua_per_v"
+echo "cell_ua_per_v = $&cell_ua_per_v"
 echo "transimpedance_kohm = $&transimpedance_kohm"
 .endc
 .end

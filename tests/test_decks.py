@@ -40,6 +40,14 @@ def test_supply_transfer_known_answer(tmp_path, vcell):
     assert values["transfer_ua_per_v"] == pytest.approx(0.02 / 1830 * 1e6, rel=1e-2)
 
 
+# With RE moved by 0.161 V/V of supply ripple, the cell current follows through
+# the 300 ohm and the 10 ohm return once Cdl shorts Rct, up to 1 MHz.
+@pytest.mark.parametrize("coupling, expected", [("0", 0.0), ("0.161", 0.161 / 310 * 1e6)])
+def test_cell_ripple_known_answer(tmp_path, coupling, expected):
+    values = run_deck(tmp_path, "psr", f"vcell=0.0 cell_coupling={coupling}")
+    assert values["cell_ua_per_v"] == pytest.approx(expected, rel=1e-2, abs=1e-3)
+
+
 def test_noise_divides_by_the_measured_transimpedance(tmp_path):
     values = run_deck(tmp_path, "noise", "vcell=0.0")
     output = math.sqrt(4 * BOLTZMANN * 300.15 * 1e6 * 999)
