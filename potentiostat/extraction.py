@@ -1,0 +1,174 @@
+"""Merged extraction of a drawn array"""
+
+import re
+from collections import Counter, defaultdict
+from dataclasses import dataclass
+
+MOS_MODELS = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos")
+AREA_KEYS = ("ad", "pd", "as", "ps")
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+VALUE = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
+
+
+class ExtractionError(ValueError):
+    """A flat netlist that cannot be merged"""
+
+
+@dataclass(frozen=True)
+class Device:
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    width: float
+    length: float
+    areas: tuple
+
+
+def number(text, where):
+    match = VALUE.match(text)
+    if not match:
+        raise ExtractionError(f"{where}: '{text}' is not a value")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def parse(text):
+    """Devices, capacitors and the subcircuit name of Magic's flat netlist."""
+    devices, capacitors, name = [], [], None
+    for number_line, line in enumerate(text.splitlines(), 1):
+        where = f"line {number_line}"
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0][0].upper()
+
+        # Subcircuit frame
+        if fields[0].lower() == ".subckt":
+            if name is not None or len(fields) < 2:
+                raise ExtractionError(f"{where}: a second or empty .subckt")
+            name = fields[1]
+        elif fields[0].lower() in (".ends", ".end"):
+            continue
+
+        # Transistors
+        elif head == "X":
+            if len(fields) < 6 or fields[5] not in MOS_MODELS:
+                raise ExtractionError(f"{where}: '{line.strip()}' is no transistor of the kit")
+            values = {}
+            for field in fields[6:]:
+                key, _, value = field.partition("=")
+                values[key.lower()] = number(value, where)
+            if "w" not in values or "l" not in values:
+                raise ExtractionError(f"{where}: a transistor without w or l")
+            if "m" in values and values["m"] != 1:
+                raise ExtractionError(f"{where}: a transistor with m={values['m']}, which Magic does not write")
+            areas = tuple(values.get(key, 0.0) for key in AREA_KEYS)
+            devices.append(Device(*fields[1:6], values["w"], values["l"], areas))
+
+        # Wiring capacitance
+        elif head == "C":
+            if len(fields) != 4:
+                raise ExtractionError(f"{where}: '{line.strip()}' is no two-terminal capacitor")
+            capacitors.append((fields[1], fields[2], number(fields[3], where)))
+        else:
+            raise ExtractionError(f"{where}: '{line.strip()}' is neither a transistor nor a capacitor")
+    if name is None:
+        raise ExtractionError("no .subckt in the flat netlist")
+    if not devices:
+        raise ExtractionError("no transistors in the flat netlist")
+    return name, devices, capacitors
+
+
+def merge(devices):
+    """Parallel devices (same gate, bulk, drain and source pair, model, w and l) as (device, count)."""
+    groups = defaultdict(list)
+    for device in devices:
+        ends = tuple(sorted((device.drain, device.source)))
+        key = (device.model, device.gate, device.bulk, ends, round(device.width * 1e9), round(device.length * 1e9))
+        groups[key].append(device)
+    merged = []
+    for members in groups.values():
+        first = members[0]
+
+        # Average the junctions with every member turned the first one's way
+        turned = [member.areas if member.drain == first.drain else member.areas[2:] + member.areas[:2]
+                  for member in members]
+        areas = tuple(sum(each[index] for each in turned) / len(members) for index in range(len(AREA_KEYS)))
+        merged.append((Device(first.drain, first.gate, first.source, first.bulk, first.model,
+                              first.width, first.length, areas), len(members)))
+    return merged
+
+
+def sum_capacitors(capacitors):
+    """Capacitance between each pair of distinct nets, in farads."""
+    totals = Counter()
+    for one, other, farads in capacitors:
+        if one != other:
+            totals[tuple(sorted((one, other)))] += farads
+    return totals
+
+
+def rename(nets, ports, substrate):
+    """Port names kept, the substrate joined to its port, other nets given plain names."""
+    names, count = {}, 0
+    for net in sorted(nets):
+        if net in ports:
+            names[net] = net
+        elif net == "sub":
+            if substrate is None:
+                raise ExtractionError("the substrate is not tied to a port")
+            names[net] = substrate
+        elif NAME.match(net) and net.lower() not in {port.lower() for port in ports}:
+            names[net] = net
+        else:
+            count += 1
+            names[net] = f"net{count}"
+    return names
+
+
+def write(cell, ports, devices, capacitors, substrate=None, generator="scripts/extract_merged.py"):
+    """Netlist of the cell with merged devices and summed capacitors."""
+    merged = merge(devices)
+    totals = sum_capacitors(capacitors)
+    nets = {net for device, _ in merged for net in (device.drain, device.gate, device.source, device.bulk)}
+    nets |= {net for pair in totals for net in pair}
+    names = rename(nets, ports, substrate)
+    missing = [port for port in ports if port not in names.values()]
+    if missing:
+        raise ExtractionError(f"ports {', '.join(missing)} are on no extracted net")
+
+    lines = [f"* {cell}, Magic's flat extraction with parallel units merged, written by {generator}",
+             f".subckt {cell} {' '.join(ports)}"]
+
+    # Merged devices
+    for index, (device, count) in enumerate(sorted(merged, key=lambda item: -item[1]), 1):
+        areas = " ".join(f"{key}={value:.6g}" for key, value in zip(AREA_KEYS, device.areas))
+        terminals = " ".join(names[net] for net in (device.drain, device.gate, device.source, device.bulk))
+        lines.append(f"xm{index} {terminals} {device.model} w={device.width:.6g} l={device.length:.6g} {areas} m={count}")
+
+    # Wiring capacitance
+    index = 0
+    for (one, other), farads in sorted(totals.items()):
+        if names[one] == names[other]:
+            continue
+        index += 1
+        lines.append(f"cw{index} {names[one]} {names[other]} {farads:.6g}")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n", merged, sum(totals.values())
+
+
+def schematic_ports(text, cell):
+    """Port names of the cell's .subckt line, with its continuation lines."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            ports = fields[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise ExtractionError(f"no .subckt {cell} in the schematic")

@@ -1,0 +1,83 @@
+"""Merged extraction of a drawn mirror"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from potentiostat.extraction import ExtractionError, parse, schematic_ports, write
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Magic's flat capacitance extraction, as for LVS
+MAGIC = """drc off
+gds read {gds}
+if {{[cellname list exists {cell}] eq 0}} {{ error "no cell {cell} in {gds}" }}
+load {cell}
+select top cell
+expand
+flatten flat_{cell}
+load flat_{cell}
+select top cell
+extract do local
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o flat.spice
+quit -noprompt
+"""
+
+
+def extract(cell, gds, folder):
+    """Run Magic on the GDS in folder and return its flat netlist."""
+    rcfile = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
+    if not rcfile.exists():
+        raise ExtractionError(f"no Magic set-up at {rcfile}")
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "extract.tcl"
+    script.write_text(MAGIC.format(gds=gds.resolve(), cell=cell))
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
+        cwd=folder, capture_output=True, text=True, timeout=1800,
+    )
+    (folder / "extract.log").write_text(result.stdout + result.stderr)
+    netlist = folder / "flat.spice"
+    if result.returncode != 0 or not netlist.exists():
+        raise ExtractionError(f"Magic failed on {gds}, see {folder / 'extract.log'}")
+    return netlist.read_text()
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        print("usage: extract_merged.py CELL LAYOUT.gds OUT.spice", file=sys.stderr)
+        return 2
+    cell, gds, output = arguments[0], Path(arguments[1]), Path(arguments[2])
+    try:
+        if not gds.exists():
+            raise ExtractionError(f"no layout at {gds}")
+        ports = schematic_ports((ROOT / "spice" / f"{cell}.spice").read_text(), cell)
+
+        # Extract flat, then merge each group's parallel units
+        print(f"extracting {cell} from {gds}", flush=True)
+        text = extract(cell, gds, ROOT / "build/work/extract" / cell)
+        name, devices, capacitors = parse(text)
+        netlist, merged, farads = write(cell, ports, devices, capacitors, substrate="VSS")
+    except (ExtractionError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"extraction failed: {error}", file=sys.stderr)
+        return 1
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(netlist)
+    for device, count in sorted(merged, key=lambda item: -item[1]):
+        print(f"  {device.model} w={device.width * 1e6:.3g}u l={device.length * 1e6:.3g}u m={count}: "
+              f"{device.drain} {device.gate} {device.source}")
+    print(f"{cell}: {len(devices)} devices merged into {len(merged)}, {farads * 1e12:.3f} pF of wiring, "
+          f"written to {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,99 @@
+"""Merged extraction tests"""
+
+from pathlib import Path
+
+import pytest
+
+from potentiostat.extraction import ExtractionError, parse, schematic_ports, write
+
+CASES = Path(__file__).resolve().parent / "cases"
+PORTS = ["VDD", "VSS", "GP", "VCASP", "OUT", "SUM"]
+
+
+def merged_case():
+    name, devices, capacitors = parse((CASES / "flat_array.spice").read_text())
+    text, merged, farads = write("array", PORTS, devices, capacitors, substrate="VSS")
+    print(text)
+    return name, devices, text, merged, farads
+
+
+# merging
+
+def test_parallel_units_merge_in_either_orientation():
+    name, devices, text, merged, farads = merged_case()
+    assert name == "flat_array"
+    assert len(devices) == 6
+    counts = sorted(count for _, count in merged)
+    assert counts == [1, 1, 1, 3]
+    assert "xm1 OUT GP VDD VDD sg13_hv_pmos w=1.5e-06 l=1e-05 ad=4.1e-13 pd=3.01333e-06 as=4.43333e-13 ps=3.34667e-06" in text
+    assert text.count(" m=3\n") == 1
+
+
+def test_other_length_and_other_drain_stay_apart():
+    _, _, text, merged, _ = merged_case()
+    lengths = sorted(round(device.length * 1e6) for device, _ in merged)
+    assert lengths == [1, 5, 10, 10]
+    assert "net1 GP VDD VDD sg13_hv_pmos" in text and "SUM VCASP net1 VDD" in text
+
+
+def test_capacitors_summed_in_both_orders():
+    _, _, text, _, farads = merged_case()
+    assert "cw1 GP VDD 4e-15" in text
+    assert farads == pytest.approx(2.5e-15 + 1.5e-15 + 0.2e-15 + 0.03e-12, rel=1e-12)
+    assert "a_10_20#" not in text and "net1 net1" not in text
+
+
+def test_substrate_joins_its_port():
+    _, _, text, _, _ = merged_case()
+    assert "OUT VSS 2e-16" in text
+    assert " sub " not in text
+
+
+def test_inner_names_made_plain():
+    _, _, text, _, _ = merged_case()
+    assert "u1.S" not in text
+    assert "SUM net2 3e-14" in text
+
+
+# refused inputs
+
+@pytest.mark.parametrize("line, message", [
+    ("X9 A B C D sg13_hv_pmos w=1.5u", "without w or l"),
+    ("X9 A B C D sg13_hv_pmos w=1.5u l=1u m=2", "with m=2"),
+    ("X9 A B C D nfet w=1u l=1u", "no transistor of the kit"),
+    ("R1 A B 100", "neither a transistor nor a capacitor"),
+    ("C9 A B", "no two-terminal capacitor"),
+    ("C9 A B 2x", "'2x' is not a value"),
+])
+def test_garbled_lines_refused(line, message):
+    text = (CASES / "flat_array.spice").read_text().replace(".ends", f"{line}\n.ends")
+    with pytest.raises(ExtractionError, match=message):
+        parse(text)
+
+
+def test_empty_netlist_refused():
+    with pytest.raises(ExtractionError, match="no .subckt"):
+        parse("* nothing\n")
+    with pytest.raises(ExtractionError, match="no transistors"):
+        parse(".subckt empty\n.ends\n")
+
+
+def test_missing_port_refused():
+    _, devices, capacitors = parse((CASES / "flat_array.spice").read_text())
+    with pytest.raises(ExtractionError, match="ports TRIM_P0 are on no extracted net"):
+        write("array", PORTS + ["TRIM_P0"], devices, capacitors, substrate="VSS")
+
+
+def test_floating_substrate_refused():
+    _, devices, capacitors = parse((CASES / "flat_array.spice").read_text())
+    with pytest.raises(ExtractionError, match="substrate is not tied"):
+        write("array", PORTS, devices, capacitors)
+
+
+# schematic ports
+
+def test_ports_read_across_continuation_lines():
+    text = ".subckt other A B\n.ends\n.subckt mirror VDD VSS\n+ GP CE\n+ SUM\nx1 a b c\n.ends\n"
+    assert schematic_ports(text, "mirror") == ["VDD", "VSS", "GP", "CE", "SUM"]
+    with pytest.raises(ExtractionError, match="no .subckt missing"):
+        schematic_ports(text, "missing")
