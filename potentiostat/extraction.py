@@ -129,8 +129,9 @@ def rename(nets, ports, substrate):
 
 
 def write(cell, ports, devices, capacitors, substrate=None, generator="scripts/extract_merged.py"):
-    """Netlist of the cell with merged devices and summed capacitors."""
-    merged = merge(devices)
+    """Netlist of the cell with merged devices and summed capacitors; dummies with every terminal on one net are left out."""
+    merged = [(device, count) for device, count in merge(devices)
+              if len({device.drain, device.gate, device.source, device.bulk}) > 1]
     totals = sum_capacitors(capacitors)
     nets = {net for device, _ in merged for net in (device.drain, device.gate, device.source, device.bulk)}
     nets |= {net for pair in totals for net in pair}

@@ -74,8 +74,9 @@ def main(arguments):
     for device, count in sorted(merged, key=lambda item: -item[1]):
         print(f"  {device.model} w={device.width * 1e6:.3g}u l={device.length * 1e6:.3g}u m={count}: "
               f"{device.drain} {device.gate} {device.source}")
-    print(f"{cell}: {len(devices)} devices merged into {len(merged)}, {farads * 1e12:.3f} pF of wiring, "
-          f"written to {output}")
+    dummies = len(devices) - sum(count for _, count in merged)
+    print(f"{cell}: {len(devices)} devices, {dummies} shorted dummies left out, the rest merged into {len(merged)}, "
+          f"{farads * 1e12:.3f} pF of wiring, written to {output}")
     return 0
 
 

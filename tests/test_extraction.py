@@ -22,11 +22,17 @@ def merged_case():
 def test_parallel_units_merge_in_either_orientation():
     name, devices, text, merged, farads = merged_case()
     assert name == "flat_array"
-    assert len(devices) == 6
+    assert len(devices) == 8
     counts = sorted(count for _, count in merged)
     assert counts == [1, 1, 1, 3]
     assert "xm1 OUT GP VDD VDD sg13_hv_pmos w=1.5e-06 l=1e-05 ad=4.1e-13 pd=3.01333e-06 as=4.43333e-13 ps=3.34667e-06" in text
     assert text.count(" m=3\n") == 1
+
+
+def test_shorted_dummies_left_out():
+    _, _, text, merged, _ = merged_case()
+    assert "VDD VDD VDD VDD" not in text
+    assert sum(count for _, count in merged) == 6
 
 
 def test_other_length_and_other_drain_stay_apart():

@@ -6,6 +6,8 @@ X2 OUT GP VDD VDD sg13_hv_pmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5u l=10u
 X3 a_10_20# GP VDD VDD sg13_hv_pmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5u l=10u
 X4 SUM VCASP a_10_20# VDD sg13_hv_pmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5u l=1u
 X5 OUT GP VDD VDD sg13_hv_pmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5u l=5u
+X6 VDD VDD VDD VDD sg13_hv_pmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5u l=10u
+X7 VDD VDD VDD VDD sg13_hv_pmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5u l=10u
 C0 GP VDD 2.5f
 C1 VDD GP 1.5f
 C2 OUT sub 0.2f $ **FLOATING
