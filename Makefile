@@ -8,7 +8,7 @@ BLOCK_BENCHES := bias_op bias_startup readout_dc readout_loop readout_noise read
 CROSSINGS := slow_hot_low,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 MACRO_BENCHES := gain cv re_track trim_sweep
 
-.PHONY: all voltammogram test unit signoff blocks crossings clean
+.PHONY: all voltammogram test unit signoff blocks crossings carry clean
 
 all: voltammogram
 
@@ -23,7 +23,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: extracted
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -44,3 +44,35 @@ crossings:
 
 clean:
 	rm -rf build
+
+# Mirror layouts from the kit's generators, and their plots
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+MIRROR_HALVES := pmos nmos
+
+.PHONY: layout layout-plots extracted
+
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@for half in $(MIRROR_HALVES); do \
+	  rm -f build/gds/$${half}_mirror.gds; \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mirror.tcl $$half </dev/null || exit 1; \
+	  test -f build/gds/$${half}_mirror.gds || { echo "$${half}_mirror: no GDS written"; exit 1; }; \
+	done
+
+layout-plots: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
+
+# Merged extractions that sign-off simulates
+extracted: layout
+	@for half in $(MIRROR_HALVES); do \
+	  $(PYTHON) scripts/extract_merged.py $${half}_mirror build/gds/$${half}_mirror.gds build/extracted/$${half}_mirror.spice || exit 1; \
+	done
+
+# Trim step spread over 30 mismatch samples on the extracted mirrors, outside CI
+carry: extracted
+	@for half in $(MIRROR_HALVES); do \
+	  $(SIGNOFF) sim signoff/$${half}_mirror.toml copy_ratio --corner tt --samples 30 --out build/carry/$$half || exit 1; \
+	  $(PYTHON) scripts/carry_spread.py build/carry/$$half/spec/copy_ratio 30 $${half}_mirror || exit 1; \
+	done

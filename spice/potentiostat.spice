@@ -21,14 +21,15 @@ xpmos    VDD VSS gp vcasp CE sum TRIM_P0 TRIM_P1 TRIM_P2 TRIM_P3 TRIM_P4 pmos_mi
 xnmos    VDD VSS gn vcasn CE sum TRIM_N0 TRIM_N1 TRIM_N2 TRIM_N3 TRIM_N4 nmos_mirror
 xreadout VDD VSS VREF sum OUT FB ib_readout readout_amp
 
-* Estimated wire loads
-* The mirror nets run the length of the 2030-unit arrays; the rest are short.
-xwire_gp    gp         VDD cparasitic c=400f
-xwire_gn    gn         VSS cparasitic c=400f
-xwire_ce    CE         VSS cparasitic c=300f
-xwire_sum   sum        VSS cparasitic c=200f
-xwire_vcasp vcasp      VDD cparasitic c=300f
-xwire_vcasn vcasn      VSS cparasitic c=300f
+* Estimated wire loads between blocks
+* The mirrors' own wiring is in their extraction. CE and SUM run between the
+* two 280 um mirrors and on to the pad and the readout amplifier.
+xwire_gp    gp         VDD cparasitic c=50f
+xwire_gn    gn         VSS cparasitic c=50f
+xwire_ce    CE         VSS cparasitic c=150f
+xwire_sum   sum        VSS cparasitic c=100f
+xwire_vcasp vcasp      VDD cparasitic c=50f
+xwire_vcasn vcasn      VSS cparasitic c=50f
 xwire_re    RE         VSS cparasitic c=50f
 xwire_vset  VSET       VSS cparasitic c=50f
 xwire_out   OUT        VSS cparasitic c=100f
