@@ -153,7 +153,8 @@ proc cascode_cell {nf} {
 }
 
 # Cascode rows, bottom up: group and fingers
-set cascode_rows {0 1 1 2 2 4 3 8 4 16}
+set cascode_rows {}
+foreach letter {0 1 2 3 4} {lappend cascode_rows $letter [dict get $group_sizes $letter]}
 set fixed [dict get $group_sizes F]
 while {$fixed > 0} {
     set nf [expr {min(20, $fixed)}]
