@@ -146,6 +146,14 @@ above the 0.45 V swing limit, so the trim rejected it as clipped. The gain
 and cv benches start the trim at codes 12 and 12, where such a part reads
 0.59 V.
 
+**The trim module still started at codes 16 and 16.** After that fix the
+benches started at (12, 12), but the module's default and the instructions
+to the tester still named (16, 16), so a tester following them would reject
+high-rppd parts. The module now holds the one start pair (12, 12) that the
+benches also take, and the command line rejects first records taken at any
+other codes. A test trims a part whose rppd is 10% high from the documented
+start, and shows the same part clipping from (16, 16).
+
 **Operating points failed at slow_cold.** Some operating points of the whole
 macro at ss, 0 C and 3.0 V converged only through ngspice's transient
 fallback, to wrong states (a trim_sweep step of 94%, a gain run that read
@@ -166,6 +174,110 @@ ratios into the first operating point's plot by name.
 save list kept the noise vectors from being written. The bench now sets the
 AC value with alter, saves nothing, and reads the integrated plot that the
 noise analysis leaves current.
+
+Drawn mirrors
+-------------
+
+Both mirrors are drawn by layout/mirror.tcl from the kit's generator devices:
+a 21 by 115 array of 1.5 um by 10 um units on an 11 um by 2.3 um pitch, 2147
+active units inside a ring of 268 dummies, with the cascodes in an array of
+their own beside it and the five unit switches below. Each cell is 278 um by
+316 um. Every group has its centroid at the array's centre, which the script
+prints as it runs, and a tap row every 13 unit rows keeps every device within
+about 17 um of a tie.
+
+**Source drop at 500 uA.** Capacitance-only extraction shows no IR drop, so
+the drop was calculated by hand. The source rail is a metal2 track on every
+column (5.1 um), a metal3 strap on every row (1.6 um on a 2.3 um pitch), a
+metal4 strap on every column (9.9 um on 11 um) and nine metal5 bands of
+29.9 um, joined by a 10 um metal5 spine on the west edge with the pin at its
+middle. Metal2 to metal5 are 88 mohm/square typical and 103 mohm/square at
+the high corner (the kit's Magic extraction rules).
+
+* East to west, bands and row straps in parallel give 0.054 ohm/square over
+  0.81 squares (231 um across, 285 um tall), 44 mohm. With the load spread
+  evenly and the feed on the west edge, the far edge sits 11 uV low at
+  500 uA.
+* North to south, column straps and rail tracks give 0.065 ohm/square over
+  0.62 squares for each half, 40 mohm, so the top and bottom edges sit 5 uV
+  low with 250 uA in each half.
+* The linear part of either profile cancels in every point-symmetric group,
+  so only the curvature is left. Against the output group's mean source
+  potential the groups differ by +0.04 uV (fixed copy), -2.55 uV (bit 0),
+  +0.63 uV, +1.10 uV, -0.04 uV and -0.18 uV (bits 1 to 4).
+* The unit's gm/ID at 0.25 uA is 5.5 /V (PMOS, tt, 27 C) and 8.6 /V (NMOS),
+  from an operating point of the unit. The worst single group, bit 0, moves
+  its own current by 0.0014% (PMOS) and 0.0022% (NMOS), and the whole copy,
+  weighted by current, by under 0.0001% at codes 0, 16 and 31. At the high
+  corner's sheet resistance every figure grows by 17%, still far under the
+  0.1% aim.
+
+A resistor mesh of the drawn straps in ngspice (9 ohm a via cut, scratch
+only) gave unit source potentials within 16 uV of each other and group means
+within 0.62 uV of the output group's, or 1.4 uV with the feed at the end of
+the spine.
+
+**Signoff's extraction of the mirrors is too slow to simulate.** Magic's flat
+netlist has 4,587 devices a mirror, every finger its own device. The project
+therefore signs off on its own extraction (scripts/extract_merged.py): the
+same flat Magic extraction, with the parallel units of each group merged
+into one instance with m=N, the capacitance between each pair of nets summed
+and the shorted dummies left out. It gives 39 devices and 13.7 pF (PMOS) and
+13.4 pF (NMOS) of wiring, of which 8.1 pF lie between GP and VDD in the
+PMOS half, against the 0.4 pF that the schematic's estimate gave GP.
+
+**The merged extraction carried the dummies as one device.** The 268 dummies,
+with every terminal on the source rail, merged into a single device of m=268.
+It did nothing in simulation but was no device of the schematic, so devices
+with every terminal on one net are now left out, as LVS drops them.
+
+**The bit cascodes kept their finger counts when a bit changed.** The layout
+script listed the cascode rows of the trim bits as literal finger counts
+apart from the group sizes that the map is checked against. A bit drawn with
+fewer units then kept its full cascode, and the extraction failed the
+comparison with the schematic (found by the planted trim-bit fault). The
+cascode rows are now taken from the group sizes.
+
+**The bench neighbours held the mirror's row open.** Listing bias_generator
+and readout_amp as cells of the mirror's configuration, so that the
+copy-ratio bench could use them, made the row wait for their layout too. The
+bench now includes both as plain subcircuits, and the configuration lists
+the mirror alone.
+
+**Trim step over mismatch.** The copy_ratio bench of each extracted mirror
+was run with 30 mismatch samples at tt (``make carry``). The largest step of
+each sample, as a share of 1:20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror
+     - Mean
+     - Sigma
+     - Largest
+     - Samples over 1%
+     - Code 0, worst
+     - Code 31, worst
+   * - pmos_mirror
+     - 1.024%
+     - 0.026%
+     - 1.108%
+     - 25 of 30
+     - -14.66%
+     - +14.41%
+   * - nmos_mirror
+     - 1.067%
+     - 0.063%
+     - 1.250%
+     - 29 of 30
+     - -14.42%
+     - +14.25%
+
+The drawn weights give 0.985% (both mirrors, every corner), so most parts
+have one step over 1% and a range a little under +-15% once the fixed copy's
+mismatch shifts the whole span. The trim absorbs both: the procedure measures
+the chosen code and its neighbours and keeps the nearest, and the gain rows
+with 10 samples at every corner carry this mismatch.
 
 Crossings
 ---------
