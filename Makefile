@@ -35,12 +35,14 @@ blocks:
 	  $(SIGNOFF) sim design/blocks.toml $$bench --corner tt || exit 1; \
 	done
 
-# Crossings outside sign-off, recorded in doc/design_notes.rst
-crossings:
+# Crossings outside sign-off, with the extracted mirrors and 5 mismatch
+# samples, recorded in doc/design_notes.rst
+crossings: extracted
 	$(SIGNOFF) sim design/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
-	$(SIGNOFF) sim design/crossings.toml $(MACRO_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/macro
-	$(SIGNOFF) sim design/crossings.toml loop --corner $(CROSSINGS) --samples 0 --at vcell=-0.8,0.0,0.8 --at cdl=100n,1u --out build/crossings/loop
-	$(SIGNOFF) sim design/crossings.toml psr --corner $(CROSSINGS) --samples 0 --at vcell=-0.8,0.0,0.8 --out build/crossings/psr
+	$(SIGNOFF) sim design/crossings.toml $(MACRO_BENCHES) --corner $(CROSSINGS) --samples 5 --out build/crossings/macro
+	$(SIGNOFF) sim design/crossings.toml loop --corner $(CROSSINGS) --samples 5 --at vcell=-0.8,-0.35,0.0,0.8 --at cdl=100n,1u --out build/crossings/loop
+	$(SIGNOFF) sim design/crossings.toml psr --corner $(CROSSINGS) --samples 5 --at vcell=-0.8,0.0,0.8 --out build/crossings/psr
+	$(SIGNOFF) sim design/crossings.toml noise --corner $(CROSSINGS) --samples 5 --at vcell=-0.8,0.0,0.8 --at cdl=100n,1u --out build/crossings/noise
 
 clean:
 	rm -rf build

@@ -15,7 +15,9 @@ set numdgt=10
 save vdd xdut.xcore.xbias.degeneration
 
 * Ramp from all nodes at 0 V, with every block as the generator's load
-let max_step = stop_time/20000
+* A step of a hundred-thousandth of the run follows the core's snap at
+* slow_cold; at a twenty-thousandth the run stopped there with the extracted mirrors.
+let max_step = stop_time/100000
 tran $&max_step $&stop_time 0 $&max_step uic
 let points = length(v(vdd))
 let vdd_end = v(vdd)[points-1]

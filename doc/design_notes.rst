@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause
-and the fix now in the circuit or bench. Figures are from the named bench at
-the named corner, on the schematic. The crossing runs close the file.
+Each entry is a failure met while the macro was designed and drawn, with its
+cause and the fix now in the circuit, layout or bench. Figures are from the
+named bench at the named corner, on the schematic unless an entry names the
+extracted mirrors. The crossing runs close the file.
 
 Control amplifier and mirrors
 -----------------------------
@@ -37,14 +38,15 @@ it real cell current from 33 uV rms of noise at RE. The bottom current sources
 (49%), the top mirror (32%), the NMOS input pair (12%) and the tail switch
 (7%) made it. In strong inversion a current source's flicker referred to the
 input grows as I/L², so the sources and the mirror now have L = 10 um, the
-input pairs are 80u/8u (NMOS) and 80u/6u (PMOS), and the tail switch stays
-off at mid-supply. The noise at zero current fell to 4 nA to 8 nA.
+input pairs are 80u/8u (NMOS) and 80u/6u (PMOS), and the tail switch was
+meant to stay off at mid-supply (it did not, see the entry on its bias
+below). The noise at zero current fell to 4 nA to 8 nA.
 
 **Copy flicker noise at full current.** After that fix the row was still
 missed at +-500 uA, with 15.5 nA at slow_cold. The copy devices' flicker,
 which the readout sees 20 times over, made 60% to 85% of it. Referred to the
 cell it goes as I/L² of the unit, so both units went from 3 um (PMOS) and
-6 um (NMOS) to 10 um, the kit's longest. The worst case is now 9.7 nA at
+6 um (NMOS) to 10 um, the kit's longest. The worst case was then 9.7 nA at
 fast_hot, 500 uA sourced, where the tail switch is on and adds its own noise.
 
 **Phase margin fell to 45 degrees at 500 uA sunk.** When the NMOS output sinks
@@ -53,7 +55,8 @@ that the summing circuit puts on GP reaches GN only through the class-AB PMOS.
 That device's gm and the capacitance on GP make a pole near the crossover
 (loop bench, tt, Cdl 100 nF). Doubling the class-AB current raised the margin
 but added noise at zero current. A 10 pF capacitor from GP to GN carries the
-signal across instead, for 53.6 degrees at tt and fast_hot. With 22 pF the
+signal across instead, for 53.6 degrees at tt and fast_hot (since raised by
+the tail switch fix below). With 22 pF the
 supply transfer at 500 uA sunk rose from 19 uA/V to 29 uA/V, because GN
 then follows the ripple on GP.
 
@@ -63,6 +66,66 @@ tried, to take the switch's flicker noise out. The resistors joined the two
 folding nodes through 40 kohm, which shunted the cascodes' source impedance,
 so the first stage lost most of its gain and the class-AB bias noise reached
 the cell (15.7 nA at fast_hot). The two switch halves are back.
+
+**The tail switch was on over most of the input range.** Its gate sat two
+diode drops, about 2.8 V, below VDD, so the switch conducted whenever the
+PMOS pair's tail rose above about VDD - 1.9 V. At tt and mid-supply the PMOS
+pair kept only 0.41 uA of its 7.5 uA, and at slow_cold it was off above
+VSET = 1.4 V. The switch's noise went straight into the folding nodes (22% of
+the noise at fast_hot, 500 uA sourced), and while sinking most of the signal
+reached GN only through GP and the class-AB PMOS (49.5 degrees at slow_cold,
+Cdl 100 nF, vcell -0.35 V). The switch gate now sits 0.6 V below a replica
+of the tail's gate, the halves are 200u/10u with 20 kohm of rppd in each
+source and share the PMOS pair's well, bulk at the tail. In a VSET sweep at
+every corner and crossing the tail current holds within 0.5% and the switch
+takes over only as the tail nears saturation. This alone took the noise at
+fast_hot, Cdl 1 uF, +0.8 V from 9.65 nA to 8.41 nA, and the margin at
+slow_cold, -0.35 V, from 49.5 to 56.3 degrees.
+
+**Noise at the top of the input range came from the NMOS pair alone.** With
+the switch mended, slow_hot_low (ss, 3.0 V, 85 C, wcs), Cdl 1 uF, +0.8 V still
+read 9.06 nA: bottom sources 27%, NMOS pair 23%, top mirror 12%, copy devices
+31%. The NMOS pair works alone there, so its tail went from 15 uA to 25 uA,
+the pair from 80u to 160u (L = 8 um) and the top mirror from 100u to 150u.
+The worst case is now 7.59 nA at the corners and 7.86 nA at the crossings.
+78% of the noise power at that point is the NMOS mirror's own (output, fixed
+copy and bit 4), a floor of about 6.7 nA that only the mirrors could lower.
+
+**The larger NMOS tail cost phase margin while sinking.** While sinking, the
+NMOS pair's whole signal and half the PMOS pair's arrive at GP and reach GN
+only through the class-AB PMOS, whose gm against about 100 pF on GP puts a
+pole-zero pair near the crossover. The 25 uA NMOS tail made it worse
+(49.7 degrees at fast_hot, -0.8 V). The PMOS tail went from 15 uA to 30 uA,
+the pair to 160u/6u and the bottom sources to 70u (20 uA), so more of the
+signal reaches GN directly. The lowest margin of both rows is now 59.5
+degrees. A 15 pF or 22 pF bypass gave 54.9 or 60.7 degrees but 31.3 or
+36.6 uA/V of supply transfer at 500 uA sunk, a doubled class-AB current gave
+46.8 degrees, and no bypass 45.9 degrees.
+
+**Indirect Miller compensation lowered the margins.** A cap_cmim from CE into
+the sources of the cascodes that drive GP and GN (the folded cascode's
+low-impedance nodes) was built at 2, 5 and 10 pF a side on the final
+circuit. It lowered the phase margin at every point (at tt, Cdl 100 nF,
+-0.8 V: 60.8, 59.4, 57.7 and 55.7 degrees for none, 2, 5 and 10 pF) and the
+crossover by 4% to 15%, moved the supply transfer by -1.8 to +1.2 uA/V
+(fast_hot: 19.4 to 17.7 uA/V at -0.8 V, 17.7 to 18.9 uA/V at +0.8 V), raised
+the cell current's own ripple at +0.8 V from 188-262 to 323-444 uA/V at
+10 pF, and left noise and RE tracking unchanged to three digits. The stage
+from the gates to CE drives a 510 ohm to 1.8 kohm cell, so its gain is only
+about 0.3 to 5: the capacitor is multiplied little and mostly adds to the
+gate load, there is no output pole to split (CE's pole lies above 10 MHz),
+and the lag at the crossover comes from the GP-to-GN path, which the
+capacitor does not touch. It is not fitted. The crossover is now 42 kHz to
+223 kHz, up from 18 kHz to 133 kHz, and the plan's 1 MHz is out of reach
+with about 100 pF on each gate.
+
+**Start-up transient stopped with a 30 uA NMOS tail.** With that tail the
+startup bench at tt with the 1 ms ramp stopped with 'timestep too small' at
+0.52 ms (VDD near 1.72 V), where the top mirror turns on from a starved
+state. The NMOS tail is 25 uA, which passes every point of the row. The bench
+stays sensitive: in a sweep of VDD from 3.0 V to 3.6 V with 1 ms ramps, 2 of
+15 runs stopped the same way (slow_cold at 3.15 V and 3.6 V) while the core
+was still starting, against 1 of 15 for the earlier circuit.
 
 Bias generator
 --------------

@@ -11,8 +11,10 @@ The first cut changed the plan in four places: 2030 output and 86 fixed copy
 units with 10 um units, no compensation capacitor from CE (the output gates
 hold the dominant pole, with 10 pF between GP and GN), trim start codes of 12
 and 12, and an NMOS-input readout amplifier with a class-A NMOS output. The
-design notes give the reason for each. These changes have not yet had a
-review of their own.
+design notes give the reason for each. The built design, with these changes,
+was then reviewed again by a reader who had no part in it, with short
+simulations where a case needed one. That review added R10 to R18; the
+drawn mirrors and the repairs since have not had a review of their own.
 
 Findings
 --------
@@ -129,3 +131,92 @@ Findings
        reading moved.
      - The gain and cv benches (repeat_uv).
      - Yes
+   * - R10
+     - The phase margin is lowest at part current while sinking, 49.5 deg at
+       slow_cold, Cdl 100 nF, vcell -0.35 V, where no row looked.
+     - Minor
+     - The control amplifier's tail switch takes the PMOS pair's current only
+       near saturation, and the PMOS pair has a 30 uA tail, so more of the
+       signal reaches GN directly. Lowest margin of both rows 59.5 deg.
+     - phase_margin and phase_margin_part_current at every corner; the loop
+       bench at the crossings at vcell -0.35 V.
+     - Yes
+   * - R11
+     - The control loop crosses over at 20 kHz to 115 kHz and has no
+       capacitor from CE, against the plan's indirect Miller compensation.
+     - Minor
+     - Indirect Miller compensation, a cap_cmim from CE into the folded
+       cascode's low-impedance nodes, was built at 2, 5 and 10 pF. It lowered
+       every margin by 0.5 to 5 deg and the crossover by 4% to 15%, moved the
+       supply transfer by -1.8 to +1.2 uA/V and left noise unchanged, so it
+       is not fitted. The stage from the gates to CE has a gain of only 0.3
+       to 5, and the lag comes from the GP-to-GN path. The crossover is now
+       42 kHz to 223 kHz; the plan's 1 MHz is out of reach with about 100 pF
+       on each gate.
+     - loop, psr and noise at the three corners with and without the
+       capacitor, recorded in the design notes.
+     - Measured, not fitted
+   * - R12
+     - Mismatch at the 15-to-16 carry can make one step larger than 1%.
+     - Minor
+     - None to the circuit. The step row stays on the drawn weights; the
+       copy_ratio bench of each extracted mirror runs with 30 samples at tt
+       (make carry). The largest step is 1.024% mean, 1.108% at most
+       (PMOS) and 1.067% mean, 1.250% at most (NMOS).
+     - make carry, recorded in the design notes; the gain rows with 10
+       samples at every corner.
+     - Yes
+   * - R13
+     - Noise is the thinnest row, 9.65 nA at fast_hot; the crossing
+       ss, 3.0 V, 85 C, wcs reads 10.23 nA at +0.8 V, over the limit.
+     - Serious
+     - The tail switch off except near saturation, 20 kohm in each switch
+       half's source, a 25 uA NMOS tail with a 160u/8u pair. Worst 7.59 nA at
+       the corners and 7.86 nA at the crossings (schematic).
+     - The noise row at every corner; the noise bench at the crossings.
+     - Yes
+   * - R14
+     - The trim module and its instructions start at codes (16, 16), where a
+       part whose rppd is 10% high clips at 500 uA, while the benches start
+       at (12, 12).
+     - Minor
+     - One start pair (12, 12) in the module, used by the benches; the
+       command line rejects first records taken at other codes.
+     - Trim tests of a high-rppd part from the documented start and of first
+       records at (16, 16).
+     - Yes
+   * - R15
+     - Signoff's own extraction of the mirrors, every finger a device, would
+       put CI at days of CPU time.
+     - Serious
+     - The project's own extraction: Magic's flat netlist with each group's
+       parallel units merged into one instance with m=N, every capacitor kept
+       (summed between each pair of nets), shorted dummies left out.
+     - The merged extraction's tests; the CI time in the README.
+     - Yes
+   * - R16
+     - Capacitance-only extraction hides the mirrors' source IR drop.
+     - Serious
+     - Source straps on every row and column on metal2 to metal5, fed from a
+       metal5 spine, with every group point-symmetric. By hand, the groups'
+       mean source potentials lie within 2.6 uV of the output group's, under
+       0.003% of ratio.
+     - The hand calculation in the design notes, from the drawn strap widths.
+     - Yes
+   * - R17
+     - Supply ripple drives 117 uA/V to 348 uA/V of real cell current at
+       +-500 uA, which the row's figure shows only through the readout pole.
+     - Minor
+     - The README and the datasheet state that the row's figure is readout
+       ripple over the DC transimpedance. The psr bench prints the cell
+       current's own transfer (cell_ua_per_v) beside it, gating nothing.
+     - psr (cell_ua_per_v); a deck test on a stand-in with known coupling.
+     - Yes
+   * - R18
+     - At wcs one code moves the gain by more than 1% of its target, while
+       the row, against 1:20, reads under 1%.
+     - Minor
+     - None to the circuit; the trim resolution against the trimmed gain at
+       each corner goes into the datasheet.
+     - The gain rows.
+     - Datasheet not written yet
