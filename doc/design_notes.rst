@@ -224,6 +224,15 @@ fallback, to wrong states (a trim_sweep step of 94%, a gain run that read
 of 1 pA. Every run now sets abstol=1e-11, and the command benches stop on any
 fallback.
 
+**The start-up bench stopped at slow_cold on the extracted mirrors.** With
+the mirrors' extracted capacitance the 1 ms ramp at slow_cold stopped with
+'timestep too small' at 0.86 ms (VDD near 2.58 V), just before the core
+starts, and the row had no value. A largest step of a hundred-thousandth of
+the run, instead of a twenty-thousandth, follows the snap: the run takes
+about 4 minutes instead of 40 s. With it the 1 ms ramp started at tt,
+slow_cold and fast_hot at 3.0 V, 3.15 V, 3.45 V and 3.6 V alike
+(started_ratio 1.00 in all 12 runs, extracted mirrors).
+
 **The cv bench's triangle run found no supply level.** Its save list left out
 the supply node, so the trim pins could not be set from it and the run
 stopped. The node is now saved.
