@@ -13,7 +13,7 @@ MACRO_BENCHES := gain cv re_track trim_sweep
 all: voltammogram
 
 # Typical voltammogram and its plot
-voltammogram:
+voltammogram: extracted
 	$(SIGNOFF) sim signoff/potentiostat.toml cv_typ --corner tt
 	$(PYTHON) scripts/plot_voltammogram.py $(CV_RUN)/voltammogram.txt doc/voltammogram.png
 

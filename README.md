@@ -22,30 +22,42 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/potentiostat.toml` on the schematic with estimated wire loads (2026-12-22, 5 min 5 s on 8 cores). No block is drawn yet, so no figure is from an extracted layout. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners.
+The figures below are from one run of `signoff run signoff/potentiostat.toml` (2026-12-23, 11 min 29 s on 8 cores, ending in SIGNOFF OPEN) with pmos_mirror and nmos_mirror extracted from their layout and bias_generator, control_amp and readout_amp on the schematic with estimated wire loads. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
 | cv_error_typ, readout error over the 250 mV/s triangle, codes 16 | at most 14 uA | 2.76 uA | 2.76 uA | tt | met |
 | cv_error, the same after trim | at most 14 uA | 2.33 uA | 3.62 uA | slow_cold | met |
-| gain_error_source, 10 samples | within +-2% | -0.72% | -1.24% | slow_cold | met |
-| gain_error_sink, 10 samples | within +-2% | -0.83% | -1.25% | slow_cold | met |
-| gain within +-1% (stretch) | within +-1% | -0.83% | -1.25% | slow_cold | missed, gates nothing |
-| trim_step | at most 1% | 0.991% | 0.994% | fast_hot | met |
-| trim_low | at most -15% | -15.34% | -15.32% | slow_cold | met |
+| gain_error_source, 10 samples | within +-2% | -0.68% | -1.16% | slow_cold | met |
+| gain_error_sink, 10 samples | within +-2% | -0.78% | +1.16% | fast_hot | met |
+| gain within +-1% (stretch) | within +-1% | -0.78% | -1.16% | slow_cold | missed in 5 of 60 samples, gates nothing |
+| trim_step | at most 1% | 0.991% | 0.995% | fast_hot | met |
+| trim_low | at most -15% | -15.35% | -15.33% | slow_cold | met |
 | trim_high | at least 15% | 15.35% | 15.32% | slow_cold | met |
-| offset, 3 sigma of 30 samples, before trim | within +-4 uA | 0.69 uA | 0.69 uA | tt | met |
-| re_error | at most 3 mV | 0.014 mV | 0.24 mV | fast_hot | met |
-| supply_transfer, 10 samples | at most 40 uA/V | 25.4 uA/V | 27.8 uA/V | slow_cold, 500 uA sunk | met |
-| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 25.4 uA/V | 27.8 uA/V | slow_cold | missed, gates nothing |
-| phase_margin, control loop | at least 45 deg | 53.6 deg | 53.6 deg | fast_hot, Cdl 100 nF, 500 uA sunk | met |
-| readout_phase_margin | at least 45 deg | 98.8 deg | 93.2 deg | fast_hot | met |
+| offset, 3 sigma of 30 samples, before trim | within +-4 uA | 0.66 uA | 0.66 uA | tt | met |
+| re_error | at most 3 mV | 0.008 mV | 0.16 mV | fast_hot | met |
+| supply_transfer, 10 samples | at most 40 uA/V | 18.4 uA/V | 21.5 uA/V | fast_hot, vcell -0.8 V | met |
+| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 18.4 uA/V | 21.5 uA/V | fast_hot, vcell -0.8 V | missed, gates nothing |
+| phase_margin, control loop | at least 45 deg | 60.3 deg | 59.0 deg | fast_hot, Cdl 100 nF, vcell -0.8 V | met |
+| phase_margin_part_current, Cdl 100 nF | at least 45 deg | 59.9 deg | 58.6 deg | slow_cold, vcell -0.2 V | met |
+| readout_phase_margin | at least 45 deg | 98.8 deg | 93.1 deg | fast_hot, vcell -0.8 V | met |
 | startup, ramps of 1 us and 1 ms | 0.9 to 1.1 | 1.00 | 1.00 | every corner | met |
-| quiescent_current | at most 500 uA | 230 uA | | tt only | met |
-| noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 9.17 nA | 9.65 nA | fast_hot, Cdl 1 uF, 500 uA sourced | met |
+| quiescent_current | at most 500 uA | 260 uA | | tt only | met |
+| noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 7.45 nA | 7.59 nA | slow_cold, Cdl 1 uF, vcell -0.8 V | met |
 | model_agreement | at most 1.5 uA | | | | not measured, pending |
 
-The behavioural model is not written yet. It stands in signoff/pending with the parts not built yet: the layout of the two mirrors, its extracted-core configuration, and the planted faults. The noise is an estimate from .noise, as the specification asks.
+The two mirrors are also signed off on their own (`signoff run signoff/pmos_mirror.toml` and `signoff/nmos_mirror.toml`, the same day), each ending in SIGNOFF PASS: zero DRC errors, an LVS match, its planted fault caught, and the copy-ratio step on the extracted block alone, loaded by the readout amplifier holding the summing node.
+
+| Row | Limit | pmos_mirror, worst | nmos_mirror, worst |
+|---|---|---|---|
+| copy_step, largest step over the 32 codes, against 1:20 | at most 1% | 0.9853% (tt) | 0.9854% (slow_cold) |
+| DRC errors, the kit's KLayout decks | none | 0 | 0 |
+| LVS | match | match | match |
+| Area | | 88,056 um² | 88,056 um² |
+
+The supply-transfer row is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure as cell_ua_per_v, which gates nothing: in the same run it reached 360 uA/V at tt, 397 uA/V at slow_cold and 300 uA/V at fast_hot, all at 500 uA sunk.
+
+The behavioural model is not written yet, and it stands in signoff/pending with the circuit fault that must move one of its figures. The noise is an estimate from .noise, as the specification asks. What the run does not cover is listed in doc/design_notes.rst: the crossings ran outside sign-off, and the trim-step spread over mismatch was run with `make carry`.
 
 ## Ports
 
@@ -64,20 +76,37 @@ I_cell is positive when CE sources current into the cell, and a sourced current 
 
 ## Running it
 
-You need the tools of the machine image (ngspice, the IHP SG13G2 kit under PDK_ROOT, and `signoff`), Python 3 with numpy and matplotlib, and pytest.
+You need the tools of the machine image (ngspice, Magic, the IHP SG13G2 kit under PDK_ROOT, and `signoff`), Python 3 with numpy and matplotlib, and pytest.
 
 ```
-make          # typical voltammogram, plotted to doc/voltammogram.png
+make          # draw and extract the mirrors, then the typical voltammogram, plotted to doc/voltammogram.png
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today's verdict is SIGNOFF OPEN, since the rows and parts listed in signoff/pending are not met or not built.
+`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner, checks the drawn mirrors' DRC and LVS, and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the mirrors' configurations end in SIGNOFF PASS and the macro's in SIGNOFF OPEN, since the rows and parts listed in signoff/pending are not met or not built.
 
-`make blocks` runs the design benches of each block at tt, and `make crossings` runs them, with the macro benches of design/crossings.toml, at the crossings of the specification's ranges. CI runs `bash .ci/run`, which installs the Python packages into build/venv and calls `make test`.
+| Target | What it does |
+|---|---|
+| `make layout` | draws both mirrors with layout/mirror.tcl into build/gds/ |
+| `make extracted` | Magic's flat extraction of each mirror with parallel units merged, into build/extracted/ |
+| `make layout-plots` | the layout pictures in doc/ |
+| `make blocks` | the design benches of each block at tt |
+| `make crossings` | the block benches, and the macro benches of design/crossings.toml with the extracted mirrors and 5 mismatch samples, at the crossings of the specification's ranges |
+| `make carry` | each extracted mirror's copy-ratio bench with 30 mismatch samples at tt, and the spread of the largest trim step |
+
+CI runs `bash .ci/run`, which installs the Python packages into build/venv and calls `make test`. The crossings and the trim-step spread take longer than CI allows, so they are make targets whose results are recorded in doc/design_notes.rst.
 
 ![Voltammogram at tt](doc/voltammogram.png)
 
-The plot is from `make` (the cv_typ bench at tt, schematic): the true cell current and the readout over the triangle, and their difference against the true current.
+The plot is from `make` (the cv_typ bench at tt, mirrors extracted): the true cell current and the readout over the triangle, and their difference against the true current.
+
+## Drawn mirrors
+
+Both mirrors are drawn by one Magic script, layout/mirror.tcl, from the kit's generator devices. Each is a 21 by 115 array of 1.5 um by 10 um units, 2147 active units inside a ring of 268 dummies, with the output device, the fixed copy and each trim bit placed point-symmetrically about bit 0 at the centre. The cascodes form an array of their own on the east side and the unit switches sit below. Each cell measures 278 um by 316 um. The source rail is strapped on every row and column from metal2 to metal5 and fed from a metal5 spine, which keeps the groups' mean source potentials within 3 uV of each other at 500 uA (the hand calculation is in doc/design_notes.rst).
+
+![pmos_mirror](doc/pmos_mirror_layout.png) ![nmos_mirror](doc/nmos_mirror_layout.png)
+
+Sign-off simulates the project's own extraction of each mirror (scripts/extract_merged.py): Magic's flat netlist, with the parallel units of each group merged into one instance and the capacitance between each pair of nets summed, because signoff's finger-by-finger netlist of 4,587 devices a mirror would take days of CPU time in the macro's benches.
 
 ## Production trim
 
@@ -87,20 +116,23 @@ The trim procedure is potentiostat/trim.py. It reads OUT at +-10 uA and +-500 uA
 python3 -m potentiostat.trim tests/cases/first.csv tests/cases/neighbours.csv
 ```
 
-The record format is described in the module. The gain and cv benches drive the same procedure with simulated tester readings.
+The record format is described in the module. The first records must be taken at codes 12 and 12, and the command line rejects any other start. The gain and cv benches drive the same procedure, from the same start, with simulated tester readings.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file; potentiostat.spice holds the instances and estimated wire loads |
+| spice/ | one block a file; potentiostat.spice holds the instances and estimated wire loads between blocks |
+| layout/ | the Magic script that draws both mirrors |
 | benches/ | sign-off decks and command benches, the cell dummy and the shared fixture |
+| benches/mirrors/ | the mirrors' copy-ratio benches on the block alone |
 | benches/blocks/ | design benches of single blocks |
 | design/ | configurations for the block benches and the crossings, outside sign-off |
-| potentiostat/ | trim procedure, measurements and the ngspice runner of the command benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| potentiostat/ | trim procedure, measurements, the merged extraction and the ngspice runner of the command benches |
+| scripts/ | plots, the extraction driver and the trim-step spread |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design notes and plots |
-| tests/ | unit tests; tests/cases/ holds the records they read |
+| tests/ | unit tests; tests/cases/ holds the records they read, tests/faults/ the planted faults |
 
 ## CI time
 
