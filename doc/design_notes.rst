@@ -354,12 +354,15 @@ with 10 samples at every corner carry this mismatch.
 Crossings
 ---------
 
-Each block's benches and the macro's gain, cv, re_track, trim_sweep, loop and
-psr benches were run once outside sign-off, without mismatch, at the crossings
-that the specification's ranges allow (``make crossings``, design/blocks.toml
-and design/crossings.toml). The loop bench ran at Cdl 100 nF and 1 uF and the
-loop and psr benches at vcell -0.8 V, 0 V and 0.8 V, and each column gives the
-worst case. Nothing failed, so no crossing was added as a row.
+Each block's benches and the macro's gain, cv, re_track, trim_sweep, loop,
+psr and noise benches were run once outside sign-off at the crossings that
+the specification's ranges allow (``make crossings``, design/blocks.toml and
+design/crossings.toml), with the mirrors extracted and 5 mismatch samples at
+each crossing. The loop bench ran at Cdl 100 nF and 1 uF and vcell -0.8 V,
+-0.35 V, 0 V and 0.8 V, the noise bench at both Cdl and vcell -0.8 V, 0 V and
+0.8 V, the psr bench at those three vcell, and each column gives the worst
+case over the points and samples. trim_sweep also ran without mismatch, as
+its rows are judged. Nothing missed a row, so no crossing was added as one.
 
 .. list-table::
    :header-rows: 1
@@ -368,47 +371,53 @@ worst case. Nothing failed, so no crossing was added as a row.
      - Gain error, source and sink
      - cv error
      - RE error
-     - Trim step, code 0, code 31
+     - Trim step, code 0, code 31, drawn
      - Phase margin
      - Supply transfer
-     - Bias current
+     - Noise
    * - ss, 3.0 V, 85 C, wcs
-     - +0.81%, +0.87%
-     - 4.24 uA
-     - 0.05 mV
-     - 0.992%, -15.36%, +15.37%
-     - 54.4 deg
-     - 26.5 uA/V
-     - 4.87 uA
+     - +1.03%, +1.25%
+     - 6.33 uA
+     - 0.41 mV
+     - 0.993%, -15.38%, +15.37%
+     - 57.6 deg
+     - 20.5 uA/V
+     - 7.92 nA
    * - ff, 3.0 V, 85 C, bcs
-     - +0.48%, +0.53%
-     - 2.57 uA
-     - 0.28 mV
-     - 0.994%, -15.38%, +15.40%
-     - 53.0 deg
-     - 28.4 uA/V
-     - 5.64 uA
+     - +1.10%, +0.97%
+     - 5.42 uA
+     - 0.55 mV
+     - 0.994%, -15.39%, +15.40%
+     - 57.7 deg
+     - 22.3 uA/V
+     - 7.63 nA
    * - ss, 3.0 V, 0 C, bcs
-     - -1.07%, -1.01%
-     - 5.28 uA
-     - 0.01 mV
-     - 0.990%, -15.32%, +15.33%
-     - 56.9 deg
-     - 29.7 uA/V
-     - 5.72 uA
+     - -1.04%, -1.13%
+     - 5.40 uA
+     - 0.42 mV
+     - 0.990%, -15.33%, +15.33%
+     - 57.5 deg
+     - 21.5 uA/V
+     - 7.71 nA
    * - ff, 3.6 V, 85 C, wcs
-     - +0.83%, +0.89%
-     - 4.35 uA
-     - 0.16 mV
-     - 0.993%, -15.37%, +15.39%
-     - 54.3 deg
-     - 23.3 uA/V
-     - 4.52 uA
+     - +1.05%, +1.29%
+     - 6.52 uA
+     - 0.54 mV
+     - 0.993%, -15.38%, +15.39%
+     - 58.3 deg
+     - 22.0 uA/V
+     - 7.60 nA
+
+With mismatch the trim sweep's largest step reached 1.077% to 1.090% and
+code 31 fell to +14.58% to +14.64% in some samples at every crossing, the
+same spread that ``make carry`` shows at tt. The gain after trim, which
+carries it, stayed within +-1.29%. The cell current's own supply transfer
+reached 348 uA/V at 500 uA sunk (ss, 3.0 V, 0 C, bcs).
 
 The first crossing is the headroom case of 500 uA sourced at the slowest,
 hottest and lowest supply, where CE sits 0.6 V below VDD. The output cascode
-kept the copy ratio there: the gain error moved by +0.8% from the trim, most
-of it the rppd drift from 27 C to 85 C. The start-up, readout amplifier and
-bias benches also passed at every crossing (started_ratio 1, readout phase
-margin at least 86.9 degrees, and SUM within 0.04 mV of VREF with 29 uA in
-Rf, where OUT came as close as 0.21 V to a rail).
+kept the copy ratio there: the gain error moved by up to +1.2% from the trim,
+most of it the rppd drift from 27 C to 85 C. The start-up, readout amplifier
+and bias benches also passed at every crossing (started_ratio 1, readout
+phase margin at least 86.9 degrees, the bias currents within 4.5 uA to
+5.7 uA, and OUT within 0.21 V of a rail at 29 uA in Rf at its closest).

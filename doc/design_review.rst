@@ -172,7 +172,8 @@ Findings
      - Serious
      - The tail switch off except near saturation, 20 kohm in each switch
        half's source, a 25 uA NMOS tail with a 160u/8u pair. Worst 7.59 nA at
-       the corners and 7.86 nA at the crossings (schematic).
+       the corners and 7.92 nA at the crossings with 5 samples, mirrors
+       extracted.
      - The noise row at every corner; the noise bench at the crossings.
      - Yes
    * - R14

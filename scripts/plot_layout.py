@@ -1,4 +1,4 @@
-# Layout plots of the mirrors
+"""Layout plots of the mirrors"""
 
 import os
 import sys
