@@ -87,7 +87,8 @@ the switch mended, slow_hot_low (ss, 3.0 V, 85 C, wcs), Cdl 1 uF, +0.8 V still
 read 9.06 nA: bottom sources 27%, NMOS pair 23%, top mirror 12%, copy devices
 31%. The NMOS pair works alone there, so its tail went from 15 uA to 25 uA,
 the pair from 80u to 160u (L = 8 um) and the top mirror from 100u to 150u.
-The worst case is now 7.59 nA at the corners and 7.86 nA at the crossings.
+The worst case was then 7.59 nA at the corners and 7.86 nA at the crossings,
+on the schematic.
 78% of the noise power at that point is the NMOS mirror's own (output, fixed
 copy and bit 4), a floor of about 6.7 nA that only the mirrors could lower.
 
