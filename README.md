@@ -136,4 +136,4 @@ The record format is described in the module. The first records must be taken at
 
 ## CI time
 
-The whole sign-off run takes 5 min 5 s on 8 cores (the run named under Results). A whole `.ci/run` on a clean clone, with an empty HOME, took 5 min 52 s on the same 8-core machine: the Python environment, 110 unit tests and the sign-off run, ending in SIGNOFF OPEN.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 20 min 49 s on the 8-core machine: the Python environment, the two mirror layouts and their merged extractions, 136 unit tests, and signoff run on nmos_mirror (SIGNOFF PASS), pmos_mirror (SIGNOFF PASS, with its planted fault rebuilding both layouts) and potentiostat (SIGNOFF OPEN, 13 min of it). The macro's run alone took 11 min 29 s (the run named under Results). The start-up bench's 1 ms ramps, at about 4 minutes each, are its longest runs.
