@@ -53,7 +53,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 MIRROR_HALVES := pmos nmos
 
-.PHONY: layout layout-plots extracted
+.PHONY: layout layout-plots extracted records
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -78,3 +78,10 @@ carry: extracted
 	  $(SIGNOFF) sim signoff/$${half}_mirror.toml copy_ratio --corner tt --samples 30 --out build/carry/$$half || exit 1; \
 	  $(PYTHON) scripts/carry_spread.py build/carry/$$half/spec/copy_ratio 30 $${half}_mirror || exit 1; \
 	done
+
+# Model records at three corners and the datasheet's curves, outside CI
+RECORD_CORNERS := tt,slow_cold,fast_hot
+
+records: extracted carry
+	$(SIGNOFF) sim signoff/potentiostat.toml model cv --corner $(RECORD_CORNERS) --out build/records/runs
+	$(PYTHON) scripts/records.py build/records/runs build/carry doc

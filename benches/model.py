@@ -1,7 +1,116 @@
 """Model against transistors"""
 
 import sys
+from pathlib import Path
 
-# The behavioural model is not built yet, so this bench has no figure to give.
-print("model: the behavioural model is not built yet, so model.error_ua is not measured", file=sys.stderr)
-sys.exit(1)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from potentiostat import block_runs, model, simulate, trim
+from potentiostat.model_fit import (agreement, band_rms_na, fit_copy_ratio, fit_noise, fit_readout,
+                                    input_referred_supply)
+
+
+def main():
+    bench = simulate.environment()
+    folder, header, netlist = bench["SIGNOFF_DIR"], bench["SIGNOFF_HEADER"], bench["SIGNOFF_NETLIST"]
+    simulate.spiceinit(folder)
+    supply = float(bench["SIGNOFF_VDD"])
+    print(f"model at {bench['SIGNOFF_CORNER']}, {supply} V, {bench['SIGNOFF_TEMP']} C", flush=True)
+
+    # Trim at 3.3 V and 27 C
+    result, _ = simulate.trim_sample(bench)
+    codes = {"p": result.code_p, "n": result.code_n}
+    step_source, step_sink = trim.code_steps(result)
+    print(f"trimmed codes {result.code_p} {result.code_n}, one code moves the gain by "
+          f"{step_source:.3f}% and {step_sink:.3f}%", flush=True)
+
+    # Copy ratio of each mirror at its code
+    ratios, curves = {}, {}
+    for half, name in (("p", "source"), ("n", "sink")):
+        log = simulate.run(folder, f"copy_{half}", block_runs.copy_ratio_deck(header, netlist, half, codes[half], supply))
+        current, ratio = block_runs.parse_copy_ratio(log, half, codes[half])
+        ratios[name] = fit_copy_ratio(current, ratio)
+        curves[name] = (current, ratio)
+        fitted = ratios[name]
+        print(f"{name} copy: {len(current)} points, k0 {fitted.at_zero:.6f}, change {fitted.change:+.5f}, "
+              f"order {fitted.order:.2f}", flush=True)
+
+    # Readout transimpedance and offset
+    log = simulate.run(folder, "readout", block_runs.readout_deck(header, netlist, supply))
+    copy_ua, readout_v, _ = block_runs.parse_readout(log)
+    feedback_ohm, offset_v, readout_residual_v = fit_readout(copy_ua, readout_v)
+    print(f"readout: Rf {feedback_ohm:.1f} ohm, offset {offset_v * 1e6:+.1f} uV", flush=True)
+
+    # Supply transfer at zero cell current
+    log = simulate.run(folder, "supply", block_runs.supply_deck(header, netlist, codes["p"], codes["n"], supply))
+    supply_ohm = block_runs.parse_transimpedance(log)
+    data = block_runs.read_columns(Path(folder, "supply.txt"), 5)
+    frequency, real, imag = input_referred_supply(data[:, 0], data[:, 1], data[:, 2], supply_ohm)
+    print(f"supply: {len(frequency)} frequencies, transimpedance {supply_ohm:.1f} ohm", flush=True)
+
+    # Noise density at zero cell current
+    log = simulate.run(folder, "noise", block_runs.noise_deck(header, netlist, codes["p"], codes["n"], supply))
+    noise_ohm = block_runs.parse_transimpedance(log)
+    data = block_runs.read_columns(Path(folder, "noise.txt"), 2)
+    floor_pa, corner_hz = fit_noise(data[:, 0], data[:, 1], noise_ohm)
+    density = data[:, 1] / noise_ohm
+    np.savetxt(Path(folder, "noise_input.csv"), np.column_stack([data[:, 0], density]), delimiter=",",
+               header="frequency_hz, input-referred A/rtHz", fmt="%.9g")
+    band = (data[:, 0] >= 1.0) & (data[:, 0] <= 1e3)
+    simulated_na = np.sqrt(np.trapezoid(density[band] ** 2, data[band, 0])) * 1e9
+    print(f"noise: floor {floor_pa:.2f} pA/rtHz, flicker corner {corner_hz:.1f} Hz", flush=True)
+
+    parameters = model.Parameters(
+        corner=bench["SIGNOFF_CORNER"],
+        feedback_ohm=feedback_ohm,
+        offset_v=offset_v,
+        source=ratios["source"],
+        sink=ratios["sink"],
+        supply_hz=tuple(frequency.tolist()),
+        supply_real_ua_per_v=tuple(real.tolist()),
+        supply_imag_ua_per_v=tuple(imag.tolist()),
+        noise_floor_pa=floor_pa,
+        flicker_corner_hz=corner_hz,
+    )
+    model.save(parameters, Path(folder, "model.json"))
+
+    # Trimmed transfer curve of the macro against the model
+    log = simulate.run(folder, "transfer", block_runs.transfer_deck(header, netlist, codes["p"], codes["n"], supply))
+    current_ua, transistor_v, _ = block_runs.parse_transfer(log)
+    model_v = model.readout(parameters, current_ua)
+    np.savetxt(Path(folder, "transfer.csv"), np.column_stack([current_ua, transistor_v, model_v]), delimiter=",",
+               header="current_ua, transistors_v, model_v (OUT - VREF)", fmt="%.9g")
+    error_ua, at_ua = agreement(parameters, current_ua, transistor_v)
+    print(f"transfer: {len(current_ua)} points, largest difference {error_ua:.4f} uA at {at_ua:+.1f} uA", flush=True)
+
+    band = (frequency >= 1e3) & (frequency <= 1e6)
+    print(f"code_p = {result.code_p}")
+    print(f"code_n = {result.code_n}")
+    print(f"code_step_source_pct = {step_source:.4f}")
+    print(f"code_step_sink_pct = {step_sink:.4f}")
+    print(f"error_ua = {error_ua:.4f}")
+    print(f"error_at_ua = {at_ua:.2f}")
+    print(f"feedback_kohm = {feedback_ohm / 1e3:.5f}")
+    print(f"offset_uv = {offset_v * 1e6:.2f}")
+    print(f"readout_residual_uv = {readout_residual_v * 1e6:.2f}")
+    for name in ("source", "sink"):
+        fitted = ratios[name]
+        print(f"{name}_ratio_pct = {(20.0 * fitted.at_zero - 1.0) * 100.0:.4f}")
+        print(f"{name}_change_pct = {fitted.change * 100.0:.4f}")
+        print(f"{name}_order = {fitted.order:.2f}")
+    print(f"supply_max_ua_per_v = {np.max(np.hypot(real[band], imag[band])):.3f}")
+    print(f"noise_floor_pa = {floor_pa:.3f}")
+    print(f"flicker_corner_hz = {corner_hz:.2f}")
+    print(f"noise_band_na = {band_rms_na(parameters):.3f}")
+    print(f"noise_simulated_na = {simulated_na:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (simulate.SimulationError, trim.TrimError, model.ModelError, ValueError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)

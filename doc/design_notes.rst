@@ -248,6 +248,33 @@ save list kept the noise vectors from being written. The bench now sets the
 AC value with alter, saves nothing, and reads the integrated plot that the
 noise analysis leaves current.
 
+Behavioural model
+-----------------
+
+**The model bench's noise run wrote no spectrum.** The deck asked for the plot
+noise1 after the noise analysis, but ngspice numbers plots of every analysis
+in one sequence, so after the operating points the spectrum was noise4 and
+the run stopped. The deck now takes the plot before the integrated one
+(setplot previous).
+
+**Readings quantised to 5 nA.** Echoing OUT and VREF separately printed each
+to six significant digits, so their difference moved in steps of 10 uV, 5 nA
+of cell current, against an aim of 0.5 uA for the model's agreement. The
+decks now form OUT - VREF inside ngspice and print the difference.
+
+**A single pole does not describe the supply transfer.** At tt and zero cell
+current the readout's ripple rises from 0.003 uA/V below 300 Hz to 1 uA/V at
+30 kHz, dips near 100 kHz and peaks at 39 uA/V near 3 MHz, because VDD
+reaches the readout through both loops. The model keeps the AC run's
+complex response as a table, interpolated in log frequency, instead of a
+fitted pole.
+
+**The noise density is not a pure flicker-plus-white shape.** The fitted
+floor and corner (75 pA/rtHz and 129 Hz at tt) give 3.27 nA rms from 1 Hz to
+1 kHz, against 3.48 nA from the .noise spectrum itself, because the density
+rises by about 20% near 1 kHz ahead of the readout's pole. The model bench
+prints both figures.
+
 Drawn mirrors
 -------------
 

@@ -193,6 +193,35 @@ def trim(measure, coupling=COUPLING, start=START):
     return choose(measure(pairs), pairs, proposal)
 
 
+def code_steps(result):
+    """Gain change of one code in each half near the chosen codes, in % of the trimmed slope.
+
+    It comes from the nearest two measured pairs one code apart in that half, which
+    are the chosen pair and a neighbour whenever the proposal was kept.
+    """
+    groups = {}
+    for reading in result.readings:
+        groups.setdefault(reading.codes, []).append(reading)
+    chosen_pair = (result.code_p, result.code_n)
+    chosen = slopes(groups[chosen_pair])
+    steps = []
+    for index, half in ((0, "TRIM_P"), (1, "TRIM_N")):
+        steps_found = []
+        for low in groups:
+            high = list(low)
+            high[index] += 1
+            high = tuple(high)
+            if high in groups:
+                distance = sum(abs(a - b) for pair in (low, high) for a, b in zip(pair, chosen_pair))
+                steps_found.append((distance, low, high))
+        if not steps_found:
+            raise TrimError(f"missing records: no two pairs one {half} code apart")
+        _, low, high = min(steps_found)
+        rise = slopes(groups[high])[index] - slopes(groups[low])[index]
+        steps.append(100.0 * rise / chosen[index])
+    return tuple(steps)
+
+
 def describe(proposal):
     return (
         f"codes ({proposal.readings[0].code_p}, {proposal.readings[0].code_n}): "

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from potentiostat.measure import Reading, TrimError
-from potentiostat.trim import START, TARGET_KOHM, candidates, choose, propose, read_records, trim
+from potentiostat.trim import START, TARGET_KOHM, candidates, choose, code_steps, propose, read_records, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -361,3 +361,31 @@ def test_command_rejects_missing_neighbour():
     run = run_trim("first.csv", "neighbours_missing.csv")
     assert run.returncode == 1
     assert "missing records: no readings for codes (8, 24)" in run.stderr
+
+
+# Code steps at the chosen codes
+
+@pytest.mark.parametrize("code_p, code_n", [(NOMINAL_CODE, NOMINAL_CODE), (5.2, 26.8), (26.8, 5.2)])
+def test_code_steps_known_answer(code_p, code_n):
+    part = Part(code_p, code_n, coupling=0.0)
+    result = trim(part.measure)
+    source, sink = code_steps(result)
+    print(f"codes {result.code_p} {result.code_n}: steps {source:.4f}% and {sink:.4f}%")
+    # Either neighbour adds or takes one unit of the chosen pair's units.
+    assert source == pytest.approx(100.0 / units(result.code_p), rel=1e-6)
+    assert sink == pytest.approx(100.0 / units(result.code_n), rel=1e-6)
+
+
+def test_code_steps_from_the_lower_neighbour():
+    part = Part(30.9, NOMINAL_CODE, coupling=0.0)
+    result = trim(part.measure)
+    assert result.code_p == 31
+    assert code_steps(result)[0] == pytest.approx(100.0 / units(31), rel=1e-6)
+
+
+def test_code_steps_refuse_a_missing_neighbour():
+    part = Part()
+    result = trim(part.measure)
+    kept = tuple(reading for reading in result.readings if reading.code_n == result.code_n)
+    with pytest.raises(TrimError, match="no two pairs one TRIM_N code apart"):
+        code_steps(result.__class__(**{**result.__dict__, "readings": kept}))
