@@ -217,7 +217,8 @@ Findings
      - At wcs one code moves the gain by more than 1% of its target, while
        the row, against 1:20, reads under 1%.
      - Minor
-     - None to the circuit; the trim resolution against the trimmed gain at
-       each corner goes into the datasheet.
-     - The gain rows.
-     - Datasheet not written yet
+     - None to the circuit; the datasheet gives the trim resolution against
+       the trimmed gain at each process corner: 0.87% to 1.07% a code.
+     - The gain rows; the model bench's code_step figures from the trim's
+       own neighbour records at tt, slow_cold and fast_hot (``make records``).
+     - Yes

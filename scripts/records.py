@@ -35,7 +35,7 @@ def corner_run(runs, bench, corner):
 
 
 def replay_table(parameters_by_corner, rates_mv_s=RATES_MV_S):
-    """Peak currents and largest reading error of each replay."""
+    """Peak currents, largest reading error and rms noise of each replay."""
     rows = []
     for corner in CORNERS:
         parameters = parameters_by_corner[corner]
@@ -43,10 +43,11 @@ def replay_table(parameters_by_corner, rates_mv_s=RATES_MV_S):
             for rate in rates_mv_s:
                 _, _, true_ua, _, read_ua = model.replay(parameters, rate / 1000.0, Cell(cdl_f=cdl), SAMPLE_HZ, seed=1)
                 error = read_ua - true_ua
-                rows.append((corner, cdl * 1e9, rate, true_ua.max(), true_ua.min(), np.abs(error).max(), error.std()))
+                noise = read_ua - model.reading(model.readout(parameters, true_ua))
+                rows.append((corner, cdl * 1e9, rate, true_ua.max(), true_ua.min(), np.abs(error).max(), noise.std()))
                 print(f"replay {corner:9s} Cdl {cdl * 1e9:5.0f} nF {rate:4d} mV/s: peaks {true_ua.max():+8.2f} "
                       f"{true_ua.min():+8.2f} uA, largest error {np.abs(error).max():.3f} uA, "
-                      f"noise {error.std() * 1e3:.2f} nA rms", flush=True)
+                      f"noise {noise.std() * 1e3:.2f} nA rms", flush=True)
     return rows
 
 
@@ -63,7 +64,7 @@ def triangle_against_model(runs, parameters_by_corner):
         cell_v = np.interp(time, [0.0, quarter, 3 * quarter, 4 * quarter], [0.0, 0.8, -0.8, 0.0])
         cell_ua = np.abs(Cell(cdl_f=1e-6).current(time, cell_v) - true_ua).max()
         rows.append((corner, readout_ua, cell_ua))
-        print(f"triangle {corner}: readout model within {readout_ua:.3f} uA, cell model within {cell_ua:.3f} uA",
+        print(f"triangle {corner}: readout model within {readout_ua:.4f} uA, cell model within {cell_ua:.4f} uA",
               flush=True)
     return rows
 

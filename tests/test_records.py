@@ -59,3 +59,4 @@ def test_replay_table_reads_a_gain_error():
     for corner, cdl, rate, high, low, error, noise in rows:
         assert high == pytest.approx(-low, rel=0.01)
         assert error == pytest.approx(0.01 * high, rel=0.01)
+        assert noise == pytest.approx(1.01 * 1e-12 * 1000.0**0.5 * 1e6, rel=0.05)

@@ -1,0 +1,658 @@
+Potentiostat macro datasheet
+============================
+
+The potentiostat macro holds a three-electrode electrochemical cell at a set
+potential and reads the cell current in both directions, from 10 uA to
+500 uA, as a voltage on OUT. A control amplifier compares the reference
+electrode (RE) with the set voltage (VSET) and drives the counter electrode
+(CE) through the output devices of two cascoded current mirrors, one
+sourcing and one sinking. A 1:20 copy of each mirror feeds a summing node
+that a transimpedance amplifier holds at VREF, so that::
+
+    OUT = VREF - 2 kohm x I_cell
+
+where I_cell is positive when CE sources current into the cell. Each copy
+has a 5-bit trim that you set once at production test, after which the gain
+lies within 2% of 2 kohm over supply, temperature and process. Every device
+is sg13_hv of IHP SG13G2, on one supply of 3.0 V to 3.6 V, from 0 C to 85 C.
+
+Block diagram
+-------------
+
+::
+
+              +---------------+  GP  +---------------------+
+   VSET ----->| control_amp   |----->| pmos_mirror         |--+-- CE ----> cell
+   RE ------->| rail-to-rail  |      | output, copy, trim  |  |
+              | input,        |  GN  +---------------------+  |
+              | class-AB drive|----->| nmos_mirror         |--+
+              +---------------+      | output, copy, trim  |
+                     ^               +---------------------+
+                     |                  copy out |  | copy out
+   bias_generator ---+-- currents,               v  v
+   (beta multiplier,     VCASP, VCASN          SUM node
+    start-up)                  +-----------------------------------+
+   VREF ---------------------->| readout_amp: folded cascode and   |----> OUT
+                               | class-A output, Rf 40 kohm rppd,  |
+                               | Cf 400 pF cap_cmim                |
+                               +-----------------------------------+
+
+The two mirrors are drawn (278 um by 316 um each, 88,056 um²). The control
+amplifier, the readout amplifier and the bias generator exist as schematics
+with estimated wire loads and have no layout yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.0 V to 3.6 V, 0 V
+     - one supply for every block
+   * - VSET
+     - input
+     - VREF - 0.8 V to VREF + 0.8 V
+     - cell potential target for RE, a gate input
+   * - VREF
+     - input
+     - VDD/2
+     - readout reference, a gate input; the summing node is held at it
+   * - RE
+     - input
+     - follows VSET
+     - reference electrode sense, a gate input
+   * - CE
+     - output
+     - VSS + 0.6 V to VDD - 0.6 V at 500 uA
+     - counter electrode drive, up to 500 uA either way
+   * - OUT
+     - output
+     - VREF - 1.05 V to VREF + 1.05 V
+     - readout, 2 kohm x I_cell below VREF
+   * - TRIM_P0 to TRIM_P4
+     - input
+     - static, VSS or VDD
+     - code of the sourcing half, TRIM_P0 is the LSB
+   * - TRIM_N0 to TRIM_N4
+     - input
+     - static, VSS or VDD
+     - code of the sinking half, TRIM_N0 is the LSB
+
+A sourced cell current moves OUT below VREF. The working electrode (WE) is
+not a port: it returns outside the macro to a node at VREF's potential.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 3.0 V to 3.6 V
+   * - Temperature
+     - 0 C to 85 C
+   * - Cell current
+     - -500 uA to +500 uA, specified from 10 uA in either direction
+   * - Cell potential, VSET - VREF
+     - -0.8 V to +0.8 V
+   * - Cell
+     - the Randles dummy below, Cdl from 100 nF to 1 uF
+   * - OUT load
+     - 10 pF, no DC load
+   * - Trim codes
+     - set at 3.3 V and 27 C, then held
+
+Every figure in this datasheet was simulated with a Randles cell dummy of
+200 ohm from CE to RE, 300 ohm of solution from RE to the interface, and
+1.3 kohm of charge-transfer resistance across the double-layer capacitance
+Cdl, with 5 pF of pad and wiring on each electrode and a 10 ohm WE return.
+VREF was driven from VDD/2 through 100 ohm, VSET through 1 kohm and each trim
+pin through 1 kohm.
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 12 8 7 13
+
+   * - Parameter
+     - Conditions
+     - Min
+     - tt
+     - Max
+     - Unit
+     - Source
+   * - Gain error after trim, sourced
+     - slope from 10 uA to 500 uA, codes set at 3.3 V and 27 C, 10 samples a corner
+     - -1.16
+     - -0.68 to +0.12
+     - +1.09
+     - %
+     - extracted, S
+   * - Gain error after trim, sunk
+     - as above
+     - -1.09
+     - -0.78 to +0.03
+     - +1.16
+     - %
+     - extracted, S
+   * - Reading error after trim
+     - 250 mV/s triangle of +-0.8 V, Cdl 1 uF
+     - 2.33
+     - 2.33
+     - 3.62
+     - uA
+     - extracted, S
+   * - Reading error before trim
+     - as above, codes 16 and 16
+     -
+     - 2.76
+     -
+     - uA
+     - extracted, S
+   * - Offset before trim
+     - zero current, codes 16 and 16, 30 samples at tt
+     - -0.35
+     - +0.08 mean
+     - +0.46
+     - uA
+     - extracted, S
+   * - Offset before trim, 3 sigma
+     - as above, about the mean
+     -
+     - 0.66
+     -
+     - uA
+     - extracted, S
+   * - Largest trim step against 1:20
+     - over the 32 codes, no mismatch
+     - 0.990
+     - 0.991
+     - 0.995
+     - %
+     - extracted, S
+   * - Largest trim step against 1:20, with mismatch
+     - 30 samples at tt, pmos_mirror / nmos_mirror
+     -
+     - 1.024 / 1.067 mean
+     - 1.108 / 1.250
+     - %
+     - extracted, C
+   * - Trim range, code 0
+     - against 1:20
+     - -15.40
+     - -15.35
+     - -15.33
+     - %
+     - extracted, S
+   * - Trim range, code 31
+     - against 1:20
+     - +15.32
+     - +15.35
+     - +15.41
+     - %
+     - extracted, S
+   * - One code against the trimmed gain
+     - at the trimmed codes, from the trim's records
+     - 0.871
+     - 0.968
+     - 1.066
+     - %
+     - extracted, R
+   * - RE error beyond its zero-current offset
+     - VSET - VREF from -0.8 V to +0.8 V
+     - 0.008
+     - 0.008
+     - 0.164
+     - mV
+     - extracted, S
+   * - Supply transfer to the reading
+     - 1 kHz to 1 MHz, input-referred, vcell -0.8, 0, +0.8 V, 10 samples
+     - 13.9
+     - 14.9 to 18.4
+     - 21.5
+     - uA/V
+     - extracted, S
+   * - Supply transfer to the true cell current
+     - as above, largest at 500 uA sunk
+     -
+     - 360
+     - 397
+     - uA/V
+     - extracted, S
+   * - Control loop phase margin
+     - Cdl 100 nF and 1 uF, vcell -0.8, 0, +0.8 V
+     - 59.0
+     - 60.3 to 85.3
+     - 85.4
+     - deg
+     - extracted, S
+   * - Control loop phase margin at part current
+     - Cdl 100 nF, vcell +-0.2, +-0.35, +-0.5 V
+     - 58.6
+     - 59.9 to 82.2
+     - 83.3
+     - deg
+     - extracted, S
+   * - Readout loop phase margin
+     - vcell -0.8, 0, +0.8 V
+     - 93.1
+     - 98.8 to 109.6
+     - 114.2
+     - deg
+     - extracted, S
+   * - Bias current after a supply ramp, against its steady value
+     - ramps from 0 V in 1 us and 1 ms
+     - 1.00
+     - 1.00
+     - 1.00
+     -
+     - extracted, S
+   * - Quiescent supply current
+     - no cell current, 3.3 V, 27 C
+     -
+     - 260
+     -
+     - uA
+     - extracted, S
+   * - Input-referred noise, 1 Hz to 1 kHz
+     - estimated from .noise, Cdl 100 nF and 1 uF, vcell -0.8, 0, +0.8 V
+     - 2.37
+     - 2.46 to 7.45
+     - 7.59
+     - nA rms
+     - extracted, S
+   * - Input-referred noise floor
+     - zero current, Cdl 1 uF, fitted from .noise
+     - 75.2
+     - 75.2
+     - 78.6
+     - pA/rtHz
+     - extracted, R
+   * - Flicker corner of the input-referred noise
+     - as above
+     - 118
+     - 129
+     - 134
+     - Hz
+     - extracted, R
+   * - Model against transistors
+     - trimmed transfer curve, -500 uA to +500 uA
+     - 0.0083
+     - 0.0086
+     - 0.0104
+     - uA
+     - model and extracted, S (tt) and R
+
+The runs named in the Source column are:
+
+- S: ``signoff run signoff/potentiostat.toml``, 2026-12-23, ending in SIGNOFF
+  PASS after 10 min 23 s on 8 cores.
+- R: ``make records``, 2026-12-23, the model bench at tt, slow_cold and
+  fast_hot.
+- C: ``make carry``, 2026-12-23, each mirror's copy-ratio bench on the
+  extracted block alone with 30 mismatch samples at tt.
+
+Sources: *extracted* means the mirrors were simulated from their own
+extraction (Magic's flat netlist with each group's parallel units merged and
+every wiring capacitor kept) while the other blocks were on the schematic,
+and *model* means the behavioural model described below. The corners are tt (3.3 V, 27 C), slow_cold
+(ss with the slow resistor and capacitor corners, 3.0 V, 0 C) and fast_hot (ff
+with the fast resistor and capacitor corners, 3.6 V, 85 C). Rows marked with
+samples ran that many fixed-seed mismatch samples at each corner, and the
+minimum and maximum are taken over the samples. Rows with a cell condition
+(Cdl, vcell) ran every combination, and vcell = VSET - VREF, so that
+vcell = -0.8 V is 500 uA sunk.
+
+Typical performance curves
+--------------------------
+
+.. image:: voltammograms_model.png
+
+Voltammograms at tt after trim, from ``make records``: the model at 10 mV/s
+with Cdl of 100 nF and 1 uF (the capacitive current is then 1 nA to 10 nA,
+so the traces lie on each other), the model and the transistors (the cv
+bench, mirrors extracted) at 250 mV/s with Cdl 1 uF, and each reading's
+error against the true cell current. The error is the trimmed gain, 0.47%
+low at tt.
+
+.. image:: readout_error.png
+
+Reading error against current after trim at the three corners, from the
+model bench's transfer curve (points, transistors with the mirrors extracted)
+and the model (lines), ``make records``. At tt the error is the trim's aim, 0.35%
+below 2 kohm, and its residual. At the other corners most of it is rppd's
+drift with temperature from the trim at 27 C.
+
+.. image:: supply_transfer.png
+
+Supply transfer at zero cell current after trim, from the model bench's AC
+run (mirrors extracted), ``make records``. The solid lines are the readout's
+ripple referred to the input, which the supply-transfer row bounds between
+1 kHz and 1 MHz (black line, 40 uA/V). The dashed lines are the true cell
+current's own ripple, discussed under the integration notes.
+
+.. image:: noise_density.png
+
+Input-referred noise density at zero cell current, Cdl 1 uF, from the model
+bench's .noise run (mirrors extracted) and its fit, ``make records``. Above
+about 3 kHz the readout's own pole filters the density, which the model
+leaves out, since its band ends at 1 kHz.
+
+.. image:: trim_steps.png
+
+Largest trim step of each mirror over 30 mismatch samples at tt, extracted,
+from ``make carry``. See the notes on margins.
+
+.. image:: pmos_mirror_layout.png
+
+.. image:: nmos_mirror_layout.png
+
+The drawn mirrors, from ``make layout-plots``. Each is a 21 by 115 array of
+1.5 um by 10 um units (2147 active units inside 268 dummies) with the output
+device, the fixed copy and each trim bit placed point-symmetrically about bit
+0 at the centre. The cascodes form an array of their own on the east side,
+and the unit switches sit below.
+
+Production trim
+---------------
+
+You trim each part once, at 3.3 V +-2% and 27 C, with a source of cell
+current on the cell pins and a voltmeter on OUT and VREF. The procedure is
+potentiostat/trim.py:
+
+#. Set TRIM_P and TRIM_N to 12 and 12 and record OUT and VREF at +10 uA,
+   +500 uA, -10 uA and -500 uA. Do not start from other codes: at codes 16
+   and 16 a part whose rppd is 10% high reads inside the clip band at 500 uA,
+   and the command line rejects a first record taken at any other codes.
+#. Run ``python3 -m potentiostat.trim FIRST.csv``. It solves both codes
+   together from the two slopes, aiming 0.35% below 2 kohm, and prints the
+   proposed pair.
+#. Record the same four points at the proposed pair and at each pair one
+   code away in either half (up to five pairs, within 0 to 31).
+#. Run ``python3 -m potentiostat.trim FIRST.csv NEIGHBOURS.csv``. It keeps the
+   pair whose larger slope error is least, and accepts it only when both
+   slopes lie within +-0.65% of the target. Burn that pair.
+
+Records are CSV, one reading a line. Blank lines, lines starting with # and a
+header line of the field names are skipped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Unit
+     - Content
+   * - code_p
+     -
+     - TRIM_P code applied, 0 to 31
+   * - code_n
+     -
+     - TRIM_N code applied, 0 to 31
+   * - current_ua
+     - uA
+     - true cell current, positive when CE sources
+   * - out_v
+     - V
+     - OUT
+   * - vref_v
+     - V
+     - VREF
+   * - vdd_v
+     - V
+     - VDD
+
+Each code pair needs one reading within half of its value of each of +10,
++500, -10 and -500 uA. The procedure rejects, with a message and exit status
+1, a swapped direction, a missing or garbled record, a reading within 0.1 V
+of the output's swing limit, a code out of range, a slope more than 30% from
+2 kohm and a supply outside 3.3 V +-2%.
+
+One code step adds or removes one unit against the 86 fixed units plus the
+code, so its weight against the trimmed gain depends on where the part trims.
+The model bench measured it from the trim's own neighbour records at each
+process corner (``make records``, transistors with the mirrors extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed codes
+     - One TRIM_P code
+     - One TRIM_N code
+   * - tt
+     - 15, 15
+     - 0.968%
+     - 0.969%
+   * - slow_cold (ss, slow rppd)
+     - 6, 6
+     - 1.066%
+     - 1.066%
+   * - fast_hot (ff, fast rppd)
+     - 26, 26
+     - 0.871%
+     - 0.871%
+
+Each figure is the change of that half's slope between the two nearest pairs
+one code apart, against the trimmed slope. It lies 2% to 2.5% below one
+unit against the copy's units, because each slope carries a share of the
+other half.
+
+The nearest code can therefore leave a part up to half a step from the
+target, 0.53% at the slow corner, where one code is worth 1.07% of the gain
+although the trim-step row, against the nominal 1:20, reads under 1%.
+
+Integration notes
+-----------------
+
+**VREF and the WE return.** VREF is a gate input of the readout amplifier,
+and the summing node follows it, so OUT is referred to VREF and not to VSS.
+Read OUT differentially against VREF, or give your ADC the same VREF. The
+working electrode must return to a low-impedance node at VREF's potential
+outside the macro. Every cell current flows through that return, so its
+resistance adds to the solution resistance: the 10 ohm return of the
+characterisation drops 5 mV at 500 uA, which shifts the cell potential but
+not the reading.
+
+**Supply decoupling.** The macro has no decoupling of its own. Decouple VDD
+next to the macro so that ripple from 1 kHz to 1 MHz stays in the millivolt
+range.
+
+**What the supply-transfer figure means.** The supply_transfer row is the
+ripple that VDD puts on OUT - VREF, divided by the transimpedance measured in
+the same run, so it is the error that ripple adds to your reading, referred
+to the cell current. At most 21.5 uA/V, 10 mV of ripple adds at most
+0.22 uA to the reading between 1 kHz and 1 MHz.
+
+**What the cell current does under ripple.** Between 1 kHz and 1 MHz the
+control loop has little gain, so supply ripple also moves the true cell
+current, and the readout shows that through its 10 kHz pole only. At zero
+cell current this transfer stays near 0.1 uA/V up to 10 kHz (the dashed lines
+in the supply plot), but at 500 uA the psr bench measured up to
+397 uA/V. 10 mV of ripple at 100 kHz can therefore move the current
+in your cell by a few microamperes while the reading moves by a fraction of
+a microampere. If your electrochemistry is sensitive to fast current ripple,
+keep the ripple on VDD well below 10 mV.
+
+**Start-up.** The bias generator has its own start-up circuit. The bias
+starts on supply ramps of 1 us and 1 ms at every corner, with no external
+enable.
+
+**Trim pins.** The trim pins are static gate inputs. Tie them to VDD or VSS,
+or drive them from fuses or a register that holds its value whenever VDD is
+present.
+
+**OUT.** The readout's output stage is class A, pulled up by a fixed 80 uA.
+Load OUT with 10 pF and no DC current, for example a sampling ADC with its
+own buffer.
+
+Behavioural model
+-----------------
+
+potentiostat/model.py computes the reading from the cell current with::
+
+    OUT - VREF = -R_T(I) x I + V_os,    R_T(I) = Rf x k(I)
+
+where Rf is the readout's feedback resistance, V_os its offset, and k(I) the
+copy ratio of the half that carries the current (sourcing for I >= 0, sinking
+below) at its trimmed code::
+
+    k(I) = k0 x (1 + change x (|I| / 500 uA)^order)
+
+The supply transfer H(f), in uA of reading per volt on VDD, is the AC run's
+complex response interpolated in log frequency, since it has a zero, a notch
+and a resonance near 3 MHz that no single pole describes. The input-referred
+noise density is S(f) = floor x sqrt(1 + fc / f), and the model draws it as a
+seeded time series shaped from that density. The cell's current comes from
+the Randles dummy's own elements, and ``model.replay`` plays a +-0.8 V
+triangle at any scan rate through the cell and the readout, with the noise
+and, if you give one, a sine on VDD. For example::
+
+    from potentiostat import model
+    parameters = model.load("build/records/runs/spec/model/tt/model.json")
+    time, cell_v, true_ua, out_v, read_ua = model.replay(parameters, 0.01, model.Cell(cdl_f=1e-7))
+
+The model bench (``signoff sim signoff/potentiostat.toml model``) fits every
+parameter at its own corner from block runs on the kit: each mirror's copy
+ratio from 10 uA to 500 uA at the trimmed codes with CE where the cell dummy
+puts it, the readout amplifier's transimpedance and offset with a current
+into the summing node, and the whole macro's supply transfer (AC) and noise
+(.noise) at zero cell current. It then runs the whole macro's trimmed
+transfer curve at 19 currents from -500 uA to +500 uA and prints the largest
+difference between model and transistors as model.error_ua. Sign-off judges
+it at tt against 1.5 uA. The fitted parameters at the three corners were
+(``make records``, transistors with the mirrors extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Trimmed codes
+     - 15, 15
+     - 6, 6
+     - 26, 26
+   * - Rf
+     - 39.992 kohm
+     - 43.793 kohm
+     - 36.401 kohm
+   * - V_os
+     - -82.4 uV
+     - -69.5 uV
+     - -117.7 uV
+   * - Sourcing k0, against 1:20
+     - -0.494%
+     - -9.360%
+     - +10.345%
+   * - Sourcing change at 500 uA, order
+     - +0.037%, 6.38
+     - +0.032%, 6.75
+     - +0.050%, 6.30
+   * - Sinking k0, against 1:20
+     - -0.490%
+     - -9.357%
+     - +10.348%
+   * - Sinking change at 500 uA, order
+     - +0.086%, 2.93
+     - +0.088%, 2.85
+     - +0.094%, 3.35
+   * - Largest H(f), 1 kHz to 1 MHz
+     - 15.2 uA/V
+     - 15.6 uA/V
+     - 15.4 uA/V
+   * - Noise floor, flicker corner
+     - 75.2 pA/rtHz, 129 Hz
+     - 78.6 pA/rtHz, 118 Hz
+     - 78.5 pA/rtHz, 134 Hz
+   * - Noise 1 Hz to 1 kHz, model and .noise
+     - 3.27 and 3.48 nA
+     - 3.35 and 3.59 nA
+     - 3.45 and 3.66 nA
+   * - model.error_ua
+     - 0.0086 uA
+     - 0.0104 uA
+     - 0.0083 uA
+
+The copies' change with current is small and mostly at the top of the range,
+where each output cascode nears the edge of saturation as CE moves 0.9 V
+from mid-supply. The sign-off run found the same 0.0086 uA at tt.
+
+The fitted noise floor and corner integrate to about 6% less than the .noise
+spectrum itself from 1 Hz to 1 kHz, because the density rises by about 20%
+near 1 kHz ahead of the readout's pole. On the cv bench's 250 mV/s triangle
+(transistors, mirrors extracted), the model's readout of the transistors'
+own cell current agreed with their OUT within 0.016 uA at every
+corner, and the model's cell current agreed with the transistors' within
+0.17 uA.
+
+``make records`` replays the five scan rates of 10, 25, 50, 100 and
+250 mV/s at Cdl 100 nF and 1 uF at the three corners, and writes
+doc/model_records.csv and the plots above. Over those 30 replays the peak
+currents were +-496.90 uA to +-497.06 uA, the largest reading error was
+2.34 uA at tt, 3.63 uA at slow_cold and 2.49 uA at fast_hot, almost all of it the trimmed gain, and the noise in the reading was 3.4 to 4.1 nA rms (it
+grows at the slow rates, whose longer records reach further into the
+flicker noise).
+
+Margins, stretch rows and what was not run
+------------------------------------------
+
+Every row of the specification is met in the sign-off run S, and its
+planted circuit fault, one readout feedback segment of 57.1 um instead of
+77.1 um, was caught by the untrimmed voltammogram row. On a patched copy at
+tt that row read 29.7 uA, and the model bench's fitted Rf fell from
+39.99 kohm to 37.41 kohm.
+
+Rows met with a thin margin:
+
+- The largest trim step is 0.995% at fast_hot against at most 1%. The row is
+  judged without mismatch. With mismatch, the 15 to 16 carry makes one step
+  exceed 1% in 25 of 30 pmos_mirror samples and 29 of 30 nmos_mirror samples
+  at tt (C), up to 1.108% and 1.250%. The gain after trim, which carries it,
+  stays within +-1.16% over the 30 samples of S and within +-1.29% at the
+  crossings.
+- The trim range reaches -15.33% and +15.32% at slow_cold against +-15%.
+  With mismatch, code 31 fell as low as +14.25% and code 0 rose to -14.42% in
+  nmos_mirror samples (C). The gain rows after trim, with their own 10
+  samples a corner, held in every sample.
+
+Stretch rows, which gate nothing, are both missed:
+
+- Gain within +-1% after trim: missed by 5 of the 60 slopes (30 samples,
+  sourced and sunk), with -1.16% sourced at slow_cold and +1.16% sunk at
+  fast_hot as the worst.
+- Supply transfer of at most 10 uA/V: the best sample reached 13.9 uA/V and
+  the worst 21.5 uA/V at fast_hot with 500 uA sunk.
+
+What was not run:
+
+- The control amplifier, the readout amplifier and the bias generator have
+  no layout. They were simulated on their schematics with estimated wire
+  loads, so their parasitics, their matching in layout and the wiring between
+  blocks are estimates.
+- The mirrors were extracted for capacitance only. Their source wiring's IR
+  drop was calculated by hand from the drawn straps (within 2.6 uV between
+  groups at 500 uA), not extracted.
+- Noise is an estimate from .noise, since ngspice's devices are silent in a
+  transient run. The model's replays carry that density as a time series.
+- The voltammograms at 10 mV/s to 100 mV/s and the Cdl 100 nF replays come
+  from the model alone. The transistors ran the 250 mV/s triangle with Cdl
+  1 uF, which the model matches as stated above.
+- Mismatch was sampled with fixed seeds: 10 samples a corner for gain and
+  supply transfer, 30 at tt for offset and for each mirror's trim steps, and
+  5 at each crossing of the specification's ranges (slow and hot at 3.0 V,
+  fast and hot at 3.0 V, slow and cold with fast passives, fast and hot at
+  3.6 V with slow passives), whose results are in the design notes.
+- Ageing, ESD, latch-up beyond the kit's tap rule, supply ramps other than
+  1 us and 1 ms, and cells other than the Randles dummy were not simulated.
+- The second range for sub-microampere sensors is not part of this macro.

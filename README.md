@@ -22,7 +22,7 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
 
 ## Results
 
-The figures below are from one run of `signoff run signoff/potentiostat.toml` (2026-12-23, 11 min 29 s on 8 cores, ending in SIGNOFF OPEN) with pmos_mirror and nmos_mirror extracted from their layout and bias_generator, control_amp and readout_amp on the schematic with estimated wire loads. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
+The figures below are from one run of `signoff run signoff/potentiostat.toml` (2026-12-23, 10 min 23 s on 8 cores, ending in SIGNOFF PASS) with pmos_mirror and nmos_mirror extracted from their layout and bias_generator, control_amp and readout_amp on the schematic with estimated wire loads. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below are from one run of `signoff run signoff/potentiostat.toml` (2
 | cv_error, the same after trim | at most 14 uA | 2.33 uA | 3.62 uA | slow_cold | met |
 | gain_error_source, 10 samples | within +-2% | -0.68% | -1.16% | slow_cold | met |
 | gain_error_sink, 10 samples | within +-2% | -0.78% | +1.16% | fast_hot | met |
-| gain within +-1% (stretch) | within +-1% | -0.78% | -1.16% | slow_cold | missed in 5 of 60 samples, gates nothing |
+| gain within +-1% (stretch) | within +-1% | -0.78% | -1.16% | slow_cold | missed by 5 of the 60 slopes, gates nothing |
 | trim_step | at most 1% | 0.991% | 0.995% | fast_hot | met |
 | trim_low | at most -15% | -15.35% | -15.33% | slow_cold | met |
 | trim_high | at least 15% | 15.35% | 15.32% | slow_cold | met |
@@ -44,7 +44,7 @@ The figures below are from one run of `signoff run signoff/potentiostat.toml` (2
 | startup, ramps of 1 us and 1 ms | 0.9 to 1.1 | 1.00 | 1.00 | every corner | met |
 | quiescent_current | at most 500 uA | 260 uA | | tt only | met |
 | noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 7.45 nA | 7.59 nA | slow_cold, Cdl 1 uF, vcell -0.8 V | met |
-| model_agreement | at most 1.5 uA | | | | not measured, pending |
+| model_agreement, model against transistors on the trimmed transfer curve | at most 1.5 uA | 0.0086 uA | | tt only | met |
 
 The two mirrors are also signed off on their own (`signoff run signoff/pmos_mirror.toml` and `signoff/nmos_mirror.toml`, the same day), each ending in SIGNOFF PASS: zero DRC errors, an LVS match, its planted fault caught, and the copy-ratio step on the extracted block alone, loaded by the readout amplifier holding the summing node.
 
@@ -57,7 +57,7 @@ The two mirrors are also signed off on their own (`signoff run signoff/pmos_mirr
 
 The supply-transfer row is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure as cell_ua_per_v, which gates nothing: in the same run it reached 360 uA/V at tt, 397 uA/V at slow_cold and 300 uA/V at fast_hot, all at 500 uA sunk.
 
-The behavioural model is not written yet, and it stands in signoff/pending with the circuit fault that must move one of its figures. The noise is an estimate from .noise, as the specification asks. What the run does not cover is listed in doc/design_notes.rst: the crossings ran outside sign-off, and the trim-step spread over mismatch was run with `make carry`.
+The same run planted its circuit fault, one readout feedback segment of 57.1 um instead of 77.1 um, and the untrimmed voltammogram row caught it. In a run of the cv_typ and model benches at tt on a patched copy, the row read 29.7 uA, the model bench's fitted Rf fell from 39.99 kohm to 37.41 kohm, and the trim moved from codes 15 and 15 to 22 and 22. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off, and the trim-step spread over mismatch was run with `make carry`; both are recorded in doc/design_notes.rst. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
 
 ## Ports
 
@@ -83,7 +83,7 @@ make          # draw and extract the mirrors, then the typical voltammogram, plo
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner, checks the drawn mirrors' DRC and LVS, and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the mirrors' configurations end in SIGNOFF PASS and the macro's in SIGNOFF OPEN, since the rows and parts listed in signoff/pending are not met or not built.
+`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner, checks the drawn mirrors' DRC and LVS, and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today all three configurations end in SIGNOFF PASS, and signoff/pending lists nothing.
 
 | Target | What it does |
 |---|---|
@@ -93,8 +93,9 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 | `make blocks` | the design benches of each block at tt |
 | `make crossings` | the block benches, and the macro benches of design/crossings.toml with the extracted mirrors and 5 mismatch samples, at the crossings of the specification's ranges |
 | `make carry` | each extracted mirror's copy-ratio bench with 30 mismatch samples at tt, and the spread of the largest trim step |
+| `make records` | the model and cv benches at tt, slow_cold and fast_hot, then the model's replays of five scan rates and the datasheet's plots and doc/model_records.csv |
 
-CI runs `bash .ci/run`, which installs the Python packages into build/venv and calls `make test`. The crossings and the trim-step spread take longer than CI allows, so they are make targets whose results are recorded in doc/design_notes.rst.
+CI runs `bash .ci/run`, which installs the Python packages into build/venv and calls `make test`. The crossings, the trim-step spread and the model records take longer than CI allows, so they are make targets whose results are recorded in doc/design_notes.rst and the datasheet.
 
 ![Voltammogram at tt](doc/voltammogram.png)
 
@@ -128,10 +129,10 @@ The record format is described in the module. The first records must be taken at
 | benches/mirrors/ | the mirrors' copy-ratio benches on the block alone |
 | benches/blocks/ | design benches of single blocks |
 | design/ | configurations for the block benches and the crossings, outside sign-off |
-| potentiostat/ | trim procedure, measurements, the merged extraction and the ngspice runner of the command benches |
-| scripts/ | plots, the extraction driver and the trim-step spread |
+| potentiostat/ | trim procedure, behavioural model and its fits, measurements, the merged extraction and the ngspice runs of the command benches |
+| scripts/ | plots, the extraction driver, the trim-step spread and the model records |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, plots and the model records |
 | tests/ | unit tests; tests/cases/ holds the records they read, tests/faults/ the planted faults |
 
 ## CI time
