@@ -118,10 +118,7 @@ def plot_readout_error(runs, path):
         line, = axis.plot(current, model.reading(model_v) - current, lw=0.8, label=f"{corner}, model")
         axis.plot(current, model.reading(transistor_v) - current, "o", ms=3, color=line.get_color(),
                   label=f"{corner}, transistors")
-    axis.set_xlabel("true cell current (uA)")
-    axis.set_ylabel("reading - true (uA)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
+    finish(axis, "true cell current (uA)", "reading - true (uA)")
     save(figure, path, "after trim at 3.3 V, 27 C; read through 2 kohm")
 
 
@@ -136,10 +133,7 @@ def plot_supply(runs, path):
         axis.loglog(frequency, np.hypot(data[:, 3], data[:, 4]) * 1e6, "--", lw=0.8, color=line.get_color(),
                     label=f"{corner}, true cell current")
     axis.axhline(40.0, color="k", lw=0.6)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("uA per V on VDD")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
+    finish(axis, "frequency (Hz)", "uA per V on VDD")
     save(figure, path, "zero cell current, Cdl 1 uF, trimmed")
 
 
@@ -152,10 +146,7 @@ def plot_noise(runs, path):
         line, = axis.loglog(data[:, 0], data[:, 1] * 1e12, lw=0.9, label=f"{corner}, .noise")
         axis.loglog(data[:, 0], model.noise_density(parameters, data[:, 0]) * 1e12, "--", lw=0.8,
                     color=line.get_color(), label=f"{corner}, model")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input-referred pA/rtHz")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
+    finish(axis, "frequency (Hz)", "input-referred pA/rtHz")
     save(figure, path, "zero cell current, Cdl 1 uF, trimmed")
 
 
@@ -166,10 +157,15 @@ def plot_trim_steps(carry, path):
         table = read_runs(Path(carry, half, "spec", "copy_ratio"), CARRY_SAMPLES)
         axis.hist(table[:, 0], bins=bins, alpha=0.6, label=f"{half}_mirror")
     axis.axvline(1.0, color="k", lw=0.6)
-    axis.set_xlabel("largest step over the 32 codes (% of 1:20)")
-    axis.set_ylabel("samples")
-    axis.legend(fontsize=7)
+    finish(axis, "largest step over the 32 codes (% of 1:20)", "samples")
     save(figure, path, f"{CARRY_SAMPLES} mismatch samples at tt, extracted mirrors")
+
+
+def finish(axis, xlabel, ylabel):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
 
 
 def save(figure, path, note):

@@ -10,50 +10,28 @@ from potentiostat import model
 from potentiostat.model import Cell, ModelError
 
 
-def table(**changes):
-    """Parameters of an ideal 2 kohm readout with a flat 1 pA/rtHz floor, changed as given."""
-    data = {
-        "corner": "tt",
-        "feedback_ohm": 40000.0,
-        "offset_v": 0.0,
-        "source": {"at_zero": 0.05, "change": 0.0, "order": 2.0},
-        "sink": {"at_zero": 0.05, "change": 0.0, "order": 2.0},
-        "supply_hz": [1e3, 1e6],
-        "supply_real_ua_per_v": [0.0, 0.0],
-        "supply_imag_ua_per_v": [0.0, 0.0],
-        "noise_floor_pa": 1.0,
-        "flicker_corner_hz": 0.0,
-    }
-    data.update(changes)
-    return data
-
-
-def parameters(**changes):
-    return model.Parameters.from_dict(table(**changes))
-
-
 # Readout
 
-def test_ideal_readout_reads_the_current():
+def test_ideal_readout_reads_the_current(parameters):
     result = model.readout(parameters(), [500.0, -500.0, 10.0])
     print(f"ideal readout: {result}")
     assert result == pytest.approx([-1.0, 1.0, -0.02])
     assert model.reading(result) == pytest.approx([500.0, -500.0, 10.0])
 
 
-def test_pure_gain_error():
+def test_pure_gain_error(parameters):
     result = model.reading(model.readout(parameters(feedback_ohm=40400.0), [500.0, -250.0]))
     print(f"1% high Rf reads {result}")
     assert result == pytest.approx([505.0, -252.5])
 
 
-def test_pure_offset():
+def test_pure_offset(parameters):
     result = model.reading(model.readout(parameters(offset_v=2e-3), [0.0, 100.0, -100.0]))
     print(f"2 mV offset reads {result}")
     assert result == pytest.approx([-1.0, 99.0, -101.0])
 
 
-def test_each_half_uses_its_own_copy_ratio():
+def test_each_half_uses_its_own_copy_ratio(parameters):
     halves = parameters(source={"at_zero": 0.0505, "change": 0.0, "order": 1.0},
                         sink={"at_zero": 0.0495, "change": 0.0, "order": 1.0})
     result = model.reading(model.readout(halves, [400.0, -400.0]))
@@ -61,7 +39,7 @@ def test_each_half_uses_its_own_copy_ratio():
     assert result == pytest.approx([404.0, -396.0])
 
 
-def test_copy_ratio_change_with_current():
+def test_copy_ratio_change_with_current(parameters):
     curved = parameters(source={"at_zero": 0.05, "change": 0.004, "order": 2.0})
     result = model.transimpedance(curved, [0.0, 250.0, 500.0])
     print(f"transimpedance {result}")
@@ -74,7 +52,7 @@ def single_pole(frequency, dc=20.0, pole=1e4):
     return dc / (1.0 + 1j * frequency / pole)
 
 
-def test_single_pole_supply_transfer():
+def test_single_pole_supply_transfer(parameters):
     frequency = np.logspace(2, 6, 41)
     response = single_pole(frequency)
     pole = parameters(supply_hz=frequency.tolist(), supply_real_ua_per_v=response.real.tolist(),
@@ -92,20 +70,20 @@ def test_single_pole_supply_transfer():
     assert ripple[0] == pytest.approx(0.01 * 10.0, rel=0.01)
 
 
-def test_supply_transfer_refuses_frequencies_outside_its_table():
+def test_supply_transfer_refuses_frequencies_outside_its_table(parameters):
     with pytest.raises(ModelError, match="outside"):
         model.supply_transfer(parameters(), 10.0)
 
 
 # Noise
 
-def test_noise_density_doubles_power_at_the_corner():
+def test_noise_density_doubles_power_at_the_corner(parameters):
     flicker = parameters(noise_floor_pa=80.0, flicker_corner_hz=100.0)
     result = model.noise_density(flicker, [100.0, 1e6])
     assert result == pytest.approx([80e-12 * math.sqrt(2.0), 80e-12], rel=1e-3)
 
 
-def test_white_density_gives_its_rms():
+def test_white_density_gives_its_rms(parameters):
     white = parameters(noise_floor_pa=100.0)
     series = model.noise_series(white, 200000, 2000.0, seed=3)
     rms = float(np.std(series))
@@ -113,7 +91,7 @@ def test_white_density_gives_its_rms():
     assert rms == pytest.approx(100e-12 * math.sqrt(1000.0) * 1e6, rel=0.02)
 
 
-def test_flicker_series_follows_its_density():
+def test_flicker_series_follows_its_density(parameters):
     flicker = parameters(noise_floor_pa=100.0, flicker_corner_hz=100.0)
     series = model.noise_series(flicker, 2**18, 2000.0, seed=5)
     spectrum = np.abs(np.fft.rfft(series * 1e-6)) ** 2 * 2.0 / (2000.0 * series.size)
@@ -125,7 +103,7 @@ def test_flicker_series_follows_its_density():
         assert np.mean(spectrum[band]) == pytest.approx(expected, rel=0.1)
 
 
-def test_noise_series_repeats_with_its_seed():
+def test_noise_series_repeats_with_its_seed(parameters):
     white = parameters()
     first = model.noise_series(white, 1000, 2000.0, seed=7)
     assert np.array_equal(first, model.noise_series(white, 1000, 2000.0, seed=7))
@@ -175,7 +153,7 @@ def test_triangle_reaches_both_ends():
     assert cell_v[-1] == pytest.approx(0.0)
 
 
-def test_replay_reads_the_cell_through_the_readout():
+def test_replay_reads_the_cell_through_the_readout(parameters):
     gained = parameters(feedback_ohm=40400.0, offset_v=-1e-3)
     time, cell_v, true_ua, out, read_ua = model.replay(gained, 0.25, Cell(cdl_f=1e-7), sample_hz=1000.0)
     difference = read_ua - (1.01 * true_ua + 0.5)
@@ -189,7 +167,7 @@ def test_replay_reads_the_cell_through_the_readout():
 
 @pytest.mark.parametrize("name", ["feedback_ohm", "offset_v", "source", "sink", "supply_hz", "noise_floor_pa",
                                   "flicker_corner_hz", "corner", "supply_imag_ua_per_v"])
-def test_missing_parameter_is_refused(name):
+def test_missing_parameter_is_refused(name, table):
     data = table()
     del data[name]
     with pytest.raises(ModelError, match=f"missing parameter {name}"):
@@ -207,18 +185,18 @@ def test_missing_parameter_is_refused(name):
     ({"noise_floor_pa": 0.0}, "noise_floor_pa"),
     ({"flicker_corner_hz": -1.0}, "negative"),
 ])
-def test_garbled_parameter_is_refused(changes, message):
+def test_garbled_parameter_is_refused(changes, message, table):
     with pytest.raises(ModelError, match=message):
         model.Parameters.from_dict(table(**changes))
 
 
-def test_load_round_trip(tmp_path):
+def test_load_round_trip(tmp_path, parameters):
     path = tmp_path / "model.json"
     model.save(parameters(offset_v=1e-4), path)
     assert model.load(path) == parameters(offset_v=1e-4)
 
 
-def test_load_refuses_missing_and_garbled_files(tmp_path):
+def test_load_refuses_missing_and_garbled_files(tmp_path, table):
     with pytest.raises(ModelError, match="no model parameters"):
         model.load(tmp_path / "absent.json")
     path = tmp_path / "garbled.json"

@@ -10,18 +10,6 @@ from potentiostat.model import ModelError
 from potentiostat.model_fit import (agreement, band_rms_na, fit_copy_ratio, fit_noise, fit_readout,
                                     input_referred_supply)
 
-def parameters(**changes):
-    """An ideal 2 kohm readout with a 1 pA/rtHz floor, changed as given."""
-    data = {
-        "corner": "tt", "feedback_ohm": 40000.0, "offset_v": 0.0,
-        "source": {"at_zero": 0.05, "change": 0.0, "order": 2.0},
-        "sink": {"at_zero": 0.05, "change": 0.0, "order": 2.0},
-        "supply_hz": [1e3, 1e6], "supply_real_ua_per_v": [0.0, 0.0], "supply_imag_ua_per_v": [0.0, 0.0],
-        "noise_floor_pa": 1.0, "flicker_corner_hz": 0.0,
-    }
-    data.update(changes)
-    return model.Parameters.from_dict(data)
-
 CURRENTS = np.array([10.0, 20.0, 50.0, 100.0, 200.0, 300.0, 400.0, 500.0])
 
 
@@ -102,7 +90,7 @@ def test_noise_fit_refuses_a_missing_band():
         fit_noise([1e4, 2e4, 5e4], [1e-7, 1e-7, 1e-7], 2000.0)
 
 
-def test_band_rms_known_answer():
+def test_band_rms_known_answer(parameters):
     white = parameters(noise_floor_pa=100.0, flicker_corner_hz=0.0)
     assert band_rms_na(white) == pytest.approx(100e-12 * math.sqrt(999.0) * 1e9)
     flicker = parameters(noise_floor_pa=100.0, flicker_corner_hz=50.0)
@@ -110,7 +98,7 @@ def test_band_rms_known_answer():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_agreement_finds_the_largest_difference(order):
+def test_agreement_finds_the_largest_difference(order, parameters):
     ideal = parameters()
     current = np.array([-500.0, -10.0, 0.0, 10.0, 500.0])
     output = model.readout(ideal, current)

@@ -12,14 +12,6 @@ from records import CORNERS, replay_table, triangle_against_model  # noqa: E402
 from potentiostat import model  # noqa: E402
 from potentiostat.model import Cell, ModelError  # noqa: E402
 
-IDEAL = {
-    "corner": "tt", "feedback_ohm": 40000.0, "offset_v": 0.0,
-    "source": {"at_zero": 0.05, "change": 0.0, "order": 2.0},
-    "sink": {"at_zero": 0.05, "change": 0.0, "order": 2.0},
-    "supply_hz": [1e3, 1e6], "supply_real_ua_per_v": [0.0, 0.0], "supply_imag_ua_per_v": [0.0, 0.0],
-    "noise_floor_pa": 1.0, "flicker_corner_hz": 0.0,
-}
-
 
 def write_triangle(folder, parameters, slip_v=0.0):
     """A 250 mV/s triangle on the ideal loop, with OUT moved by slip_v at one point."""
@@ -35,8 +27,8 @@ def write_triangle(folder, parameters, slip_v=0.0):
 
 
 @pytest.mark.parametrize("slipped", ["tt", "fast_hot"])
-def test_triangle_against_model_known_answer(tmp_path, slipped):
-    parameters = {corner: model.Parameters.from_dict({**IDEAL, "corner": corner}) for corner in CORNERS}
+def test_triangle_against_model_known_answer(tmp_path, slipped, parameters):
+    parameters = {corner: parameters(corner=corner) for corner in CORNERS}
     for corner in CORNERS:
         write_triangle(tmp_path / "spec/cv" / corner, parameters[corner], 3e-4 if corner == slipped else 0.0)
     rows = {corner: (readout, cell) for corner, readout, cell in triangle_against_model(tmp_path, parameters)}
@@ -45,15 +37,15 @@ def test_triangle_against_model_known_answer(tmp_path, slipped):
         assert rows[corner][1] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_triangle_against_model_needs_every_corner(tmp_path):
-    parameters = {corner: model.Parameters.from_dict({**IDEAL, "corner": corner}) for corner in CORNERS}
+def test_triangle_against_model_needs_every_corner(tmp_path, parameters):
+    parameters = {corner: parameters(corner=corner) for corner in CORNERS}
     write_triangle(tmp_path / "spec/cv/tt", parameters["tt"])
     with pytest.raises(ModelError, match="no cv run at slow_cold"):
         triangle_against_model(tmp_path, parameters)
 
 
-def test_replay_table_reads_a_gain_error():
-    gained = model.Parameters.from_dict({**IDEAL, "feedback_ohm": 40400.0})
+def test_replay_table_reads_a_gain_error(parameters):
+    gained = parameters(feedback_ohm=40400.0)
     rows = replay_table({corner: gained for corner in CORNERS}, rates_mv_s=(100, 250))
     assert len(rows) == 3 * 2 * 2
     for corner, cdl, rate, high, low, error, noise in rows:
