@@ -138,19 +138,24 @@ def readout_deck(header, netlist, supply):
     return lines
 
 
-def parse_readout(log):
-    """Copy currents in uA, OUT - VREF and VREF printed by a readout deck."""
+def parse_rows(log, key, expected):
+    """Rows of three numbers printed after key, exactly expected of them."""
     rows = []
     for line in log.splitlines():
         fields = line.split()
-        if fields[:1] != ["readout"]:
+        if fields[:1] != [key]:
             continue
         if len(fields) != 4:
-            raise SimulationError(f"garbled readout line: {line.strip()}")
+            raise SimulationError(f"garbled {key} line: {line.strip()}")
         rows.append([float(field) for field in fields[1:]])
-    if len(rows) != len(READOUT_POINTS_UA):
-        raise SimulationError(f"{len(rows)} readout lines for {len(READOUT_POINTS_UA)} currents")
-    data = np.array(rows)
+    if len(rows) != expected:
+        raise SimulationError(f"{len(rows)} {key} lines for {expected} currents")
+    return np.array(rows)
+
+
+def parse_readout(log):
+    """Copy currents in uA, OUT - VREF and VREF printed by a readout deck."""
+    data = parse_rows(log, "readout", len(READOUT_POINTS_UA))
     return data[:, 0] * 1e6, data[:, 1], data[:, 2]
 
 
@@ -179,17 +184,7 @@ def transfer_deck(header, netlist, code_p, code_n, supply):
 
 def parse_transfer(log):
     """True cell currents in uA, OUT - VREF and VREF printed by a transfer deck."""
-    rows = []
-    for line in log.splitlines():
-        fields = line.split()
-        if fields[:1] != ["transfer"]:
-            continue
-        if len(fields) != 4:
-            raise SimulationError(f"garbled transfer line: {line.strip()}")
-        rows.append([float(field) for field in fields[1:]])
-    if len(rows) != len(TRANSFER_POINTS_UA):
-        raise SimulationError(f"{len(rows)} transfer lines for {len(TRANSFER_POINTS_UA)} currents")
-    data = np.array(rows)
+    data = parse_rows(log, "transfer", len(TRANSFER_POINTS_UA))
     return data[:, 0] * 1e6, data[:, 1], data[:, 2]
 
 

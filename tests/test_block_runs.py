@@ -94,3 +94,9 @@ def test_read_columns_refuses_other_records(tmp_path):
     with pytest.raises(SimulationError, match="20 rows of 3 columns"):
         read_columns(path, 5)
     assert block_runs.CE_OHM == 1810.0
+
+
+def test_parse_readout_refuses_a_garbled_line():
+    log = "".join(f"readout {current * 1e-6} 0.1 1.65\n" for current in READOUT_POINTS_UA)
+    with pytest.raises(SimulationError, match="garbled readout line"):
+        parse_readout(log.replace(" 0.1 1.65\n", " 0.1\n", 1))
