@@ -476,11 +476,11 @@ to the cell current. At most 21.5 uA/V, 10 mV of ripple adds at most
 **What the cell current does under ripple.** Between 1 kHz and 1 MHz the
 control loop has little gain, so supply ripple also moves the true cell
 current, and the readout shows that through its 10 kHz pole only. At zero
-cell current this transfer stays near 0.1 uA/V up to 10 kHz (the dashed lines
-in the supply plot), but at 500 uA the psr bench measured up to
-397 uA/V. 10 mV of ripple at 100 kHz can therefore move the current
-in your cell by a few microamperes while the reading moves by a fraction of
-a microampere. If your electrochemistry is sensitive to fast current ripple,
+cell current and tt this transfer stays below 0.5 uA/V up to 10 kHz and
+reaches 12 uA/V at 100 kHz and 21 uA/V at 1 MHz (the dashed lines in the
+supply plot), but at 500 uA the psr bench measured up to 397 uA/V between
+1 kHz and 1 MHz. 10 mV of ripple there can therefore move the current in
+your cell by up to 4 uA while the reading moves by at most 0.22 uA. If your electrochemistry is sensitive to fast current ripple,
 keep the ripple on VDD well below 10 mV.
 
 **Start-up.** The bias generator has its own start-up circuit. The bias
