@@ -295,10 +295,11 @@ Electrical characteristics
 
 The runs named in the Source column are:
 
-- S: ``signoff run signoff/potentiostat.toml``, 2026-12-23, ending in SIGNOFF
-  PASS after 10 min 23 s on 8 cores.
-- R: ``make records``, 2026-12-23, the model bench at tt, slow_cold and
-  fast_hot.
+- S: ``signoff run signoff/potentiostat.toml`` in the CI run of 2026-12-23 on
+  a clean clone, ending in SIGNOFF PASS (rows 560 s, planted fault 67 s, on 8
+  cores).
+- R: the runs of ``make records``, 2026-12-23: the model and cv benches at
+  tt, slow_cold and fast_hot, and scripts/records.py on their results.
 - C: ``make carry``, 2026-12-23, each mirror's copy-ratio bench on the
   extracted block alone with 30 mismatch samples at tt.
 
@@ -610,8 +611,8 @@ Margins, stretch rows and what was not run
 Every row of the specification is met in the sign-off run S, and its
 planted circuit fault, one readout feedback segment of 57.1 um instead of
 77.1 um, was caught by the untrimmed voltammogram row. On a patched copy at
-tt that row read 29.7 uA, and the model bench's fitted Rf fell from
-39.99 kohm to 37.41 kohm.
+tt that row read 29.7 uA in S, and the model bench's fitted Rf fell from
+39.99 kohm to 37.41 kohm in a ``signoff sim`` run of the patched copy.
 
 Rows met with a thin margin:
 

@@ -257,6 +257,11 @@ in one sequence, so after the operating points the spectrum was noise4 and
 the run stopped. The deck now takes the plot before the integrated one
 (setplot previous).
 
+**The copy-ratio run found no gate voltage at fast_hot.** At ff and 85 C
+the NMOS mirror carries 10 uA with less than 0.5 V on its gate, below the
+first search range, so the measurement failed and the model bench stopped
+at that corner. The search now starts 0.2 V from each rail.
+
 **Readings quantised to 5 nA.** Echoing OUT and VREF separately printed each
 to six significant digits, so their difference moved in steps of 10 uV, 5 nA
 of cell current, against an aim of 0.5 uA for the model's agreement. The

@@ -22,7 +22,7 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
 
 ## Results
 
-The figures below are from one run of `signoff run signoff/potentiostat.toml` (2026-12-23, 10 min 23 s on 8 cores, ending in SIGNOFF PASS) with pmos_mirror and nmos_mirror extracted from their layout and bias_generator, control_amp and readout_amp on the schematic with estimated wire loads. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
+The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-23 on a clean clone (ending in SIGNOFF PASS, its rows in 560 s and its planted fault in 67 s on 8 cores; a run of the same command in the working tree that day gave identical figures) with pmos_mirror and nmos_mirror extracted from their layout and bias_generator, control_amp and readout_amp on the schematic with estimated wire loads. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The two mirrors are also signed off on their own (`signoff run signoff/pmos_mirr
 
 The supply-transfer row is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure as cell_ua_per_v, which gates nothing: in the same run it reached 360 uA/V at tt, 397 uA/V at slow_cold and 300 uA/V at fast_hot, all at 500 uA sunk.
 
-The same run planted its circuit fault, one readout feedback segment of 57.1 um instead of 77.1 um, and the untrimmed voltammogram row caught it. In a run of the cv_typ and model benches at tt on a patched copy, the row read 29.7 uA, the model bench's fitted Rf fell from 39.99 kohm to 37.41 kohm, and the trim moved from codes 15 and 15 to 22 and 22. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off, and the trim-step spread over mismatch was run with `make carry`; both are recorded in doc/design_notes.rst. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
+The same run planted its circuit fault, one readout feedback segment of 57.1 um instead of 77.1 um, and the untrimmed voltammogram row caught it at 29.7 uA. In a run of the cv_typ and model benches at tt on a patched copy (`signoff sim`), the model bench's fitted Rf fell from 39.99 kohm to 37.41 kohm and the trim moved from codes 15 and 15 to 22 and 22. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off, and the trim-step spread over mismatch was run with `make carry`; both are recorded in doc/design_notes.rst. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
 
 ## Ports
 
@@ -137,4 +137,4 @@ The record format is described in the module. The first records must be taken at
 
 ## CI time
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 20 min 49 s on the 8-core machine: the Python environment, the two mirror layouts and their merged extractions, 136 unit tests, and signoff run on nmos_mirror (SIGNOFF PASS), pmos_mirror (SIGNOFF PASS, with its planted fault rebuilding both layouts) and potentiostat (SIGNOFF OPEN, 13 min of it). The macro's run alone took 11 min 29 s (the run named under Results). The start-up bench's 1 ms ramps, at about 4 minutes each, are its longest runs.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 15 min 52 s on the 8-core machine (2026-12-23): the Python environment, the two mirror layouts and their merged extractions, 216 unit tests, and signoff run on nmos_mirror (SIGNOFF PASS), pmos_mirror (SIGNOFF PASS, with its planted fault rebuilding both layouts) and potentiostat (SIGNOFF PASS, the run named under Results, with 560 s of rows and 67 s for its planted fault). The start-up bench's 1 ms ramps, at about 4 minutes each, are its longest runs.
