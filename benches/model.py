@@ -9,7 +9,7 @@ import numpy as np
 
 from potentiostat import block_runs, model, simulate, trim
 from potentiostat.model_fit import (agreement, band_rms_na, fit_copy_ratio, fit_noise, fit_readout,
-                                    input_referred_supply)
+                                    input_referred_supply, integrated_na, largest_in_band)
 
 
 def main():
@@ -27,13 +27,11 @@ def main():
           f"{step_source:.3f}% and {step_sink:.3f}%", flush=True)
 
     # Copy ratio of each mirror at its code
-    ratios, curves = {}, {}
+    ratios = {}
     for half, name in (("p", "source"), ("n", "sink")):
         log = simulate.run(folder, f"copy_{half}", block_runs.copy_ratio_deck(header, netlist, half, codes[half], supply))
         current, ratio = block_runs.parse_copy_ratio(log, half, codes[half])
-        ratios[name] = fit_copy_ratio(current, ratio)
-        curves[name] = (current, ratio)
-        fitted = ratios[name]
+        fitted = ratios[name] = fit_copy_ratio(current, ratio)
         print(f"{name} copy: {len(current)} points, k0 {fitted.at_zero:.6f}, change {fitted.change:+.5f}, "
               f"order {fitted.order:.2f}", flush=True)
 
@@ -58,8 +56,7 @@ def main():
     density = data[:, 1] / noise_ohm
     np.savetxt(Path(folder, "noise_input.csv"), np.column_stack([data[:, 0], density]), delimiter=",",
                header="frequency_hz, input-referred A/rtHz", fmt="%.9g")
-    band = (data[:, 0] >= 1.0) & (data[:, 0] <= 1e3)
-    simulated_na = np.sqrt(np.trapezoid(density[band] ** 2, data[band, 0])) * 1e9
+    simulated_na = integrated_na(data[:, 0], density)
     print(f"noise: floor {floor_pa:.2f} pA/rtHz, flicker corner {corner_hz:.1f} Hz", flush=True)
 
     parameters = model.Parameters(
@@ -85,7 +82,6 @@ def main():
     error_ua, at_ua = agreement(parameters, current_ua, transistor_v)
     print(f"transfer: {len(current_ua)} points, largest difference {error_ua:.4f} uA at {at_ua:+.1f} uA", flush=True)
 
-    band = (frequency >= 1e3) & (frequency <= 1e6)
     print(f"code_p = {result.code_p}")
     print(f"code_n = {result.code_n}")
     print(f"code_step_source_pct = {step_source:.4f}")
@@ -100,7 +96,7 @@ def main():
         print(f"{name}_ratio_pct = {(20.0 * fitted.at_zero - 1.0) * 100.0:.4f}")
         print(f"{name}_change_pct = {fitted.change * 100.0:.4f}")
         print(f"{name}_order = {fitted.order:.2f}")
-    print(f"supply_max_ua_per_v = {np.max(np.hypot(real[band], imag[band])):.3f}")
+    print(f"supply_max_ua_per_v = {largest_in_band(frequency, np.hypot(real, imag)):.3f}")
     print(f"noise_floor_pa = {floor_pa:.3f}")
     print(f"flicker_corner_hz = {corner_hz:.2f}")
     print(f"noise_band_na = {band_rms_na(parameters):.3f}")

@@ -267,6 +267,13 @@ to six significant digits, so their difference moved in steps of 10 uV, 5 nA
 of cell current, against an aim of 0.5 uA for the model's agreement. The
 decks now form OUT - VREF inside ngspice and print the difference.
 
+**The first planted readout fault hid the model's figure.** A feedback
+segment of 7.71 um instead of 77.1 um lowered Rf by 22%, beyond the trim's
+range, so the model bench stopped at the trim and printed no fitted Rf,
+although the untrimmed voltammogram row caught it at 109 uA. The planted
+segment is now 57.1 um: Rf falls 6.5%, the trim moves to codes 22 and 22,
+the fitted Rf reads 37.41 kohm, and the row catches it at 29.7 uA.
+
 **A single pole does not describe the supply transfer.** At tt and zero cell
 current the readout's ripple rises from 0.003 uA/V below 300 Hz to 1 uA/V at
 30 kHz, dips near 100 kHz and peaks at 39 uA/V near 3 MHz, because VDD

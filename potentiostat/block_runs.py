@@ -22,13 +22,17 @@ TRANSFER_POINTS_UA = (
 # CE stands 200 ohm above RE, which the dummy holds 1610 ohm above WE at DC.
 CE_OHM = DUMMY_OHM + 200.0
 
-# Gate range of each half, from its own rail, V
-GATE_SPAN = {"p": (0.2, 2.0), "n": (0.2, 2.0)}
+# Gate range of either half, from its own rail, V
+GATE_SPAN = (0.2, 2.0)
 
 
-def neighbours():
-    """Bias generator and readout amplifier around a block under test."""
+def block_lines(header, netlist, supply):
+    """Includes, the supply, and the bias generator and readout amplifier around a block under test."""
     return [
+        f".include {header}",
+        f".include {netlist}",
+        f".option {simulate.OPTIONS}",
+        f".param vdd={supply}",
         "vsupply supply 0 {vdd}",
         "rsupply supply vdd 1",
         "vreference reference 0 {vdd/2}",
@@ -60,7 +64,7 @@ def copy_ratio_deck(header, netlist, half, code, supply):
     """
     if half not in ("p", "n"):
         raise ValueError(f"half {half!r} is neither p nor n")
-    near, far = GATE_SPAN[half]
+    near, far = GATE_SPAN
     if half == "p":
         gate, cascode, cell, sign = "gp", "vcasp", "pmos_mirror", 1
         low, high = supply - far, supply - near
@@ -68,8 +72,7 @@ def copy_ratio_deck(header, netlist, half, code, supply):
         gate, cascode, cell, sign = "gn", "vcasn", "nmos_mirror", -1
         low, high = near, far
 
-    lines = [f".include {header}", f".include {netlist}", f".option {simulate.OPTIONS}", f".param vdd={supply}"]
-    lines += neighbours()
+    lines = block_lines(header, netlist, supply)
     lines += [
         "vcopy sum summing 0",
         f"vgate gate_source 0 {(low + high) / 2}",
@@ -121,8 +124,7 @@ def parse_copy_ratio(log, half, code):
 
 def readout_deck(header, netlist, supply):
     """Deck lines that print OUT - VREF and VREF at each copy current of READOUT_POINTS_UA."""
-    lines = [f".include {header}", f".include {netlist}", f".option {simulate.OPTIONS}", f".param vdd={supply}"]
-    lines += neighbours()
+    lines = block_lines(header, netlist, supply)
 
     # Copy current into SUM; summing ties to SUM through vcopy.
     lines += ["vcopy sum summing 0", "isum 0 sum dc 0"]
@@ -159,9 +161,9 @@ def parse_readout(log):
     return data[:, 0] * 1e6, data[:, 1], data[:, 2]
 
 
-def macro_lines(header, netlist, code_p, code_n, supply, cdl="1u"):
-    """The macro at the given codes on the cell dummy, its set source at mid-supply."""
-    lines = simulate.preamble(header, netlist, cdl=cdl)
+def macro_lines(header, netlist, code_p, code_n):
+    """The macro at the given codes on the cell dummy with Cdl 1 uF, its set source at mid-supply."""
+    lines = simulate.preamble(header, netlist)
     lines += ["vset set_source 0 {vdd/2}", simulate.DUT, ".control", "op", "let level = v(supply)", 'set level = "$&level"']
     lines += simulate.code_lines(code_p, code_n)
     return lines
@@ -169,7 +171,7 @@ def macro_lines(header, netlist, code_p, code_n, supply, cdl="1u"):
 
 def transfer_deck(header, netlist, code_p, code_n, supply):
     """Deck lines that print the true cell current, OUT - VREF and VREF at each point of TRANSFER_POINTS_UA."""
-    lines = macro_lines(header, netlist, code_p, code_n, supply)
+    lines = macro_lines(header, netlist, code_p, code_n)
     for current in TRANSFER_POINTS_UA:
         setting = supply / 2 + current * 1e-6 * DUMMY_OHM
         lines += [
@@ -194,7 +196,7 @@ def supply_deck(header, netlist, code_p, code_n, supply):
     OUT - VREF and the true cell current per volt of VDD are written to supply.txt,
     and the transimpedance from 20 mV either side of the working point is printed.
     """
-    lines = macro_lines(header, netlist, code_p, code_n, supply)
+    lines = macro_lines(header, netlist, code_p, code_n)
     lines += transimpedance_lines(supply)
     lines += [
         "alter vsupply ac = 1",
@@ -210,7 +212,7 @@ def supply_deck(header, netlist, code_p, code_n, supply):
 
 def noise_deck(header, netlist, code_p, code_n, supply):
     """Deck lines for the output noise density from 0.1 Hz to 100 kHz at zero cell current, written to noise.txt."""
-    lines = macro_lines(header, netlist, code_p, code_n, supply)
+    lines = macro_lines(header, netlist, code_p, code_n)
     lines += transimpedance_lines(supply)
     lines += [
         "alter vset ac = 1",

@@ -18,14 +18,14 @@ class ModelError(ValueError):
 
 # Parameter checks
 
-def number(data, name, positive=False, finite=True):
+def number(data, name, positive=False):
     if name not in data:
         raise ModelError(f"missing parameter {name}")
     value = data[name]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ModelError(f"garbled parameter {name}: {value!r} is not a number")
     value = float(value)
-    if finite and not math.isfinite(value):
+    if not math.isfinite(value):
         raise ModelError(f"garbled parameter {name}: {value} is not finite")
     if positive and not value > 0.0:
         raise ModelError(f"garbled parameter {name}: {value} must be positive")
@@ -246,15 +246,22 @@ class Cell:
 
 # Replay
 
+def triangle_voltage(time_s, rate_v_per_s, swing_v=SWING_V):
+    """VSET - VREF of one triangle from 0 V to +swing, -swing and back, at the given times."""
+    if rate_v_per_s <= 0.0:
+        raise ModelError(f"triangle at {rate_v_per_s} V/s")
+    quarter = swing_v / rate_v_per_s
+    corners = ([0.0, quarter, 3.0 * quarter, 4.0 * quarter], [0.0, swing_v, -swing_v, 0.0])
+    return np.interp(np.asarray(time_s, dtype=float), *corners)
+
+
 def triangle(rate_v_per_s, sample_hz, swing_v=SWING_V):
-    """Time and VSET - VREF of one triangle to +swing, -swing and back."""
+    """Time and VSET - VREF of one triangle sampled at sample_hz."""
     if rate_v_per_s <= 0.0 or sample_hz <= 0.0:
         raise ModelError(f"triangle at {rate_v_per_s} V/s sampled at {sample_hz} Hz")
-    quarter = swing_v / rate_v_per_s
-    time = np.arange(0.0, 4.0 * quarter, 1.0 / sample_hz)
-    time = np.append(time, 4.0 * quarter)
-    corners = ([0.0, quarter, 3.0 * quarter, 4.0 * quarter], [0.0, swing_v, -swing_v, 0.0])
-    return time, np.interp(time, *corners)
+    span = 4.0 * swing_v / rate_v_per_s
+    time = np.append(np.arange(0.0, span, 1.0 / sample_hz), span)
+    return time, triangle_voltage(time, rate_v_per_s, swing_v)
 
 
 def replay(parameters, rate_v_per_s, cell=Cell(), sample_hz=2000.0, seed=1, ripple=None):

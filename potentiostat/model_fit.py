@@ -6,6 +6,7 @@ from potentiostat.model import FULL_SCALE_UA, CopyRatio, ModelError, readout, re
 
 ORDERS = np.arange(0.5, 12.0001, 0.01)
 NOISE_BAND_HZ = (1.0, 1000.0)
+SUPPLY_BAND_HZ = (1e3, 1e6)
 
 
 def checked(name, values, least=2):
@@ -104,6 +105,26 @@ def band_rms_na(parameters, band_hz=NOISE_BAND_HZ):
     low, high = band_hz
     power = (parameters.noise_floor_pa * 1e-12) ** 2 * ((high - low) + parameters.flicker_corner_hz * np.log(high / low))
     return float(np.sqrt(power) * 1e9)
+
+
+def integrated_na(frequency_hz, density, band_hz=NOISE_BAND_HZ):
+    """Rms in nA over the band of a density in A/rtHz, by the trapezoid rule on its points."""
+    frequency, density = paired(("frequency_hz", "density"), frequency_hz, density, 2)
+    inside = (frequency >= band_hz[0]) & (frequency <= band_hz[1])
+    if np.count_nonzero(inside) < 2:
+        raise ModelError(f"fewer than 2 noise points from {band_hz[0]:g} Hz to {band_hz[1]:g} Hz")
+    order = np.argsort(frequency[inside])
+    power = np.trapezoid(density[inside][order] ** 2, frequency[inside][order])
+    return float(np.sqrt(power) * 1e9)
+
+
+def largest_in_band(frequency_hz, magnitude, band_hz=SUPPLY_BAND_HZ):
+    """Largest magnitude at the points inside the band."""
+    frequency, magnitude = paired(("frequency_hz", "magnitude"), frequency_hz, magnitude, 1)
+    inside = (frequency >= band_hz[0]) & (frequency <= band_hz[1])
+    if not np.any(inside):
+        raise ModelError(f"no point from {band_hz[0]:g} Hz to {band_hz[1]:g} Hz")
+    return float(np.max(magnitude[inside]))
 
 
 def agreement(parameters, current_ua, out_minus_vref_v):

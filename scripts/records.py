@@ -60,8 +60,7 @@ def triangle_against_model(runs, parameters_by_corner):
         readout_ua = np.abs(model.reading(model.readout(parameters, true_ua)) - model.reading(out - vref)).max()
 
         # The cell model is driven with the set triangle, the transistors with their own loop.
-        quarter = 0.8 / 0.25
-        cell_v = np.interp(time, [0.0, quarter, 3 * quarter, 4 * quarter], [0.0, 0.8, -0.8, 0.0])
+        cell_v = model.triangle_voltage(time, 0.25)
         cell_ua = np.abs(Cell(cdl_f=1e-6).current(time, cell_v) - true_ua).max()
         rows.append((corner, readout_ua, cell_ua))
         print(f"triangle {corner}: readout model within {readout_ua:.4f} uA, cell model within {cell_ua:.4f} uA",
@@ -91,8 +90,7 @@ def plot_voltammograms(runs, parameters, path):
     axes[0].set_title("10 mV/s, model", fontsize=9)
 
     time, out, vref, true_ua = read_triangle(corner_run(runs, "cv", "tt") / "triangle.txt")
-    quarter = 0.8 / 0.25
-    set_v = np.interp(time, [0.0, quarter, 3 * quarter, 4 * quarter], [0.0, 0.8, -0.8, 0.0])
+    set_v = model.triangle_voltage(time, 0.25)
     _, cell_v, model_true, _, model_read = model.replay(parameters, 0.25, Cell(cdl_f=1e-6), SAMPLE_HZ, seed=1)
     transistor_read = model.reading(out - vref)
     axes[1].plot(cell_v, model_read, lw=0.8, label="model")

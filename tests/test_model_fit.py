@@ -8,7 +8,7 @@ import pytest
 from potentiostat import model
 from potentiostat.model import ModelError
 from potentiostat.model_fit import (agreement, band_rms_na, fit_copy_ratio, fit_noise, fit_readout,
-                                    input_referred_supply)
+                                    input_referred_supply, integrated_na, largest_in_band)
 
 CURRENTS = np.array([10.0, 20.0, 50.0, 100.0, 200.0, 300.0, 400.0, 500.0])
 
@@ -108,3 +108,31 @@ def test_agreement_finds_the_largest_difference(order, parameters):
     print(f"largest difference {error:.3f} uA at {at:+.0f} uA")
     assert error == pytest.approx(1.0)
     assert at == -10.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_integrated_noise_known_answer(order):
+    frequency = np.logspace(-1, 5, 61)
+    density = np.where(frequency < 10.0, 300e-12, 100e-12)
+    result = integrated_na(frequency[::order], density[::order])
+    expected = math.sqrt((300e-12) ** 2 * 9.0 + (100e-12) ** 2 * 990.0) * 1e9
+    print(f"integrated {result:.4f} nA against {expected:.4f} nA")
+    assert result == pytest.approx(expected, rel=0.05)
+    assert integrated_na(frequency, np.full(61, 100e-12)) == pytest.approx(100e-3 * math.sqrt(999.0))
+
+
+def test_integrated_noise_refuses_a_missing_band():
+    with pytest.raises(ModelError, match="fewer than 2"):
+        integrated_na([1e4, 2e4], [1e-10, 1e-10])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_in_band_ignores_points_outside(order):
+    frequency = np.array([100.0, 1e3, 1e5, 1e6, 3e6])
+    magnitude = np.array([50.0, 3.0, 12.0, 7.0, 90.0])
+    assert largest_in_band(frequency[::order], magnitude[::order]) == 12.0
+
+
+def test_largest_in_band_refuses_an_empty_band():
+    with pytest.raises(ModelError, match="no point"):
+        largest_in_band([10.0, 100.0], [1.0, 2.0])
