@@ -268,9 +268,9 @@ of cell current, against an aim of 0.5 uA for the model's agreement. The
 decks now form OUT - VREF inside ngspice and print the difference.
 
 **The first planted readout fault hid the model's figure.** A feedback
-segment of 7.71 um instead of 77.1 um lowered Rf by 22%, beyond the trim's
-range, so the model bench stopped at the trim and printed no fitted Rf,
-although the untrimmed voltammogram row caught it at 109 uA. The planted
+segment of 7.71 um instead of 77.1 um lowers Rf by about 22%, beyond the
+trim's range of +-15%, where the trim rejects the part, so the model bench
+could not reach its fit. The untrimmed voltammogram row caught it at 109 uA. The planted
 segment is now 57.1 um: Rf falls 6.5%, the trim moves to codes 22 and 22,
 the fitted Rf reads 37.41 kohm, and the row catches it at 29.7 uA.
 
