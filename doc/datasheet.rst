@@ -296,7 +296,7 @@ Electrical characteristics
 The runs named in the Source column are:
 
 - S: ``signoff run signoff/potentiostat.toml`` in the CI run of 2026-12-23 on
-  a clean clone, ending in SIGNOFF PASS (rows 560 s, planted fault 67 s, on 8
+  a clean clone, ending in SIGNOFF PASS (rows 645 s, planted fault 76 s, on 8
   cores).
 - R: the runs of ``make records``, 2026-12-23: the model and cv benches at
   tt, slow_cold and fast_hot, and scripts/records.py on their results.

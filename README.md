@@ -22,7 +22,7 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
 
 ## Results
 
-The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-23 on a clean clone (ending in SIGNOFF PASS, its rows in 560 s and its planted fault in 67 s on 8 cores; a run of the same command in the working tree that day gave identical figures) with pmos_mirror and nmos_mirror extracted from their layout and bias_generator, control_amp and readout_amp on the schematic with estimated wire loads. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
+The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-23 on a clean clone (ending in SIGNOFF PASS, its rows in 645 s and its planted fault in 76 s on 8 cores; an earlier CI run and a run in the working tree that day gave identical figures) with pmos_mirror and nmos_mirror extracted from their layout and bias_generator, control_amp and readout_amp on the schematic with estimated wire loads. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -137,4 +137,4 @@ The record format is described in the module. The first records must be taken at
 
 ## CI time
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 15 min 52 s on the 8-core machine (2026-12-23): the Python environment, the two mirror layouts and their merged extractions, 216 unit tests, and signoff run on nmos_mirror (SIGNOFF PASS), pmos_mirror (SIGNOFF PASS, with its planted fault rebuilding both layouts) and potentiostat (SIGNOFF PASS, the run named under Results, with 560 s of rows and 67 s for its planted fault). The start-up bench's 1 ms ramps, at about 4 minutes each, are its longest runs.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 18 min 28 s on the 8-core machine (2026-12-23): the Python environment, the two mirror layouts and their merged extractions, 222 unit tests, and signoff run on nmos_mirror (SIGNOFF PASS), pmos_mirror (SIGNOFF PASS, with its planted fault rebuilding both layouts) and potentiostat (SIGNOFF PASS, the run named under Results, with 645 s of rows and 76 s for its planted fault). The start-up bench's 1 ms ramps, at about 4 minutes each, are its longest runs.
