@@ -1,6 +1,7 @@
 # Potentiostat macro
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CV_RUN := build/signoff/potentiostat.sim.cv_typ/spec/cv_typ/tt
@@ -8,36 +9,48 @@ BLOCK_BENCHES := bias_op bias_startup readout_dc readout_loop readout_noise read
 CROSSINGS := slow_hot_low,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 MACRO_BENCHES := gain cv re_track trim_sweep
 
-.PHONY: all voltammogram test unit signoff blocks crossings carry clean
+.PHONY: all venv voltammogram test unit signoff blocks crossings carry clean
 
 all: voltammogram
 
+# Python environment of every script, test and command bench
+# The command benches run as python3 under signoff, so the environment leads
+# the PATH of every recipe.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # Typical voltammogram and its plot
-voltammogram: extracted
+voltammogram: extracted venv
 	$(SIGNOFF) sim signoff/potentiostat.toml cv_typ --corner tt
 	$(PYTHON) scripts/plot_voltammogram.py $(CV_RUN)/voltammogram.txt doc/voltammogram.png
 
 # Unit tests, then every sign-off configuration whole
 test: unit signoff
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -v tests
 
-signoff: extracted
+signoff: extracted venv
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # Block benches at typical
-blocks:
+blocks: venv
 	@for bench in $(BLOCK_BENCHES); do \
 	  $(SIGNOFF) sim design/blocks.toml $$bench --corner tt || exit 1; \
 	done
 
 # Crossings outside sign-off, with the extracted mirrors and 5 mismatch
 # samples, recorded in doc/design_notes.rst
-crossings: extracted
+crossings: extracted venv
 	$(SIGNOFF) sim design/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/crossings/blocks
 	$(SIGNOFF) sim design/crossings.toml $(MACRO_BENCHES) --corner $(CROSSINGS) --samples 5 --out build/crossings/macro
 	$(SIGNOFF) sim design/crossings.toml loop --corner $(CROSSINGS) --samples 5 --at vcell=-0.8,-0.35,0.0,0.8 --at cdl=100n,1u --out build/crossings/loop
@@ -67,7 +80,7 @@ layout-plots: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 
 # Merged extractions that sign-off simulates
-extracted: layout
+extracted: layout venv
 	@for half in $(MIRROR_HALVES); do \
 	  $(PYTHON) scripts/extract_merged.py $${half}_mirror build/gds/$${half}_mirror.gds build/extracted/$${half}_mirror.spice || exit 1; \
 	done
