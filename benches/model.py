@@ -41,12 +41,21 @@ def main():
     feedback_ohm, offset_v, readout_residual_v = fit_readout(copy_ua, readout_v)
     print(f"readout: Rf {feedback_ohm:.1f} ohm, offset {offset_v * 1e6:+.1f} uV", flush=True)
 
-    # Supply transfer at zero cell current
-    log = simulate.run(folder, "supply", block_runs.supply_deck(header, netlist, codes["p"], codes["n"], supply))
-    supply_ohm = block_runs.parse_transimpedance(log)
-    data = block_runs.read_columns(Path(folder, "supply.txt"), 5)
-    frequency, real, imag = input_referred_supply(data[:, 0], data[:, 1], data[:, 2], supply_ohm)
-    print(f"supply: {len(frequency)} frequencies, transimpedance {supply_ohm:.1f} ohm", flush=True)
+    # Supply transfer at each cell current
+    real_rows, imag_rows, largest, frequency = [], [], {}, None
+    for current in block_runs.SUPPLY_POINTS_UA:
+        record = Path(folder, block_runs.supply_record(current))
+        deck = block_runs.supply_deck(header, netlist, codes["p"], codes["n"], supply, current)
+        supply_ohm = block_runs.parse_transimpedance(simulate.run(folder, record.stem, deck))
+        data = block_runs.read_columns(record, 5)
+        if frequency is not None and not np.array_equal(frequency, data[:, 0]):
+            raise simulate.SimulationError(f"{record.name}: frequencies differ from the first supply run")
+        frequency, real, imag = input_referred_supply(data[:, 0], data[:, 1], data[:, 2], supply_ohm)
+        real_rows.append(tuple(real.tolist()))
+        imag_rows.append(tuple(imag.tolist()))
+        largest[current] = largest_in_band(frequency, np.hypot(real, imag))
+        print(f"supply at {current:+.0f} uA: transimpedance {supply_ohm:.1f} ohm, "
+              f"largest {largest[current]:.2f} uA/V from 1 kHz to 1 MHz", flush=True)
 
     # Noise density at zero cell current
     log = simulate.run(folder, "noise", block_runs.noise_deck(header, netlist, codes["p"], codes["n"], supply))
@@ -65,9 +74,10 @@ def main():
         offset_v=offset_v,
         source=ratios["source"],
         sink=ratios["sink"],
+        supply_current_ua=block_runs.SUPPLY_POINTS_UA,
         supply_hz=tuple(frequency.tolist()),
-        supply_real_ua_per_v=tuple(real.tolist()),
-        supply_imag_ua_per_v=tuple(imag.tolist()),
+        supply_real_ua_per_v=tuple(real_rows),
+        supply_imag_ua_per_v=tuple(imag_rows),
         noise_floor_pa=floor_pa,
         flicker_corner_hz=corner_hz,
     )
@@ -96,7 +106,10 @@ def main():
         print(f"{name}_ratio_pct = {(20.0 * fitted.at_zero - 1.0) * 100.0:.4f}")
         print(f"{name}_change_pct = {fitted.change * 100.0:.4f}")
         print(f"{name}_order = {fitted.order:.2f}")
-    print(f"supply_max_ua_per_v = {largest_in_band(frequency, np.hypot(real, imag)):.3f}")
+    worst = max(largest, key=largest.get)
+    print(f"supply_zero_ua_per_v = {largest[0.0]:.3f}")
+    print(f"supply_max_ua_per_v = {largest[worst]:.3f}")
+    print(f"supply_max_at_ua = {worst:.0f}")
     print(f"noise_floor_pa = {floor_pa:.3f}")
     print(f"flicker_corner_hz = {corner_hz:.2f}")
     print(f"noise_band_na = {band_rms_na(parameters):.3f}")

@@ -19,6 +19,9 @@ TRANSFER_POINTS_UA = (
     5.0, 10.0, 20.0, 50.0, 100.0, 200.0, 300.0, 400.0, 500.0,
 )
 
+# Cell currents of the supply-transfer runs, uA
+SUPPLY_POINTS_UA = (-500.0, -250.0, 0.0, 250.0, 500.0)
+
 # CE stands 200 ohm above RE, which the dummy holds 1610 ohm above WE at DC.
 CE_OHM = DUMMY_OHM + 200.0
 
@@ -190,21 +193,30 @@ def parse_transfer(log):
     return data[:, 0] * 1e6, data[:, 1], data[:, 2]
 
 
-def supply_deck(header, netlist, code_p, code_n, supply):
-    """Deck lines for the supply transfer from 10 Hz to 10 MHz at zero cell current.
+def supply_record(current_ua):
+    """Name of the wrdata file of the supply-transfer run at a cell current."""
+    if current_ua == 0.0:
+        return "supply_zero.txt"
+    direction = "source" if current_ua > 0.0 else "sink"
+    return f"supply_{direction}{abs(current_ua):.0f}.txt"
 
-    OUT - VREF and the true cell current per volt of VDD are written to supply.txt,
-    and the transimpedance from 20 mV either side of the working point is printed.
+
+def supply_deck(header, netlist, code_p, code_n, supply, current_ua=0.0):
+    """Deck lines for the supply transfer from 10 Hz to 10 MHz at a cell current.
+
+    OUT - VREF and the true cell current per volt of VDD are written to the file
+    that supply_record names, and the transimpedance from 20 mV either side of
+    the working point is printed.
     """
     lines = macro_lines(header, netlist, code_p, code_n)
-    lines += transimpedance_lines(supply)
+    lines += transimpedance_lines(supply, current_ua)
     lines += [
         "alter vsupply ac = 1",
         "ac dec 10 10 10meg",
         "let transfer = v(out) - v(vref)",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata supply.txt real(transfer) imag(transfer) real(vtrue#branch) imag(vtrue#branch)",
+        f"wrdata {supply_record(current_ua)} real(transfer) imag(transfer) real(vtrue#branch) imag(vtrue#branch)",
         ".endc",
     ]
     return lines
@@ -226,13 +238,16 @@ def noise_deck(header, netlist, code_p, code_n, supply):
     return lines
 
 
-def transimpedance_lines(supply):
-    """Control lines that print the transimpedance from 20 mV either side of mid-supply."""
-    centre = supply / 2
+def transimpedance_lines(supply, current_ua=0.0):
+    """Control lines that print the transimpedance from 20 mV either side of the working point.
+
+    The working point is the set voltage that draws current_ua from the dummy at DC.
+    """
+    working = supply / 2 + current_ua * 1e-6 * DUMMY_OHM
     lines = []
-    for name, setting in (("up", centre + 0.02), ("down", centre - 0.02)):
+    for name, setting in (("up", working + 0.02), ("down", working - 0.02)):
         lines += [f"alter vset dc = {setting:.6f}", "op", f'echo "slope {name} $&vtrue#branch $&v(out)"']
-    lines += [f"alter vset dc = {centre:.6f}", "op"]
+    lines += [f"alter vset dc = {working:.6f}", "op"]
     return lines
 
 

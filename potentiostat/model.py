@@ -44,6 +44,16 @@ def series(data, name, length=None):
     return tuple(numbers)
 
 
+def table(data, name, rows, length):
+    """A list of rows, one for each cell current, each of one value a frequency."""
+    if name not in data:
+        raise ModelError(f"missing parameter {name}")
+    value = data[name]
+    if not isinstance(value, (list, tuple)) or len(value) != rows:
+        raise ModelError(f"garbled parameter {name}: not {rows} rows, one for each cell current")
+    return tuple(series({name: row}, name, length) for row in value)
+
+
 @dataclass(frozen=True)
 class CopyRatio:
     """One half's copy ratio k(I) = k0 * (1 + change * (|I| / 500 uA)^order) at its trimmed code."""
@@ -77,6 +87,7 @@ class Parameters:
     offset_v: float
     source: CopyRatio
     sink: CopyRatio
+    supply_current_ua: tuple
     supply_hz: tuple
     supply_real_ua_per_v: tuple
     supply_imag_ua_per_v: tuple
@@ -96,15 +107,19 @@ class Parameters:
         frequencies = series(data, "supply_hz")
         if any(f <= 0.0 for f in frequencies) or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
             raise ModelError("garbled parameter supply_hz: frequencies must be positive and ascending")
+        currents = series(data, "supply_current_ua")
+        if any(b <= a for a, b in zip(currents, currents[1:])):
+            raise ModelError("garbled parameter supply_current_ua: currents must be ascending")
         return cls(
             corner=corner,
             feedback_ohm=number(data, "feedback_ohm", positive=True),
             offset_v=number(data, "offset_v"),
             source=CopyRatio.from_dict(data.get("source"), "source"),
             sink=CopyRatio.from_dict(data.get("sink"), "sink"),
+            supply_current_ua=currents,
             supply_hz=frequencies,
-            supply_real_ua_per_v=series(data, "supply_real_ua_per_v", len(frequencies)),
-            supply_imag_ua_per_v=series(data, "supply_imag_ua_per_v", len(frequencies)),
+            supply_real_ua_per_v=table(data, "supply_real_ua_per_v", len(currents), len(frequencies)),
+            supply_imag_ua_per_v=table(data, "supply_imag_ua_per_v", len(currents), len(frequencies)),
             noise_floor_pa=number(data, "noise_floor_pa", positive=True),
             flicker_corner_hz=corner_hz,
         )
@@ -151,27 +166,48 @@ def reading(out_minus_vref_v):
 
 # Supply transfer
 
-def supply_transfer(parameters, frequency_hz):
-    """Input-referred supply transfer H(f) in uA/V, interpolated in log frequency.
+def supply_transfer(parameters, frequency_hz, current_ua=0.0):
+    """Input-referred supply transfer H(f, I) in uA/V.
 
-    A table stands in for poles and zeros because the readout sees VDD through both
+    Each cell current of the table has its own response, interpolated in log
+    frequency, and the responses are interpolated linearly in current. A table
+    stands in for poles and zeros because the readout sees VDD through both
     loops, and the response has a zero, a resonance near 3 MHz and a notch between.
     """
-    frequency = np.asarray(frequency_hz, dtype=float)
-    table = np.log10(parameters.supply_hz)
-    if np.any(frequency < parameters.supply_hz[0]) or np.any(frequency > parameters.supply_hz[-1]):
-        raise ModelError(
-            f"supply transfer asked outside {parameters.supply_hz[0]:g} Hz to {parameters.supply_hz[-1]:g} Hz")
+    frequency, current = np.broadcast_arrays(np.asarray(frequency_hz, dtype=float),
+                                             np.asarray(current_ua, dtype=float))
+    low, high = parameters.supply_hz[0], parameters.supply_hz[-1]
+    if np.any(frequency < low) or np.any(frequency > high):
+        raise ModelError(f"supply transfer asked outside {low:g} Hz to {high:g} Hz")
+    currents = parameters.supply_current_ua
+    margin = 0.1 * max(abs(currents[0]), abs(currents[-1]), FULL_SCALE_UA)
+    if np.any(current < currents[0] - margin) or np.any(current > currents[-1] + margin):
+        raise ModelError(f"supply transfer asked outside {currents[0]:g} uA to {currents[-1]:g} uA")
+
+    # Each table row at the asked frequencies
     place = np.log10(frequency)
-    real = np.interp(place, table, parameters.supply_real_ua_per_v)
-    imag = np.interp(place, table, parameters.supply_imag_ua_per_v)
-    return real + 1j * imag
+    table = np.log10(parameters.supply_hz)
+    rows = np.array([np.interp(place, table, real) + 1j * np.interp(place, table, imag)
+                     for real, imag in zip(parameters.supply_real_ua_per_v, parameters.supply_imag_ua_per_v)])
+    if len(currents) == 1:
+        return rows[0]
+
+    # Linear in current between rows, held at the end rows
+    held = np.clip(current, currents[0], currents[-1])
+    upper = np.clip(np.searchsorted(currents, held, side="right"), 1, len(currents) - 1)
+    lower = upper - 1
+    span = np.asarray(currents)[upper] - np.asarray(currents)[lower]
+    share = (held - np.asarray(currents)[lower]) / span
+    below = np.take_along_axis(rows, lower[None, ...], 0)[0]
+    above = np.take_along_axis(rows, upper[None, ...], 0)[0]
+    return below + share * (above - below)
 
 
-def supply_ripple(parameters, time_s, amplitude_v, frequency_hz):
-    """Input-referred readout error from a sine of amplitude_v on VDD, in uA."""
-    transfer = supply_transfer(parameters, frequency_hz)
-    phase = 2.0 * math.pi * frequency_hz * np.asarray(time_s, dtype=float)
+def supply_ripple(parameters, time_s, amplitude_v, frequency_hz, current_ua=0.0):
+    """Input-referred readout error from a sine of amplitude_v on VDD, in uA, at the cell current of each time."""
+    time = np.asarray(time_s, dtype=float)
+    transfer = supply_transfer(parameters, np.full(time.shape, float(frequency_hz)), current_ua)
+    phase = 2.0 * math.pi * frequency_hz * time
     return amplitude_v * np.real(transfer * np.exp(1j * phase))
 
 
@@ -267,15 +303,19 @@ def triangle(rate_v_per_s, sample_hz, swing_v=SWING_V):
 def replay(parameters, rate_v_per_s, cell=Cell(), sample_hz=2000.0, seed=1, ripple=None):
     """One triangle on the cell, read through the model.
 
-    ripple is (amplitude in V, frequency in Hz) of a sine on VDD, or None. Returns
-    time, VSET - VREF, the true current in uA, OUT - VREF and the reading in uA.
+    ripple is (amplitude in V, frequency in Hz) of a sine on VDD, or None, with
+    the frequency below half the sample rate. Returns time, VSET - VREF, the true
+    current in uA, OUT - VREF and the reading in uA.
     """
+    if ripple is not None and not ripple[1] < sample_hz / 2.0:
+        raise ModelError(f"ripple at {ripple[1]:g} Hz needs a sample rate above {2.0 * ripple[1]:g} Hz, "
+                         f"not {sample_hz:g} Hz")
     time, cell_v = triangle(rate_v_per_s, sample_hz)
     true_ua = cell.current(time, cell_v)
     noise_ua = noise_series(parameters, time.size, sample_hz, seed)
     sensed_ua = true_ua + noise_ua
     if ripple is not None:
         amplitude, frequency = ripple
-        sensed_ua = sensed_ua + supply_ripple(parameters, time, amplitude, frequency)
+        sensed_ua = sensed_ua + supply_ripple(parameters, time, amplitude, frequency, true_ua)
     out = readout(parameters, sensed_ua)
     return time, cell_v, true_ua, out, reading(out)

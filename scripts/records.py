@@ -124,7 +124,7 @@ def plot_supply(runs, path):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
         parameters = model.load(corner_run(runs, "model", corner) / "model.json")
-        data = read_columns(corner_run(runs, "model", corner) / "supply.txt", 5)
+        data = read_columns(corner_run(runs, "model", corner) / "supply_zero.txt", 5)
         frequency = data[:, 0]
         line, = axis.loglog(frequency, np.abs(model.supply_transfer(parameters, frequency)), lw=0.9,
                             label=f"{corner}, readout")

@@ -13,9 +13,10 @@ def ideal_table(**changes):
         "offset_v": 0.0,
         "source": {"at_zero": 0.05, "change": 0.0, "order": 2.0},
         "sink": {"at_zero": 0.05, "change": 0.0, "order": 2.0},
+        "supply_current_ua": [0.0],
         "supply_hz": [1e3, 1e6],
-        "supply_real_ua_per_v": [0.0, 0.0],
-        "supply_imag_ua_per_v": [0.0, 0.0],
+        "supply_real_ua_per_v": [[0.0, 0.0]],
+        "supply_imag_ua_per_v": [[0.0, 0.0]],
         "noise_floor_pa": 1.0,
         "flicker_corner_hz": 0.0,
     }

@@ -100,3 +100,20 @@ def test_parse_readout_refuses_a_garbled_line():
     log = "".join(f"readout {current * 1e-6} 0.1 1.65\n" for current in READOUT_POINTS_UA)
     with pytest.raises(SimulationError, match="garbled readout line"):
         parse_readout(log.replace(" 0.1 1.65\n", " 0.1\n", 1))
+
+
+def test_supply_runs_are_named_by_direction():
+    names = [block_runs.supply_record(current) for current in block_runs.SUPPLY_POINTS_UA]
+    print(f"supply records: {names}")
+    assert names == ["supply_sink500.txt", "supply_sink250.txt", "supply_zero.txt", "supply_source250.txt",
+                     "supply_source500.txt"]
+
+
+@pytest.mark.parametrize("current", [-500.0, 500.0])
+def test_supply_run_works_at_its_cell_current(current):
+    lines = block_runs.supply_deck("header.lib", "netlist.spice", 12, 12, 3.3, current)
+    settings = [float(line.split("=")[1]) for line in lines if line.startswith("alter vset dc")]
+    working = 1.65 + current * 1e-6 * block_runs.DUMMY_OHM
+    print(f"set voltages at {current} uA: {settings}")
+    assert working == pytest.approx(1.65 + 0.805 * current / 500.0)
+    assert settings[-3:] == pytest.approx([working + 0.02, working - 0.02, working])

@@ -55,8 +55,8 @@ def single_pole(frequency, dc=20.0, pole=1e4):
 def test_single_pole_supply_transfer(parameters):
     frequency = np.logspace(2, 6, 41)
     response = single_pole(frequency)
-    pole = parameters(supply_hz=frequency.tolist(), supply_real_ua_per_v=response.real.tolist(),
-                      supply_imag_ua_per_v=response.imag.tolist())
+    pole = parameters(supply_hz=frequency.tolist(), supply_real_ua_per_v=[response.real.tolist()],
+                      supply_imag_ua_per_v=[response.imag.tolist()])
     between = np.array([1.5e3, 1e4, 3.3e4])
     result = model.supply_transfer(pole, between)
     print(f"transfer at {between}: {np.abs(result)}")
@@ -73,6 +73,40 @@ def test_single_pole_supply_transfer(parameters):
 def test_supply_transfer_refuses_frequencies_outside_its_table(parameters):
     with pytest.raises(ModelError, match="outside"):
         model.supply_transfer(parameters(), 10.0)
+
+
+def flat_rows(*levels):
+    """Real rows of a flat transfer at each level, for the table's two frequencies."""
+    return [[level, level] for level in levels]
+
+
+@pytest.mark.parametrize("sink, source", [(20.0, 4.0), (4.0, 20.0)])
+def test_supply_transfer_follows_cell_current_and_direction(parameters, sink, source):
+    table = parameters(supply_current_ua=[-500.0, 0.0, 500.0], supply_real_ua_per_v=flat_rows(sink, 10.0, source),
+                       supply_imag_ua_per_v=flat_rows(0.0, 0.0, 0.0))
+    current = np.array([-500.0, -250.0, 0.0, 250.0, 500.0])
+    result = model.supply_transfer(table, 1e4, current)
+    print(f"transfer at {current} uA: {result.real}")
+    expected = [sink, (sink + 10.0) / 2.0, 10.0, (source + 10.0) / 2.0, source]
+    assert result.real == pytest.approx(expected)
+
+    # A ripple on a sinking then a sourcing current takes each side's size.
+    time = np.array([0.0, 5e-5])
+    ripple = model.supply_ripple(table, time, 0.01, 1e4, np.array([-500.0, 500.0]))
+    assert ripple == pytest.approx([0.01 * sink, -0.01 * source])
+
+
+def test_supply_transfer_refuses_currents_beyond_its_table(parameters):
+    table = parameters(supply_current_ua=[-500.0, 500.0], supply_real_ua_per_v=flat_rows(1.0, 2.0),
+                       supply_imag_ua_per_v=flat_rows(0.0, 0.0))
+    assert model.supply_transfer(table, 1e3, 540.0).real == pytest.approx(2.0)
+    with pytest.raises(ModelError, match="outside -500 uA to 500 uA"):
+        model.supply_transfer(table, 1e3, 600.0)
+
+
+def test_replay_refuses_ripple_above_half_its_sample_rate(parameters):
+    with pytest.raises(ModelError, match="sample rate above 2000 Hz"):
+        model.replay(parameters(), 0.25, ripple=(0.01, 1e3))
 
 
 # Noise
@@ -166,7 +200,8 @@ def test_replay_reads_the_cell_through_the_readout(parameters):
 # Refused parameters
 
 @pytest.mark.parametrize("name", ["feedback_ohm", "offset_v", "source", "sink", "supply_hz", "noise_floor_pa",
-                                  "flicker_corner_hz", "corner", "supply_imag_ua_per_v"])
+                                  "flicker_corner_hz", "corner", "supply_imag_ua_per_v",
+                                  "supply_current_ua"])
 def test_missing_parameter_is_refused(name, table):
     data = table()
     del data[name]
@@ -180,7 +215,9 @@ def test_missing_parameter_is_refused(name, table):
     ({"offset_v": float("nan")}, "offset_v"),
     ({"source": {"at_zero": 0.05, "change": 0.0}}, "missing parameter order"),
     ({"sink": {"at_zero": 0.05, "change": 2.0, "order": 1.0}}, "sink.change"),
-    ({"supply_real_ua_per_v": [0.0]}, "supply_real_ua_per_v"),
+    ({"supply_real_ua_per_v": [[0.0]]}, "supply_real_ua_per_v"),
+    ({"supply_real_ua_per_v": [0.0, 0.0]}, "one for each cell current"),
+    ({"supply_current_ua": [500.0, -500.0]}, "ascending"),
     ({"supply_hz": [1e6, 1e3]}, "ascending"),
     ({"noise_floor_pa": 0.0}, "noise_floor_pa"),
     ({"flicker_corner_hz": -1.0}, "negative"),
