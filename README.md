@@ -76,7 +76,7 @@ I_cell is positive when CE sources current into the cell, and a sourced current 
 
 ## Running it
 
-You need the tools of the machine image (ngspice, Magic, the IHP SG13G2 kit under PDK_ROOT, and `signoff`), Python 3 with numpy and matplotlib, and pytest.
+You need the tools of the machine image (ngspice, Magic, the IHP SG13G2 kit under PDK_ROOT, and `signoff`) and Python 3 with its venv module. The first `make` or `make test` creates build/venv with the packages of requirements.txt (numpy, matplotlib and pytest), and every Python step of the Makefile runs in it, the command benches under `signoff` too.
 
 ```
 make          # draw and extract the mirrors, then the typical voltammogram, plotted to doc/voltammogram.png
@@ -95,7 +95,7 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 | `make carry` | each extracted mirror's copy-ratio bench with 30 mismatch samples at tt, and the spread of the largest trim step |
 | `make records` | the model and cv benches at tt, slow_cold and fast_hot, then the model's replays of five scan rates and the datasheet's plots and doc/model_records.csv |
 
-CI runs `bash .ci/run`, which installs the Python packages into build/venv and calls `make test`. The crossings, the trim-step spread and the model records take longer than CI allows, so they are make targets whose results are recorded in doc/design_notes.rst and the datasheet.
+CI runs `bash .ci/run`, which checks the machine's tools and calls `make test`. The crossings, the trim-step spread and the model records take longer than CI allows, so they are make targets whose results are recorded in doc/design_notes.rst and the datasheet.
 
 ![Voltammogram at tt](doc/voltammogram.png)
 
