@@ -35,7 +35,7 @@ from dataclasses import dataclass
 
 from potentiostat.measure import CODES, FIELDS, TrimError, as_reading, slopes
 
-TARGET_KOHM = 1.993
+TARGET_KOHM = 1.998
 TOLERANCE_PCT = 0.65
 COUPLING = 0.027
 FIXED_UNITS = 86

@@ -2,9 +2,16 @@
 .subckt readout_amp VDD VSS VREF SUM OUT FB IB
 
 * Hold IB and mirror it
+* The generator's sink passes supply ripple at 1 MHz as current, and the 16
+* load devices would copy it into OUT. The capacitor on IB takes it first, and
+* an RC filters the load's gate. The gate carries no current, so the resistor
+* drops nothing.
 xmpb IB IB VDD VDD sg13_hv_pmos w=8u l=2u
+xcib VDD IB VDD VDD sg13_hv_pmos w=100u l=10u ng=10 m=2    $ inverted, 8 pF
 xmpn bias_n IB VDD VDD sg13_hv_pmos w=8u l=2u
 xmnb bias_n bias_n VSS VSS sg13_hv_nmos w=4u l=2u
+xrl IB load_gate VSS rppd w=0.5u l=385u    $ 200 kohm
+xcl VDD load_gate VDD VDD sg13_hv_pmos w=100u l=10u ng=10 m=2    $ inverted, 8 pF, 100 kHz
 
 * Replicate a folding source at a quarter of its current
 xmnr bias_p bias_n VSS VSS sg13_hv_nmos w=4u l=2u
@@ -48,15 +55,15 @@ xm8 mirror mirror VSS VSS sg13_hv_nmos w=10u l=10u
 * the Rf current. The NMOS gate stays referred to VSS, which keeps VDD out of
 * the Miller path.
 xm11 OUT gate VSS VSS sg13_hv_nmos w=40u l=1u
-xm12 OUT IB VDD VDD sg13_hv_pmos w=8u l=2u m=16
+xm12 OUT load_gate VDD VDD sg13_hv_pmos w=8u l=2u m=16
 
 * Miller compensation
 * Rz moves the zero into the left half-plane, below the output pole.
-xrz gate zero VSS rppd w=1u l=15u
-xcc1 zero OUT cap_cmim w=65u l=65u
-xcc2 zero OUT cap_cmim w=65u l=65u
-xcc3 zero OUT cap_cmim w=65u l=65u
-xcc4 zero OUT cap_cmim w=65u l=65u
+xrz gate zero VSS rppd w=1u l=20u    $ 5.2 kohm
+xcc1 zero OUT cap_cmim w=63u l=63u
+xcc2 zero OUT cap_cmim w=63u l=63u
+xcc3 zero OUT cap_cmim w=63u l=63u
+xcc4 zero OUT cap_cmim w=63u l=63u
 
 * Estimated wire loads
 xwire1 tail VSS cparasitic c=50f
@@ -66,10 +73,21 @@ xwire4 mirror VSS cparasitic c=30f
 xwire5 gate VSS cparasitic c=30f
 xwire6 OUT VSS cparasitic c=50f
 
+* Junctions of the capacitor wells to the substrate
+* Each Cf well is about 65000 um2 with 1000 um of edge, at 0.05 fF/um2 and
+* 0.3 fF/um with OUT at its low limit.
+xwell_sum SUM VSS cparasitic c=3.5p
+xwell_fb  FB  VSS cparasitic c=3.5p
+
 * Rf
 xrf SUM FB VSS readout_feedback
 
-* Cf, 54 units for 400 pF
+* Cf, 12 MIM units and anti-parallel PMOS pairs
+* MIM carries 88 pF and the PMOS pairs 250 pF to 330 pF. Each PMOS has its
+* gate at one end and its well at the other, with source and drain at VSS. The
+* junctions stay reversed and the channel never inverts, so the pair swings
+* only between depletion and accumulation, and the pole moves by 1.2x over
+* OUT's swing instead of 1.7x with source and drain on the well.
 xcf1 SUM FB cap_cmim w=70u l=70u
 xcf2 SUM FB cap_cmim w=70u l=70u
 xcf3 SUM FB cap_cmim w=70u l=70u
@@ -82,55 +100,19 @@ xcf9 SUM FB cap_cmim w=70u l=70u
 xcf10 SUM FB cap_cmim w=70u l=70u
 xcf11 SUM FB cap_cmim w=70u l=70u
 xcf12 SUM FB cap_cmim w=70u l=70u
-xcf13 SUM FB cap_cmim w=70u l=70u
-xcf14 SUM FB cap_cmim w=70u l=70u
-xcf15 SUM FB cap_cmim w=70u l=70u
-xcf16 SUM FB cap_cmim w=70u l=70u
-xcf17 SUM FB cap_cmim w=70u l=70u
-xcf18 SUM FB cap_cmim w=70u l=70u
-xcf19 SUM FB cap_cmim w=70u l=70u
-xcf20 SUM FB cap_cmim w=70u l=70u
-xcf21 SUM FB cap_cmim w=70u l=70u
-xcf22 SUM FB cap_cmim w=70u l=70u
-xcf23 SUM FB cap_cmim w=70u l=70u
-xcf24 SUM FB cap_cmim w=70u l=70u
-xcf25 SUM FB cap_cmim w=70u l=70u
-xcf26 SUM FB cap_cmim w=70u l=70u
-xcf27 SUM FB cap_cmim w=70u l=70u
-xcf28 SUM FB cap_cmim w=70u l=70u
-xcf29 SUM FB cap_cmim w=70u l=70u
-xcf30 SUM FB cap_cmim w=70u l=70u
-xcf31 SUM FB cap_cmim w=70u l=70u
-xcf32 SUM FB cap_cmim w=70u l=70u
-xcf33 SUM FB cap_cmim w=70u l=70u
-xcf34 SUM FB cap_cmim w=70u l=70u
-xcf35 SUM FB cap_cmim w=70u l=70u
-xcf36 SUM FB cap_cmim w=70u l=70u
-xcf37 SUM FB cap_cmim w=70u l=70u
-xcf38 SUM FB cap_cmim w=70u l=70u
-xcf39 SUM FB cap_cmim w=70u l=70u
-xcf40 SUM FB cap_cmim w=70u l=70u
-xcf41 SUM FB cap_cmim w=70u l=70u
-xcf42 SUM FB cap_cmim w=70u l=70u
-xcf43 SUM FB cap_cmim w=70u l=70u
-xcf44 SUM FB cap_cmim w=70u l=70u
-xcf45 SUM FB cap_cmim w=70u l=70u
-xcf46 SUM FB cap_cmim w=70u l=70u
-xcf47 SUM FB cap_cmim w=70u l=70u
-xcf48 SUM FB cap_cmim w=70u l=70u
-xcf49 SUM FB cap_cmim w=70u l=70u
-xcf50 SUM FB cap_cmim w=70u l=70u
-xcf51 SUM FB cap_cmim w=70u l=70u
-xcf52 SUM FB cap_cmim w=70u l=70u
-xcf53 SUM FB cap_cmim w=70u l=70u
-xcf54 SUM FB cap_cmim w=70u l=70u
+xcfa VSS SUM VSS FB sg13_hv_pmos w=100u l=10u ng=10 m=71     $ 71000 um2, gate at SUM
+xcfb VSS FB VSS SUM sg13_hv_pmos w=100u l=10u ng=10 m=71     $ 71000 um2, gate at FB
 .ends readout_amp
 
-* Rf, 40 kohm in four rppd segments
-* A subcircuit of its own so that a testbench can hold a replica of it.
+* Rf, 40 kohm of rppd and rhigh in series
+* rhigh's coefficient cancels rppd's first-order drift from 0 C to 85 C. The
+* share (7.4%) holds only for these segment lengths, because each segment's
+* end resistance has a coefficient of its own. A subcircuit of its own so that
+* a testbench can hold a replica of it.
 .subckt readout_feedback SUM FB VSS
-xrf1 SUM rf1 VSS rppd w=2u l=77.1u
-xrf2 rf1 rf2 VSS rppd w=2u l=77.1u
-xrf3 rf2 rf3 VSS rppd w=2u l=77.1u
-xrf4 rf3 FB  VSS rppd w=2u l=77.1u
+xrf1 SUM rf1 VSS rppd w=2u l=71.4u
+xrf2 rf1 rf2 VSS rppd w=2u l=71.4u
+xrf3 rf2 rf3 VSS rppd w=2u l=71.4u
+xrf4 rf3 rf4 VSS rppd w=2u l=71.4u
+xrf5 rf4 FB  VSS rhigh w=13u l=28u    $ 13 um wide, flicker
 .ends readout_feedback

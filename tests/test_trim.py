@@ -97,8 +97,8 @@ def test_nominal_part_reads_its_errors():
     result = trim(Part().measure)
     assert (result.code_p, result.code_n) == (15, 15)
     assert result.source_kohm == pytest.approx(2.0 * 101 / 101.5, rel=1e-9)
-    assert result.source_error_pct == pytest.approx(-0.1432, abs=1e-4)
-    assert result.sink_error_pct == pytest.approx(-0.1432, abs=1e-4)
+    assert result.source_error_pct == pytest.approx(-0.3930, abs=1e-4)
+    assert result.sink_error_pct == pytest.approx(-0.3930, abs=1e-4)
 
 
 @pytest.mark.parametrize("start", [(12, 20), (10, 30)])
@@ -171,7 +171,7 @@ def test_neighbour_beats_proposal(half, group_16, exact, proposed, chosen):
 @pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("slopes, best", [
     ({(15, 15): (1.990, 2.004), (14, 15): (2.000, 1.999)}, (14, 15)),
-    ({(15, 15): (1.997, 1.990), (14, 15): (2.002, 1.993)}, (15, 15)),
+    ({(15, 15): (2.002, 1.995), (14, 15): (2.007, 1.998)}, (15, 15)),
 ])
 def test_choose_keeps_smaller_larger_error(slopes, best, order):
     pairs = list(slopes)[::order]
@@ -188,8 +188,8 @@ def test_choose_keeps_first_of_equals(pairs):
 
 
 def test_no_code_within_tolerance():
-    part = Part(groups_p=(1, 2, 4, 6.5, 16))
-    with pytest.raises(TrimError, match=r"trim failed: at the nearest codes \(16, 15\) the sourced slope of 2\.0093 kohm is \+0\.82% "):
+    part = Part(groups_p=(1, 2, 4, 6, 16))
+    with pytest.raises(TrimError, match=r"trim failed: at the nearest codes \(17, 15\) the sourced slope of 2\.0285 kohm is \+1\.53% "):
         trim(part.measure)
 
 
@@ -274,8 +274,8 @@ def test_current_at_no_point():
 # clipped, out of range and broken parts
 
 @pytest.mark.parametrize("options, message", [
-    ({"code_p": 0.3}, r"codes \(12, 12\), \+501\.3 uA: OUT 0\.517 V lies outside 0\.55 V to 2\.75 V"),
-    ({"code_n": 0.3}, r"codes \(12, 12\), -499\.4 uA: OUT 2\.772 V lies outside 0\.55 V to 2\.75 V"),
+    ({"code_p": 0.3}, r"codes \(12, 12\), \+501\.3 uA: OUT 0\.514 V lies outside 0\.55 V to 2\.75 V"),
+    ({"code_n": 0.3}, r"codes \(12, 12\), -499\.4 uA: OUT 2\.775 V lies outside 0\.55 V to 2\.75 V"),
 ])
 def test_clipped_reading(options, message):
     # A part that needs a code near 0 clips at 500 uA from the start codes.
@@ -316,6 +316,18 @@ def run_trim(*names):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
+def run_trim_at(aim_kohm, *names):
+    # Run the command in-process at the aim its recorded files were taken for,
+    # since the neighbours they hold follow from that aim.
+    arguments = ", ".join(repr(str(CASES / name)) for name in names)
+    script = f"import sys; from potentiostat import trim; trim.TARGET_KOHM = {aim_kohm}; sys.exit(trim.main([{arguments}]))"
+    return subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True)
+
+
+# aim of the recorded first.csv and neighbours files
+RECORDED_AIM_KOHM = 1.993
+
+
 def test_read_records():
     readings = read_records(CASES / "first.csv")
     assert len(readings) == 4
@@ -323,14 +335,14 @@ def test_read_records():
 
 
 def test_command_proposes_codes():
-    run = run_trim("first.csv")
+    run = run_trim_at(RECORDED_AIM_KOHM, "first.csv")
     print(run.stdout)
     assert run.returncode == 0
     assert "proposed codes: TRIM_P = 7 (7.20), TRIM_N = 24 (24.40)" in run.stdout
 
 
 def test_command_chooses_codes():
-    run = run_trim("first.csv", "neighbours.csv")
+    run = run_trim_at(RECORDED_AIM_KOHM, "first.csv", "neighbours.csv")
     print(run.stdout)
     assert run.returncode == 0
     assert "chosen codes: TRIM_P = 7, TRIM_N = 24" in run.stdout
@@ -358,7 +370,7 @@ def test_command_rejects(name, message):
 
 
 def test_command_rejects_missing_neighbour():
-    run = run_trim("first.csv", "neighbours_missing.csv")
+    run = run_trim_at(RECORDED_AIM_KOHM, "first.csv", "neighbours_missing.csv")
     assert run.returncode == 1
     assert "missing records: no readings for codes (8, 24)" in run.stderr
 

@@ -1,15 +1,18 @@
 Readout amplifier supply rejection
-.param ib=5u
 
 vdd vdd 0 dc {vdd} ac 1
 vss vss 0 0
 * VREF comes from outside the macro and carries no ripple
 vmid mid 0 {vdd/2}
 rref mid vref 100
-iib ib vss {ib}
 isum 0 sum 0
 csum sum vss 3p
 cout out vss 10p
+
+* Bias from the generator on the same supply
+* Its ripple on IB is the readout's main path at 1 MHz, which an ideal bias
+* current would hide. The control output is returned to the supply.
+xbias vdd vss vdd ib vcasp vcasn bias_generator
 
 xdut vdd vss vref sum out out ib readout_amp
 
@@ -32,6 +35,9 @@ foreach icopy 25u 0 -25u
 end
 
 * Report
+* Referred to the cell current through the macro's 2 kohm
+let psr_ua_per_v = worst/2e3*1e6
 echo "psr_v_per_v = $&worst"
+echo "psr_ua_per_v = $&psr_ua_per_v"
 .endc
 .end
