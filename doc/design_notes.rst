@@ -201,6 +201,77 @@ hundreds of volts. Every configuration now sets rshunt=1e12.
 stage's pull-up was nearly in triode, for 0.024 V/V. Wider bias mirrors
 lowered its VDSAT, for 0.0064 V/V.
 
+**The trimmed gain drifted 1.5% from 0 C to 85 C.** With Rf as four rppd
+segments of 2 um by 77.1 um, the readout block's transimpedance at tt read
+-0.42% at 0 C and +1.10% at 85 C against 27 C (readout_dc with the
+temperature set), and Rf alone drifted by -0.42% and +1.10%, so all of it was
+Rf. Rf is now four rppd segments of 2 um by 71.4 um (37 squares) and one
+rhigh segment of 13 um by 28 um in series, 40.01 kohm at tt with a 7.40%
+rhigh share. The share depends on the segment lengths, because each end has
+its own coefficient, so the layout must draw exactly these segments. The
+readout_rf bench shows both coefficients acting (rppd -0.42% and +1.10%,
+rhigh +6.36% and -12.63% at 0 C and 85 C) and the transimpedance now moving
++0.08% at both ends at tt, +0.14% and -0.05% at slow_cold (rhigh share 8.8%)
+and 0.00% and +0.26% at fast_hot (share 5.4%). Both materials make their
+thermal noise (24.79 and 7.01 nV/rtHz against 24.78 and 7.00 from 4kTR) and
+flicker noise (498 and 135 nV/rtHz at 1 Hz and 25 uA). The rhigh segment is
+13 um wide, so its flicker adds about 0.2 nA to the input-referred noise. The
+trim now aims 0.1% low (1.998 kohm), because the residual drift leans high.
+No corner covers rppd 10% high with rhigh 25% low: that Rf reads 42.96 kohm
+and drifts -0.07% at 0 C and +0.39% at 85 C, and the reverse case +0.26% and
+-0.28% (resistor replica with the sheet resistances set by hand, tt).
+
+**Anti-parallel PMOS pairs moved the pole out of its window.** With
+110 pF of MIM and 108,000 um2 of pairs with source and drain on the well,
+readout_pole at tt read 7.74 kHz at OUT = VREF +-1 V and 13.07 kHz at VREF.
+The pair is 1.8 fF/um2 at zero bias and 3.75 fF/um2 at 1 V, and with the
++-11% spread of Rf and +-10% of MIM that left slow_cold near 7.0 kHz and
+fast_hot near 15.0 kHz. With source and drain at VSS the junctions stay
+reversed and the channel never inverts, so each device only moves between
+depletion and accumulation, 1.77 fF/um2 at zero bias and 2.33 fF/um2 at 1 V.
+Cf is now 12 MIM units of 70 um by 70 um (58,800 um2, 88 pF) and two groups of
+71 PMOS devices of 100 um by 10 um (142,000 um2 of gate), gate to one end and
+well to the other. readout_pole gives 9.49 kHz to 11.75 kHz at tt, 8.51 kHz
+to 10.39 kHz at slow_cold and 10.59 kHz to 13.30 kHz at fast_hot. The PMOS
+array is about twice the MIM's footprint, so it does not fit under the MIM
+alone.
+
+**The kit's varactor cannot serve above 52 C.** An anti-parallel pair of
+sg13_hv_svaricap is flat within 13% over +-1 V (3.6 to 4.1 fF/um2 of gate in a
+C-V sweep at tt), but its model returns NaN at 60 C and 85 C. The substrate
+diode in the kit's wrapper has vj = 0.1 V and no temperature level, so its
+junction potential crosses zero near 52 C. The varactor is not used.
+
+**A PMOS Miller capacitor raised the supply transfer.** A 14,000 um2 PMOS
+from the zero-resistor node to OUT, with 2 pF of MIM, freed MIM for Cf, but at
+OUT = VREF + 1 V the PMOS is inverted, the capacitance grew to about 60 pF
+and the crossover fell to 600 kHz. readout_psr at tt rose from 0.036 V/V to
+0.048 V/V. The Miller capacitor is MIM again, four units of 63 um by 63 um
+(15,876 um2, 24 pF), and Cf lost three MIM units to make room. The
+readout's MIM is 74,676 um2 in all.
+
+**The bias filter did nothing at first.** The two PMOS capacitors of the IB
+filter were written drain first, so their gates sat at VDD, and readout_psr
+(with IB from the bias generator) still read 0.038 V/V at tt. With the gates
+on IB and on the load's gate the filter works: 8 pF from IB to VDD takes the
+generator's ripple current, and 200 kohm with 8 pF (100 kHz) filters the 16
+load devices' gate. readout_psr now reads 0.0030 V/V at tt and 0.0027 V/V at
+fast_hot (1.5 and 1.3 uA/V through 2 kohm), against 0.036 V/V and 0.036 V/V
+on the same bench before the change. The macro's psr bench at tt, vcell 0,
+reads 1.20 to 1.68 uA/V over 10 samples (14.66 uA/V before).
+
+**The PMOS pairs' junctions cost 13 degrees of readout phase margin.** The
+block's readout_loop fell from 87.1 to 74.4 degrees at fast_hot. About 6
+degrees came from the source and drain junctions of the pairs, which load SUM
+and FB, and about 4.5 from the wells' junctions to the substrate. Each Cf
+well is about 75,000 um2 with about 1,100 um of edge, 2.9 pF to 4.1 pF at
+0.035 to 0.05 fF/um2 and 0.3 fF/um over OUT's swing, and the schematic
+carries it as 3.5 pF from SUM and 3.5 pF from FB to VSS. Rz is now 5.2 kohm instead of 3.9 kohm, for
+84.5 degrees at fast_hot, 93.9 at tt and 100.2 at slow_cold (block bench),
+and 90.1 degrees at worst on the macro's readout_loop (fast_hot, vcell
+-0.8 V). The macro's noise at tt is 7.45 nA at worst (Cdl 1 uF, vcell
+-0.8 V).
+
 Benches and trim
 ----------------
 

@@ -74,8 +74,8 @@ xwire5 gate VSS cparasitic c=30f
 xwire6 OUT VSS cparasitic c=50f
 
 * Junctions of the capacitor wells to the substrate
-* Each Cf well is about 65000 um2 with 1000 um of edge, at 0.05 fF/um2 and
-* 0.3 fF/um with OUT at its low limit.
+* Each Cf well is about 75000 um2 with 1100 um of edge, 0.035 to 0.05 fF/um2
+* and 0.3 fF/um, so 2.9 pF to 4.1 pF over OUT's swing.
 xwell_sum SUM VSS cparasitic c=3.5p
 xwell_fb  FB  VSS cparasitic c=3.5p
 
