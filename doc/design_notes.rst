@@ -269,8 +269,25 @@ well is about 75,000 um2 with about 1,100 um of edge, 2.9 pF to 4.1 pF at
 carries it as 3.5 pF from SUM and 3.5 pF from FB to VSS. Rz is now 5.2 kohm instead of 3.9 kohm, for
 84.5 degrees at fast_hot, 93.9 at tt and 100.2 at slow_cold (block bench),
 and 90.1 degrees at worst on the macro's readout_loop (fast_hot, vcell
--0.8 V). The macro's noise at tt is 7.45 nA at worst (Cdl 1 uF, vcell
 -0.8 V).
+
+With these changes the macro benches (mirrors extracted) give a worst noise
+of 7.58 nA (slow_cold, Cdl 1 uF, vcell -0.8 V), a quiescent current of
+260 uA, cv_error_typ of 2.93 uA, and model_agreement of 0.010 uA at tt. The
+gain bench with 10 samples gives -0.56% to +0.37% at tt (codes 15 and 16),
+-0.45% to +0.58% at slow_cold (codes 5 and 6) and -0.23% to +0.60% at
+fast_hot (codes 27 and 28), against -1.17% and +1.16% with Rf of rppd alone.
+At slow_cold the readings at the start codes (12, 12) lie 20 mV inside the
+clip limits. The pole also holds at the crossings: 8.44 kHz to 10.25 kHz at
+ss, 3.0 V, 85 C, wcs, 10.59 kHz to 13.30 kHz at ff, 3.0 V, 85 C, bcs,
+11.11 kHz to 13.70 kHz at ss, 3.0 V, 0 C, bcs, and 8.16 kHz to 10.14 kHz at
+ff, 3.6 V, 85 C, wcs.
+
+**The planted feedback fault edited the old Rf.** Its segment of 57.1 um
+instead of 77.1 um no longer exists. The fault now shortens one rppd segment
+to 51.4 um instead of 71.4 um. Rf falls to 37.42 kohm (-6.5%), the model
+bench at tt still fits with codes 22 and 22, and cv_error_typ at tt reads
+29.5 uA against its 14 uA limit (patched copy, signoff sim).
 
 Benches and trim
 ----------------
