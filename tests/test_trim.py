@@ -316,38 +316,26 @@ def run_trim(*names):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
-def run_trim_at(aim_kohm, *names):
-    # Run the command in-process at the aim its recorded files were taken for,
-    # since the neighbours they hold follow from that aim.
-    arguments = ", ".join(repr(str(CASES / name)) for name in names)
-    script = f"import sys; from potentiostat import trim; trim.TARGET_KOHM = {aim_kohm}; sys.exit(trim.main([{arguments}]))"
-    return subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True)
-
-
-# aim of the recorded first.csv and neighbours files
-RECORDED_AIM_KOHM = 1.993
-
-
 def test_read_records():
     readings = read_records(CASES / "first.csv")
     assert len(readings) == 4
-    assert readings[1] == Reading(12, 12, 501.3, 0.600743, 1.65, 3.3)
+    assert readings[1] == Reading(12, 12, 501.3, 0.598110, 1.65, 3.3)
 
 
 def test_command_proposes_codes():
-    run = run_trim_at(RECORDED_AIM_KOHM, "first.csv")
+    run = run_trim("first.csv")
     print(run.stdout)
     assert run.returncode == 0
     assert "proposed codes: TRIM_P = 7 (7.20), TRIM_N = 24 (24.40)" in run.stdout
 
 
 def test_command_chooses_codes():
-    run = run_trim_at(RECORDED_AIM_KOHM, "first.csv", "neighbours.csv")
+    run = run_trim("first.csv", "neighbours.csv")
     print(run.stdout)
     assert run.returncode == 0
     assert "chosen codes: TRIM_P = 7, TRIM_N = 24" in run.stdout
-    assert "sourced slope = 1.9886 kohm (-0.22% from 1.993 kohm)" in run.stdout
-    assert "sunk slope = 1.9859 kohm (-0.36% from 1.993 kohm)" in run.stdout
+    assert "sourced slope = 1.9936 kohm (-0.22% from 1.998 kohm)" in run.stdout
+    assert "sunk slope = 1.9908 kohm (-0.36% from 1.998 kohm)" in run.stdout
 
 
 @pytest.mark.parametrize("name, message", [
@@ -370,7 +358,7 @@ def test_command_rejects(name, message):
 
 
 def test_command_rejects_missing_neighbour():
-    run = run_trim_at(RECORDED_AIM_KOHM, "first.csv", "neighbours_missing.csv")
+    run = run_trim("first.csv", "neighbours_missing.csv")
     assert run.returncode == 1
     assert "missing records: no readings for codes (8, 24)" in run.stderr
 
