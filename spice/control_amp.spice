@@ -25,16 +25,16 @@ xinp2   fold_n2 VSET  tail_p tail_p sg13_hv_pmos w=160u l=6u
 * Near the top of the input range the tail current leaves the PMOS pair
 * through these two halves into the same folding nodes, so the bottom
 * cascodes, and with them the class-AB current, keep their current over the
-* whole input range. Their gate sits 0.6 V below a replica of the tail's
-* gate, so they take the current only as the tail nears saturation. Each half
-* has 20 kohm in its source because its noise goes straight into a folding node.
-xswitch1      fold_n1      switch       switch_src1  tail_p sg13_hv_pmos w=200u l=10u
-xswitch2      fold_n2      switch       switch_src2  tail_p sg13_hv_pmos w=200u l=10u
-xswitch_res1  tail_p       switch_src1  VSS          rppd w=0.5u l=38u  $ 20 kohm, 0.3 V at 15 uA
-xswitch_res2  tail_p       switch_src2  VSS          rppd w=0.5u l=38u
-xswitch_dio   switch_shift switch_shift VDD          VDD sg13_hv_pmos w=4u l=4u  $ replica of xbias
-xswitch_shift switch_shift switch       VSS          rppd w=0.5u l=204u  $ 106 kohm, 0.6 V at 5.7 uA
-xswitch_sink  switch       bias_n       VSS          VSS sg13_hv_nmos w=35u l=10u
+* whole input range. The gate sits at a replica of the tail's gate, so the
+* halves start to conduct with about 0.65 V left across the tail and carry
+* half of its current near 0.45 V, where the tail leaves saturation. The
+* filter keeps VDD ripple on the replica off the 17 pF of switch gate, which
+* would otherwise push it into tail_p while sinking.
+xswitch1      fold_n1    switch     tail_p tail_p sg13_hv_pmos w=200u l=10u
+xswitch2      fold_n2    switch     tail_p tail_p sg13_hv_pmos w=200u l=10u
+xswitch_dio   switch_ref switch_ref VDD    VDD    sg13_hv_pmos w=4u l=4u  $ replica of xbias
+xswitch_sink  switch_ref bias_n     VSS    VSS    sg13_hv_nmos w=35u l=10u
+xswitch_filter switch_ref switch    VSS    rppd w=0.5u l=204u  $ 106 kohm, no DC current
 
 * Summing circuit, top mirror
 xtop1   fold_p1 sum_1  VDD VDD sg13_hv_pmos w=150u l=10u
@@ -75,9 +75,18 @@ xcasp_res  VDD     cas_p_r VSS     rppd w=0.5u l=115u  $ 60 kohm, 0.3 V over the
 xcasp_dio  cas_p   cas_p   cas_p_r VDD sg13_hv_pmos w=6u l=1u
 xcasp_sink cas_p   bias_n  VSS     VSS sg13_hv_nmos w=35u l=10u
 
-* Bypass of the class-AB pair
-* At full current the idle half's class-AB device and the 100 pF on its gate
-* make a pole near the loop crossover. This capacitor carries the signal
-* across instead. A larger one lets VDD ripple from GP reach GN.
-xbypass GP GN cap_cmim w=82u l=82u  $ 10 pF
+* Signal bridge from GP to the sinking side
+* At full sunk current the PMOS output is nearly off, and the signal on GP
+* reaches GN only through the class-AB PMOS, whose gm against about 100 pF on
+* GP makes a pole near the crossover. The bridge carries that signal from GP
+* through a common-gate PMOS, whose source follows VDD, into fold_n2. A
+* capacitor from GP straight to GN would also carry the VDD ripple that GP
+* follows. The bridge current returns through its own load and reaches
+* fold_n2 only through a capacitor, so its noise stays out of the 1 kHz band.
+xbridge_src  bridge     IB     VDD    VDD    sg13_hv_pmos w=5u l=10u  $ 2.4 uA
+xbridge      bridge_out cas_p  bridge bridge sg13_hv_pmos w=20u l=1u
+xbridge_load bridge_out VSS    VSS    rppd w=0.5u l=481u  $ 250 kohm, 0.6 V
+xbridge_in1  GP         bridge     cap_cmim w=57.7u l=57.7u  $ 5 pF
+xbridge_in2  GP         bridge     cap_cmim w=57.7u l=57.7u
+xbridge_out  bridge_out fold_n2    cap_cmim w=57.7u l=57.7u
 .ends control_amp
