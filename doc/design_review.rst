@@ -13,8 +13,10 @@ hold the dominant pole, with 10 pF between GP and GN), trim start codes of 12
 and 12, and an NMOS-input readout amplifier with a class-A NMOS output. The
 design notes give the reason for each. The built design, with these changes,
 was then reviewed again by a reader who had no part in it, with short
-simulations where a case needed one. That review added R10 to R18; the
-drawn mirrors and the repairs since have not had a review of their own.
+simulations where a case needed one. That review added R10 to R18. A third
+review, of the drawn mirrors and the control amplifier's repairs, added R19
+to R24, and a review of the plan for the stretch rows and the MIM budget
+added R25 to R28.
 
 Findings
 --------
@@ -221,4 +223,119 @@ Findings
        the trimmed gain at each process corner: 0.87% to 1.07% a code.
      - The gain rows; the model bench's code_step figures from the trim's
        own neighbour records at tt, slow_cold and fast_hot (``make records``).
+     - Yes
+   * - R19
+     - The control amplifier's tail switch conducted from VSET = 1.0 V at
+       slow_cold, with 1.09 V still across the tail, and carried more than
+       the PMOS pair at mid-supply, while its notes said that it took the
+       current only near saturation.
+     - Minor
+     - The switch gate sits at the replica of the tail's gate through
+       106 kohm that carries no current, and the source resistors are gone.
+       At slow_cold it takes 1% of the tail with 0.64 V across the tail and
+       half with 0.43 V, and 0.88 uA at mid-supply.
+     - benches/blocks/control_switch.sp at tt and slow_cold; loop,
+       re_track and noise with 5 samples at slow_cold and the crossings,
+       recorded in the design notes.
+     - Yes
+   * - R20
+     - The PMOS mirror's substrate ring is 0.26 um of metal1 around 1.2 mm,
+       reaching VSS through one 0.2 um drop, next to output drains that go
+       to an electrode pad.
+     - Minor
+     - See the design notes' drawn-mirror section for the ring straps and
+       their resistance.
+     - DRC, LVS and the layout pictures of both mirrors.
+     - See notes
+   * - R21
+     - The drain-side drop of the output units, about 6 mV to 7 mV at
+       500 uA against 0.5 mV for the fixed copy, was not calculated; it
+       moves the ratio by about +0.1%.
+     - Minor
+     - The hand calculation beside the source-side one in the design notes,
+       and a line in the datasheet. The trim at 27 C absorbs it.
+     - The design notes.
+     - See notes
+   * - R22
+     - Only the mirror devices are in common centroid. The cascode array is
+       ordered by group, and the drain strap covers 16 fF of gate-to-drain
+       capacitance in an output unit against 0.26 fF in a bit-4 unit.
+     - Minor
+     - The README and the design notes say common centroid of the mirror
+       devices only and note the strap difference. The trim absorbs both.
+     - The README and the design notes.
+     - Yes
+   * - R23
+     - The model's supply coupling was fitted at zero cell current only
+       (15.2 uA/V), and a replay sampled at 2 kHz cannot carry ripple from
+       1 kHz to 1 MHz.
+     - Minor
+     - The model bench fits the supply transfer at -500, -250, 0, +250 and
+       +500 uA and the model interpolates it in current. A replay refuses
+       ripple at or above half its sample rate, and the datasheet states
+       the band.
+     - The model bench; model tests of both directions, of a current beyond
+       the table and of ripple above half the sample rate.
+     - Yes
+   * - R24
+     - With mismatch one trim step exceeds 1% on most parts (29 of 30 NMOS
+       samples at tt, up to 1.250%), and code 31 falls to +14.25%.
+     - Minor
+     - None to the circuit, since a 5-bit array with +-15% of range leaves
+       steps between 0.968% and 1% before mismatch. The datasheet states the
+       spread, and the gain rows with mismatch carry it.
+     - ``make carry``, recorded in the design notes.
+     - Yes
+   * - R25
+     - At 1 MHz and zero current the supply transfer (14.66 uA/V at tt) is
+       ripple on the readout's bias current, copied into OUT by the 16
+       output-load devices, and the block bench fed that bias from an ideal
+       source.
+     - Minor
+     - An 8 pF PMOS capacitor from IB to VDD and a 200 kohm, 8 pF filter on
+       the load devices' gate. readout_psr takes IB from the bias generator.
+       psr at vcell 0 fell to 1.1 uA/V at tt.
+     - supply_transfer and its stretch row; the readout_psr block bench.
+     - Yes
+   * - R26
+     - At 500 uA sunk the 10 pF bypass from GP to GN carries about 13 uA/V of
+       supply transfer, and shrinking it costs about 10 degrees of margin.
+     - Minor
+     - The bypass is gone. A common-gate PMOS bridge, its source following
+       VDD, carries GP's signal into the sinking side's folding node through
+       two 5 pF units in and one out, so GP's ripple meets no voltage across
+       them. A higher idle-half current was tried and cannot move the pole
+       within the trim step's budget (design notes).
+     - supply_transfer, its stretch row, phase_margin and
+       phase_margin_part_current at every corner.
+     - Yes
+   * - R27
+     - 400 pF of cap_cmim (264,600 um², 281,500 um² in the readout) breaks the
+       kit's recommended MIM area per chip (MIM.gR, 174,800 um²), which
+       signoff's DRC runs.
+     - Serious
+     - Cf is 12 MIM units of 70 um by 70 um (88 pF) in parallel with two
+       anti-parallel groups of PMOS gate-to-well capacitors (142,000 um² of
+       gate, 251 pF to 331 pF over OUT's swing), source and drain at VSS so
+       that the channel never inverts. The macro holds 84,664 um² of MIM by
+       the schematic's count, within half of MIM.gR. The pole stays within
+       8.2 kHz to 13.7 kHz over OUT's swing, the corners and the crossings.
+     - benches/blocks/readout_pole.sp at the corners and crossings;
+       readout_phase_margin, supply_transfer and the cv rows; readout_amp's
+       DRC once it is drawn.
+     - Yes
+   * - R28
+     - Minor findings: the 82 um bypass breaks MIM.g; Rf's flicker noise was
+       left out of the budget; rppd's drift depends on the segment length;
+       rhigh's tc2 and the opposed spread of rppd +10% with rhigh -25% leave
+       up to +0.39% at 85 C; the trim's start codes near the clip limit at
+       wcs; the planted feedback fault edits the old Rf.
+     - Minor
+     - No MIM device exceeds 5,625 um². Rf is four 2 um by 71.4 um rppd
+       segments and one 13 um by 28 um rhigh segment (7.4%), fixed in the
+       schematic. The trim aims 0.1% low, the datasheet states the opposed
+       case, the start codes read 20 mV inside the clip limit at wcs, and
+       the fault shortens one 71.4 um segment to 51.4 um.
+     - The readout_rf block bench (drift, both coefficients, both noises);
+       the gain rows; cv_error_typ with the planted fault.
      - Yes
