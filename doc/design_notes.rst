@@ -360,7 +360,8 @@ segment of 7.71 um instead of 77.1 um lowers Rf by about 22%, beyond the
 trim's range of +-15%, where the trim rejects the part, so the model bench
 could not reach its fit. The untrimmed voltammogram row caught it at 109 uA. The planted
 segment is now 57.1 um: Rf falls 6.5%, the trim moves to codes 22 and 22,
-the fitted Rf reads 37.41 kohm, and the row catches it at 29.7 uA.
+the fitted Rf reads 37.41 kohm, and the row catches it at 29.7 uA. With the composite Rf the fault shortens one
+71.4 um rppd segment to 51.4 um, as the readout section records.
 
 **A single pole does not describe the supply transfer.** At tt and zero cell
 current the readout's ripple rises from 0.003 uA/V below 300 Hz to 1 uA/V at
@@ -368,6 +369,15 @@ current the readout's ripple rises from 0.003 uA/V below 300 Hz to 1 uA/V at
 reaches the readout through both loops. The model keeps the AC run's
 complex response as a table, interpolated in log frequency, instead of a
 fitted pole.
+
+**The supply coupling was fitted at zero current only.** It gave 15.2 uA/V
+at tt, while the psr row's worst was 21.5 uA/V at 500 uA sunk. The model
+bench now runs the AC supply transfer at -500, -250, 0, +250 and +500 uA,
+each with the transimpedance at its own working point, and the model
+interpolates between the five tables in current. With the earlier readout bias
+and control amplifier, the run at tt gave 17.9, 15.6, 15.2, 16.2 and 16.9 uA/V at those
+currents. A replay sampled at 2 kHz cannot carry ripple above 1 kHz, so
+replay() refuses a ripple frequency at or above half its sample rate.
 
 **The noise density is not a pure flicker-plus-white shape.** The fitted
 floor and corner (75 pA/rtHz and 129 Hz at tt) give 3.27 nA rms from 1 Hz to
