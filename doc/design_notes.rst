@@ -293,10 +293,77 @@ Drawn mirrors
 Both mirrors are drawn by layout/mirror.tcl from the kit's generator devices:
 a 21 by 115 array of 1.5 um by 10 um units on an 11 um by 2.3 um pitch, 2147
 active units inside a ring of 268 dummies, with the cascodes in an array of
-their own beside it and the five unit switches below. Each cell is 278 um by
-316 um. Every group has its centroid at the array's centre, which the script
-prints as it runs, and a tap row every 13 unit rows keeps every device within
-about 17 um of a tie.
+their own beside it and the five unit switches below. The mirror devices of
+every group are placed in common centroid, and the script prints each group's
+centroid, at the array's centre, as it runs. The cascodes are not: the
+cascode array holds the bit cascodes in rows 0 to 4, the fixed copy's in rows
+5 to 9 and the output's in rows 10 to 111. A tap row every 13 unit rows keeps
+every device within about 17 um of a tie.
+
+pmos_mirror measures 279.8 um by 325.3 um and nmos_mirror 281.8 um by
+327.3 um. Signoff's LVS gives 91,346 um² and 92,233 um², against 88,056 um²
+for both before the guard rings were strapped.
+
+**Drain straps.** Each unit's drain reaches its group's metal2 track through
+a metal1 strap over the channel. The output's track is the nearest, so its
+strap covers about 0.65 um of gate, against 4.25 um in a bit-4 unit. In
+nmos_mirror's merged extraction a unit of the output has 0.26 fF of
+gate-to-drain capacitance and a unit of bit 4 has 16 fF, most of it from bit
+4's drain track, which runs beside the gate track. The trim at 27 C absorbs
+both this difference and the cascodes' placement outside the common
+centroid.
+
+**Guard rings.** The output devices' drains reach CE, which leaves the chip
+for an electrode, so both arrays sit inside a double ring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror
+     - Inner ring, 2 um
+     - Outer ring, 3 um
+   * - pmos_mirror
+     - n+ ties in the array's nwell, to VDD
+     - p+ substrate ties, to VSS
+   * - nmos_mirror
+     - p+ substrate ties, to VSS
+     - n+ ties in an nwell ring, to VDD
+
+The inner ring is the frame of the array's own ties. Its south and north
+sides are the end tap rows widened to 2.2 um of metal1, joined to the rail
+track of every column through a via1 array. Its west and east sides are
+strapped from metal1 to metal5. The west side lies under the metal5 spine,
+and the east side ends the metal5 bands, which now run on over the cascode
+array. The outer ring encloses the arrays, the buses and the switches, with
+3 um of metal1 and metal2 joined by via1 along its whole length. It carries
+the VSS pin (pmos_mirror) or the VDD pin (nmos_mirror) at the middle of
+every side, and the switches' own supply track drops onto it.
+
+Ring resistances were calculated by hand from the drawn widths, with the
+kit's Magic extraction values: metal1 110 mohm/square and metal2 to metal5
+88 mohm/square typical (135 and 103 at the high corner), 9 ohm a via cut
+(20 ohm).
+
+* Inner ring, south and north sides: 2.06 um of metal1 between via1 arrays
+  of 16 cuts, 8.9 um apart. The point midway between two columns sits
+  0.40 ohm from the rail track (0.77 ohm at the high corner).
+* Inner ring, west and east sides: a 2 um strap on metal1 to metal5 with
+  five cuts a micrometre on each via level. Taking only metal1 along the
+  side and the vias up, a point on these sides sits 0.31 ohm from metal5
+  (0.52 ohm).
+* From the rail tracks, the spine and the bands to the rail's pin, the
+  source mesh adds under 0.1 ohm (see the source drop below). Every point of
+  the inner ring is therefore within 0.5 ohm of its rail (0.9 ohm).
+* Outer ring: metal1 and metal2 in parallel give 0.049 ohm/square, or
+  16.3 mohm/um on 3 um (19.5 mohm/um at the high corner). The centre line is
+  276.8 um by 322.3 um, 1198 um round. With the pin joined on every side, the
+  worst point is a corner, 138.4 um and 161.2 um from the two nearest pins:
+  1.21 ohm (1.45 ohm). If the macro's supply joins only one side, the far
+  side sits 4.9 ohm away (5.8 ohm).
+
+The single ring that these replace was 0.26 um of metal1 and reached VSS in pmos_mirror
+through one 0.2 um metal2 drop, which left its north side about 145 ohm
+from VSS.
 
 **Source drop at 500 uA.** Capacitance-only extraction shows no IR drop, so
 the drop was calculated by hand. The source rail is a metal2 track on every
@@ -329,13 +396,47 @@ only) gave unit source potentials within 16 uV of each other and group means
 within 0.62 uV of the output group's, or 1.4 uV with the feed at the end of
 the spine.
 
+**Drain drop at 500 uA.** The output units reach their cascodes through
+wiring of their own, so they work at a slightly lower drain-source voltage
+than the copies. The drop was calculated by hand with the same values, from
+a unit to its cascode:
+
+* Metal2 track, 0.3 um, one a column. About 107 units (26.3 uA) are spread
+  along 285 um of track, which has 84 ohm, so the mean unit sits 0.78 mV
+  above the track's foot. The foot's one via2 and one via3 cut onto the
+  metal4 bus add 0.47 mV: 1.25 mV.
+* Metal4 bus, 2.8 um tall. It has 0.35 ohm between two columns and carries
+  the current of every column west of that point, then 1.09 ohm from column
+  19 to the cascode bus, carrying 500 uA. The mean over the output units is
+  1.55 mV.
+* 18 via3 cuts from the metal4 bus onto the cascode bus: 0.25 mV.
+* Cascode bus, 1.6 um of metal3 under an 8 um metal4 strap, joined on every
+  cascode row: 9.6 um in all. It drops 0.14 mV up to row 10, then has
+  2.3 ohm over the 102 output rows, and with the current taken off evenly
+  the mean row sits 0.39 mV higher: 0.52 mV. Because the cascodes share the
+  output current, their mean source potential stays where a bus without
+  resistance would put it, so this mean is what the units see.
+
+The output units therefore sit 3.6 mV (mean) from the ideal drain potential,
+against 0.57 mV for the fixed copy and under 0.12 mV for every trim bit. At
+the high corner's sheet and via resistance these are 5.0 mV and 0.91 mV.
+
+The copy_ratio bench was run once by hand on nmos_mirror's merged extraction
+at slow_cold, with the gate set for 500 uA out and a source in series with
+the output units' drains. 5 mV moved the ratio at code 16 from +0.528% to
++0.604%, or 0.0152% per mV (the design review found 0.0157%). The difference
+of 3.0 mV (4.0 mV at the high corner) therefore raises the copy ratio by
+0.05% (0.06%) at 500 uA, in proportion to the current. Before the output's
+metal4 bus was doubled from 1.4 um and its cascode bus strapped on metal4,
+the same calculation gave 7.9 mV against 0.57 mV, or 0.11%.
+
 **Signoff's extraction of the mirrors is too slow to simulate.** Magic's flat
 netlist has 4,587 devices a mirror, every finger its own device. The project
 therefore signs off on its own extraction (scripts/extract_merged.py): the
 same flat Magic extraction, with the parallel units of each group merged
 into one instance with m=N, the capacitance between each pair of nets summed
-and the shorted dummies left out. It gives 39 devices and 13.7 pF (PMOS) and
-13.4 pF (NMOS) of wiring, of which 8.1 pF lie between GP and VDD in the
+and the shorted dummies left out. It gives 39 devices and 14.1 pF (PMOS) and
+13.9 pF (NMOS) of wiring, of which 8.1 pF lie between GP and VDD in the
 PMOS half, against the 0.4 pF that the schematic's estimate gave GP.
 
 **The merged extraction carried the dummies as one device.** The 268 dummies,

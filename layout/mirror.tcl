@@ -14,12 +14,18 @@ if {$half eq "pmos"} {
     set bias_net VCASP
     set trim_net TRIM_P
     set tap_types {hvnsd hvnsc}
+    set ring_types {hvpsd hvpsc}
+    set rail_net VDD
+    set ring_net VSS
 } else {
     set device sg13_hv_nmos
     set gate_net GN
     set bias_net VCASN
     set trim_net TRIM_N
     set tap_types {hvpsd hvpsc}
+    set ring_types {hvnsd hvnsc}
+    set rail_net VSS
+    set ring_net VDD
 }
 
 proc fail {message} {
@@ -64,20 +70,50 @@ proc text_label {name layer x0 y0 x1 y1} {
     label $name c $layer
 }
 
-# Draw a tap strip with its contact row
-# The contact stops 0.5 um short of both ends, so that strips can cross
+# Draw a tap strip with its contacts and metal1
+# The contacts stop 0.5 um short of both ends, so that strips can cross
 # without two contact arrays meeting.
 proc tap_strip {types x0 y0 x1 y1} {
     lassign $types diffusion contact
     rect $diffusion $x0 $y0 $x1 $y1
     if {$x1 - $x0 > $y1 - $y0} {
-        set y [expr {($y0 + $y1) / 2.0}]
-        rect $contact [expr {$x0 + 0.5}] [expr {$y - 0.08}] [expr {$x1 - 0.5}] [expr {$y + 0.08}]
-        rect m1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+        rect $contact [expr {$x0 + 0.5}] [expr {$y0 + 0.12}] [expr {$x1 - 0.5}] [expr {$y1 - 0.12}]
+        rect m1 $x0 [expr {$y0 + 0.07}] $x1 [expr {$y1 - 0.07}]
     } else {
-        set x [expr {($x0 + $x1) / 2.0}]
-        rect $contact [expr {$x - 0.08}] [expr {$y0 + 0.5}] [expr {$x + 0.08}] [expr {$y1 - 0.5}]
-        rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+        rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.5}] [expr {$x1 - 0.12}] [expr {$y1 - 0.5}]
+        rect m1 [expr {$x0 + 0.07}] $y0 [expr {$x1 - 0.07}] $y1
+    }
+}
+
+# Draw a strap on metal1 up to the top metal
+# Odd vias take one half of the strap's width and even vias the other, so
+# that no via stands on the one below it.
+proc strap {x0 y0 x1 y1 top} {
+    for {set level 1} {$level <= $top} {incr level} {rect m$level $x0 $y0 $x1 $y1}
+    for {set level 1} {$level < $top} {incr level} {
+        set odd [expr {$level % 2}]
+        if {$y1 - $y0 > $x1 - $x0} {
+            set half [expr {($x1 - $x0) / 2.0}]
+            set from [expr {$x0 + ($odd ? 0 : $half) + 0.15}]
+            rect via$level $from [expr {$y0 + 0.15}] [expr {$from + $half - 0.3}] [expr {$y1 - 0.15}]
+        } else {
+            set half [expr {($y1 - $y0) / 2.0}]
+            set from [expr {$y0 + ($odd ? 0 : $half) + 0.15}]
+            rect via$level [expr {$x0 + 0.15}] $from [expr {$x1 - 0.15}] [expr {$from + $half - 0.3}]
+        }
+    }
+}
+
+# Draw a ring of ties strapped on metal1 and metal2
+# The east and west sides run between the north and south ones.
+proc tie_ring {types x0 y0 x1 y1 width} {
+    foreach y [list $y0 [expr {$y1 - $width}]] {
+        tap_strip $types $x0 $y $x1 [expr {$y + $width}]
+        strap $x0 $y $x1 [expr {$y + $width}] 2
+    }
+    foreach x [list $x0 [expr {$x1 - $width}]] {
+        tap_strip $types $x [expr {$y0 + $width}] [expr {$x + $width}] [expr {$y1 - $width}]
+        strap $x [expr {$y0 + $width}] [expr {$x + $width}] [expr {$y1 - $width}] 2
     }
 }
 
@@ -471,12 +507,20 @@ for {set k 0} {$k < 5} {incr k} {
 set switch_west [expr {$switch_x - 1.0}]
 set switch_east [expr {$switch_x + 5 * $switch_width - 1.0}]
 
+# Inner ring, outer edges
+# The inner ring is the frame of the array's own ties around both arrays.
+# Its north and south sides are the end tap rows, widened to 2.2 um.
+set frame_width 2.0
+set frame_west -8.8
+set frame_east [expr {$cascode_x + 17.1}]
+set frame_south -2.0
+set frame_north [expr {$top_y + 2.0}]
+
 # Straps: rail tracks and metal4 columns over every column
 puts "$top: straps"
-set rail_bottom -0.5
 for {set c 0} {$c < $column_count} {incr c} {
     set x [expr {$c * $pitch_x}]
-    rect m2 [expr {$x + 0.3}] $rail_bottom [expr {$x + 5.4}] [expr {$top_y + 0.5}]
+    rect m2 [expr {$x + 0.3}] $frame_south [expr {$x + 5.4}] $frame_north
     rect m4 [expr {$x - 4.5}] -0.8 [expr {$x + 5.4}] [expr {$top_y + 0.8}]
 }
 
@@ -489,23 +533,24 @@ for {set s 0} {$s <= $top_slot} {incr s} {
 
 # Straps: metal5 bands between tap rows, joined by a spine on the west side
 # Bands stay under 30 um wide, beyond which the kit wants slits (Slt.c).
-set spine {-18.0 -8.0}
+# They run on over the cascode array to the frame's east side.
+set spine {-15.0 -5.0}
 for {set b 0} {$b < [llength $bands]} {incr b} {
     set y0 [expr {[lindex $tap_slots $b] * $pitch_y + 1.15}]
     set y1 [expr {[lindex $tap_slots [expr {$b + 1}]] * $pitch_y - 1.15}]
-    rect m5 [lindex $spine 1] $y0 $array_east $y1
+    rect m5 [lindex $spine 1] $y0 $frame_east $y1
     for {set c 0} {$c < $column_count} {incr c} {
         set x [expr {$c * $pitch_x}]
         rect via4 [expr {$x + 0.5}] [expr {$y0 + 0.3}] [expr {$x + 2.6}] [expr {$y1 - 0.3}]
     }
 }
-set spine_bottom [expr {[lindex $tap_slots 0] * $pitch_y + 1.15}]
-set spine_top [expr {$top_y - 1.15}]
+set spine_bottom $frame_south
+set spine_top $frame_north
 rect m5 [lindex $spine 0] $spine_bottom [lindex $spine 1] $spine_top
 
 # Straps: drain and gate tracks, each down to its metal4 bus below the array
-set bus_y {G -3.0 . -4.4 F -5.9 0 -6.9 1 -7.9 2 -8.9 3 -9.9 4 -10.9}
-set bus_height {G 0.6 . 1.4 F 0.6 0 0.6 1 0.6 2 0.6 3 0.6 4 0.6}
+set bus_y {G -1.6 . -3.7 F -5.9 0 -6.9 1 -7.9 2 -8.9 3 -9.9 4 -10.9}
+set bus_height {G 0.6 . 2.8 F 0.6 0 0.6 1 0.6 2 0.6 3 0.6 4 0.6}
 
 proc bus_stack {x bus} {
     global bus_y
@@ -562,8 +607,21 @@ foreach {letter nf} $cascode_rows {
     cascode_via $letter [expr {$y - 0.5}]
     cascode_via $gate_bus [expr {$y + 0.875}]
     foreach bus [list $drain_bus $letter $gate_bus] {dict set bus_top $bus [expr {$y + 1.1}]}
+
+    # Join the output's cascode bus to its metal4 strap
+    if {$letter eq "."} {
+        lassign [dict get $cascode_bus .] x0 x1
+        rect via3 [expr {$x0 + 0.15}] [expr {$y - 0.1}] [expr {$x1 - 0.15}] [expr {$y + 1.3}]
+    }
     incr cascode_row
 }
+
+# Straps: metal4 over the output's cascode bus
+# The output's 500 uA runs up this bus to 102 cascode rows. A strap on the
+# free metal4 above it, joined on every row, cuts the bus's drop to a sixth.
+lassign [dict get $cascode_bus .] x0 x1
+set y [dict get $bus_y .]
+rect m4 [expr {$x0 - 3.2}] [expr {$y - [dict get $bus_height .] / 2.0}] [expr {$x1 + 3.2}] [dict get $bus_top .]
 
 # Straps: bottom buses, each out to its cascode bus
 set bus_west [expr {$pitch_x - 4.8}]
@@ -601,32 +659,29 @@ set pin_y -11.5
 foreach bus {CE SUM} {cascode_bus_run $bus $pin_y}
 
 # Straps: switch supplies
-# VSS drops in metal2 from the VSS track to the guard ring; in the PMOS half
-# column 12's rail track runs on down to the VDD track through the channel.
-set ring {-10.0 -27.5 259.8 288.0}
-lassign $ring ring_west ring_south ring_east ring_north
-set vss_y [expr {$switch_y + [dict get $switch_tracks VSS]}]
-set vdd_y [expr {$switch_y + [dict get $switch_tracks VDD]}]
-set drop_x [expr {$switch_west - 0.5}]
-rect m3 [expr {$drop_x - 0.6}] [expr {$vss_y - 0.15}] $switch_west [expr {$vss_y + 0.15}]
-rect m2 [expr {$drop_x - 0.1}] [expr {$ring_south - 0.15}] [expr {$drop_x + 0.1}] [expr {$vss_y + 0.15}]
-rect via2 [expr {$drop_x - 0.1}] [expr {$vss_y - 0.1}] [expr {$drop_x + 0.1}] [expr {$vss_y + 0.1}]
-rect via1 [expr {$drop_x - 0.1}] [expr {$ring_south - 0.1}] [expr {$drop_x + 0.1}] [expr {$ring_south + 0.1}]
-if {$half eq "pmos"} {
-    set x [expr {$switch_x + $switch_channel}]
-    rect m2 [expr {$x - 0.3}] [expr {$vdd_y - 0.15}] [expr {$x + 0.3}] $rail_bottom
-    rect via2 [expr {$x - 0.1}] [expr {$vdd_y - 0.1}] [expr {$x + 0.1}] [expr {$vdd_y + 0.1}]
-} else {
-    rect m3 [expr {$drop_x - 0.6}] [expr {$vdd_y - 0.15}] $switch_west [expr {$vdd_y + 0.15}]
-}
+# The rail's own track rises in metal2 through column 12's channel to the
+# rail tracks, and the other supply's track drops to the outer ring.
+set rail_y [expr {$switch_y + [dict get $switch_tracks $rail_net]}]
+set x [expr {$switch_x + $switch_channel}]
+rect m2 [expr {$x - 0.3}] [expr {$rail_y - 0.15}] [expr {$x + 0.3}] $frame_south
+rect via2 [expr {$x - 0.1}] [expr {$rail_y - 0.1}] [expr {$x + 0.1}] [expr {$rail_y + 0.1}]
 
-# Taps: tap rows with their rail vias, and the frame around both arrays
-puts "$top: taps and guard ring"
-set frame_west -7.0
-set frame_east [expr {$cascode_x + 15.3}]
+set ring_width 3.0
+set ring [list [expr {$frame_west - 6.2}] [expr {$switch_y - 7.5}] [expr {$frame_east + 6.2}] [expr {$frame_north + 6.2}]]
+lassign $ring ring_west ring_south ring_east ring_north
+set ring_y [expr {$switch_y + [dict get $switch_tracks $ring_net]}]
+set drop_x [expr {$switch_west - 0.5}]
+rect m3 [expr {$drop_x - 0.3}] [expr {$ring_y - 0.15}] $switch_west [expr {$ring_y + 0.15}]
+rect via2 [expr {$drop_x - 0.2}] [expr {$ring_y - 0.1}] [expr {$drop_x + 0.2}] [expr {$ring_y + 0.1}]
+rect m2 [expr {$drop_x - 0.3}] [expr {$ring_south + $ring_width}] [expr {$drop_x + 0.3}] [expr {$ring_y + 0.15}]
+
+# Taps: tap rows with their rail vias
+puts "$top: taps and guard rings"
+set row_west [expr {$frame_west + $frame_width - 0.2}]
+set row_east [expr {$frame_east - $frame_width + 0.2}]
 foreach s $tap_slots {
     set y [expr {$s * $pitch_y}]
-    tap_strip $tap_types [expr {$frame_west - 0.2}] [expr {$y - 0.2}] [expr {$frame_east + 0.2}] [expr {$y + 0.2}]
+    tap_strip $tap_types $row_west [expr {$y - 0.2}] $row_east [expr {$y + 0.2}]
     for {set c 0} {$c < $column_count} {incr c} {
         set x [expr {$c * $pitch_x}]
         rect via1 [expr {$x + 3.1}] [expr {$y - 0.1}] [expr {$x + 5.2}] [expr {$y + 0.1}]
@@ -634,41 +689,55 @@ foreach s $tap_slots {
         rect via3 [expr {$x + 3.1}] [expr {$y - 0.55}] [expr {$x + 5.2}] [expr {$y + 0.55}]
     }
 }
-foreach x [list $frame_west $frame_east] {
-    for {set i 0} {$i < [llength $tap_slots] - 1} {incr i} {
-        set y0 [expr {[lindex $tap_slots $i] * $pitch_y - 0.2}]
-        set y1 [expr {[lindex $tap_slots [expr {$i + 1}]] * $pitch_y + 0.2}]
-        tap_strip $tap_types [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+
+# Taps: inner ring of the array's own ties to the rail
+# The south and north sides reach the rail tracks of every column, the west
+# side the spine and the east side the metal5 bands.
+set south_top [expr {$frame_south + $frame_width + 0.2}]
+set north_bottom [expr {$frame_north - $frame_width - 0.2}]
+foreach {y0 y1} [list $frame_south $south_top $north_bottom $frame_north] {
+    tap_strip $tap_types $frame_west $y0 $frame_east $y1
+    for {set c 0} {$c < $column_count} {incr c} {
+        set x [expr {$c * $pitch_x}]
+        rect via1 [expr {$x + 3.1}] [expr {$y0 + 0.2}] [expr {$x + 5.2}] [expr {$y1 - 0.2}]
     }
+}
+foreach x0 [list $frame_west [expr {$frame_east - $frame_width}]] {
+    set x1 [expr {$x0 + $frame_width}]
+    tap_strip $tap_types $x0 $south_top $x1 $north_bottom
+    strap $x0 $frame_south $x1 $frame_north 5
 }
 if {$half eq "pmos"} {
-    rect nwell [expr {$frame_west - 1.0}] -1.0 [expr {$frame_east + 1.0}] [expr {$top_y + 1.0}]
+    rect nwell [expr {$frame_west - 1.0}] [expr {$frame_south - 1.0}] [expr {$frame_east + 1.0}] [expr {$frame_north + 1.0}]
 }
 
-# Taps: guard ring of substrate ties to VSS around everything
-foreach y [list $ring_south $ring_north] {
-    tap_strip {hvpsd hvpsc} [expr {$ring_west - 0.2}] [expr {$y - 0.2}] [expr {$ring_east + 0.2}] [expr {$y + 0.2}]
-}
-foreach x [list $ring_west $ring_east] {
-    tap_strip {hvpsd hvpsc} [expr {$x - 0.2}] [expr {$ring_south - 0.2}] [expr {$x + 0.2}] [expr {$ring_north + 0.2}]
-}
+# Taps: outer ring of the other kind of tie, around everything
+tie_ring $ring_types {*}$ring $ring_width
 if {$half eq "nmos"} {
-    # Join the frame to the ring, both VSS
-    foreach s $tap_slots {
-        set y [expr {$s * $pitch_y}]
-        rect m1 [expr {$ring_west - 0.13}] [expr {$y - 0.13}] [expr {$frame_west + 0.13}] [expr {$y + 0.13}]
-    }
+    rect nwell [expr {$ring_west - 1.0}] [expr {$ring_south - 1.0}] [expr {$ring_east + 1.0}] [expr {$ring_north + 1.0}]
+    set inner [expr {$ring_width + 1.0}]
+    box values [um [expr {$ring_west + $inner}]] [um [expr {$ring_south + $inner}]] \
+        [um [expr {$ring_east - $inner}]] [um [expr {$ring_north - $inner}]]
+    erase nwell
 }
 
 # Labels: ports in the order of the .subckt
 set spine_y [expr {($spine_bottom + $spine_top) / 2.0}]
 set spine_pin [list [lindex $spine 0] [expr {$spine_y - 1.0}] [lindex $spine 1] [expr {$spine_y + 1.0}]]
-if {$half eq "pmos"} {
-    pin VDD 1 m5 {*}$spine_pin
-    pin VSS 2 m3 [expr {$drop_x - 0.6}] [expr {$vss_y - 0.15}] [expr {$drop_x - 0.2}] [expr {$vss_y + 0.15}]
-} else {
-    pin VDD 1 m3 [expr {$drop_x - 0.6}] [expr {$vdd_y - 0.15}] [expr {$drop_x - 0.2}] [expr {$vdd_y + 0.15}]
-    pin VSS 2 m5 {*}$spine_pin
+set supply_index {VDD 1 VSS 2}
+pin $rail_net [dict get $supply_index $rail_net] m5 {*}$spine_pin
+
+# The outer ring carries its pin on every side, on the half of the strap
+# that holds no vias.
+set middle_x [expr {($ring_west + $ring_east) / 2.0}]
+set middle_y [expr {($ring_south + $ring_north) / 2.0}]
+set ring_pins [list \
+    [expr {$middle_x - 1.0}] [expr {$ring_south + 1.6}] [expr {$middle_x + 1.0}] [expr {$ring_south + 2.9}] \
+    [expr {$middle_x - 1.0}] [expr {$ring_north - 1.4}] [expr {$middle_x + 1.0}] [expr {$ring_north - 0.1}] \
+    [expr {$ring_west + 1.6}] [expr {$middle_y - 1.0}] [expr {$ring_west + 2.9}] [expr {$middle_y + 1.0}] \
+    [expr {$ring_east - 1.4}] [expr {$middle_y - 1.0}] [expr {$ring_east - 0.1}] [expr {$middle_y + 1.0}]]
+foreach {x0 y0 x1 y1} $ring_pins {
+    pin $ring_net [dict get $supply_index $ring_net] m2 $x0 $y0 $x1 $y1
 }
 set y [dict get $bus_y G]
 pin $gate_net 3 m4 $bus_west [expr {$y - 0.3}] [expr {$bus_west + 1.0}] [expr {$y + 0.3}]
