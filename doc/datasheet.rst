@@ -33,11 +33,11 @@ Block diagram
    (beta multiplier,     VCASP, VCASN          SUM node
     start-up)                  +-----------------------------------+
    VREF ---------------------->| readout_amp: folded cascode and   |----> OUT
-                               | class-A output, Rf 40 kohm rppd,  |
-                               | Cf 400 pF cap_cmim                |
+                               | class-A output, Rf 40 kohm rppd + |
+                               | rhigh, Cf MIM and PMOS pairs      |
                                +-----------------------------------+
 
-The two mirrors are drawn (278 um by 316 um each, 88,056 um²). The control
+The two mirrors are drawn (279.8 um by 325.3 um, 91,346 um², and 281.8 um by 327.3 um, 92,233 um²). The control
 amplifier, the readout amplifier and the bias generator exist as schematics
 with estimated wire loads and have no layout yet.
 
@@ -376,7 +376,7 @@ potentiostat/trim.py:
    and 16 a part whose rppd is 10% high reads inside the clip band at 500 uA,
    and the command line rejects a first record taken at any other codes.
 #. Run ``python3 -m potentiostat.trim FIRST.csv``. It solves both codes
-   together from the two slopes, aiming 0.35% below 2 kohm, and prints the
+   together from the two slopes, aiming 0.1% below 2 kohm, and prints the
    proposed pair.
 #. Record the same four points at the proposed pair and at each pair one
    code away in either half (up to five pairs, within 0 to 31).
@@ -483,6 +483,36 @@ supply plot), but at 500 uA the psr bench measured up to 397 uA/V between
 1 kHz and 1 MHz. 10 mV of ripple there can therefore move the current in
 your cell by up to 4 uA while the reading moves by at most 0.22 uA. If your electrochemistry is sensitive to fast current ripple,
 keep the ripple on VDD well below 10 mV.
+
+**Feedback network and MIM area.** Rf is four 2 um by 71.4 um rppd
+segments in series with one 13 um by 28 um rhigh segment, 7.4% of the
+40 kohm. rhigh's coefficient (-2300 ppm/K) cancels rppd's (+170 ppm/K), so
+the transimpedance of the readout block moves by at most +0.08% at tt,
++0.14% at slow_cold and +0.26% at fast_hot between 27 C and either end of
+the temperature range, against -0.42% and +1.10% with rppd alone (readout_rf
+block bench). The share holds only for these segment lengths, because each
+segment's end resistance has a coefficient of its own. The corners move
+both materials together, and in the opposed case of rppd 10% high and rhigh
+25% low, which no corner covers, the drift reaches +0.39% at 85 C and
+-0.07% at 0 C (a resistor replica run at tt with those sheet resistances).
+The trim therefore aims 0.1% low.
+
+The specification names about 400 pF of cap_cmim for the readout's 10 kHz
+pole. That is 264,600 um² of MIM, more than the kit's recommended
+174,800 um² for a whole chip (rule MIM.gR), so the macro keeps its MIM
+within half of that figure: 84,664 um² by the schematic's count (the
+readout's Cf and Miller units and the control amplifier's three bridge
+units, none above 5,625 um²). Cf is 12 units of 70 um by 70 um (88 pF) in
+parallel with two groups of PMOS gate-to-well capacitors, one with its gate
+on SUM and one on FB, each 71,000 um² of gate, with source and drain at VSS.
+Their channel never inverts, so the pair moves only between depletion and
+accumulation, 251 pF at OUT = VREF and 331 pF at +-1 V. The closed-loop
+pole stays within 8.2 kHz to 13.7 kHz over OUT's swing at every corner and
+crossing (readout_pole block bench). Each capacitor well adds about 3.5 pF
+of junction capacitance to the substrate on SUM and on FB, carried in the
+schematic as a wire load. It cost the readout block about 13 degrees of
+phase margin at fast_hot, which a larger zero resistor (5.2 kohm) gave
+back, and left the noise row unchanged.
 
 **Start-up.** The bias generator has its own start-up circuit. The bias
 starts on supply ramps of 1 us and 1 ms at every corner, with no external

@@ -1,6 +1,6 @@
 # Potentiostat macro for IHP SG13G2
 
-This is a current-mirror potentiostat hard macro for a wearable electrochemical patch chip. It holds a three-electrode cell with the reference electrode (RE) at a set voltage (VSET) and reads the cell current in both directions from 10 uA to 500 uA as a voltage, OUT = VREF - 2 kohm x I_cell. A control amplifier drives the counter electrode (CE) through the output devices of two cascoded mirrors, and 1:20 copies of both halves feed a transimpedance amplifier. Each copy has a 5-bit trim, set once at production test so that the gain lies within 2%. Every device is sg13_hv, on one supply of 3.0 V to 3.6 V, from 0 C to 85 C.
+This is a current-mirror potentiostat hard macro for a wearable electrochemical patch chip. It holds a three-electrode cell with the reference electrode (RE) at a set voltage (VSET) and reads the cell current in both directions from 10 uA to 500 uA as a voltage, OUT = VREF - 2 kohm x I_cell. A control amplifier drives the counter electrode (CE) through the output devices of two cascoded mirrors, and 1:20 copies of both halves feed a transimpedance amplifier. Its 40 kohm feedback resistor is rppd with a 7.4% share of rhigh, whose opposite temperature coefficient holds the gain within 0.3% from 0 C to 85 C, and its 10 kHz pole is set by 88 pF of MIM in parallel with PMOS gate capacitors, so that the macro keeps within half of the kit's MIM area per chip. Each copy has a 5-bit trim, set once at production test so that the gain lies within 2%. Every device is sg13_hv, on one supply of 3.0 V to 3.6 V, from 0 C to 85 C.
 
 ```
             +---------------+  GP  +---------------------+
@@ -15,8 +15,8 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
  (beta multiplier,     VCASP, VCASN          SUM node
   start-up)                  +-----------------------------------+
  VREF ---------------------->| readout_amp: folded cascode and   |----> OUT
-                             | class-A output, Rf 40 kohm rppd,  |
-                             | Cf 400 pF cap_cmim                |
+                             | class-A output, Rf 40 kohm rppd + |
+                             | rhigh, Cf MIM and PMOS pairs      |
                              +-----------------------------------+
 ```
 
@@ -103,7 +103,7 @@ The plot is from `make` (the cv_typ bench at tt, mirrors extracted): the true ce
 
 ## Drawn mirrors
 
-Both mirrors are drawn by one Magic script, layout/mirror.tcl, from the kit's generator devices. Each is a 21 by 115 array of 1.5 um by 10 um units, 2147 active units inside a ring of 268 dummies, with the output device, the fixed copy and each trim bit placed point-symmetrically about bit 0 at the centre. The cascodes form an array of their own on the east side and the unit switches sit below. Each cell measures 278 um by 316 um. The source rail is strapped on every row and column from metal2 to metal5 and fed from a metal5 spine, which keeps the groups' mean source potentials within 3 uV of each other at 500 uA (the hand calculation is in doc/design_notes.rst).
+Both mirrors are drawn by one Magic script, layout/mirror.tcl, from the kit's generator devices. Each is a 21 by 115 array of 1.5 um by 10 um units, 2147 active units inside a ring of 268 dummies, with the output device, the fixed copy and each trim bit placed point-symmetrically about bit 0 at the centre. The cascodes form an array of their own on the east side and the unit switches sit below. The cells measure 279.8 um by 325.3 um (PMOS) and 281.8 um by 327.3 um (NMOS), with the array's own tie ring strapped on every side and an outer ring of the other tie (substrate to VSS around the PMOS array, an n-well ring to VDD around the NMOS array), because the output drains leave the chip at CE. The source rail is strapped on every row and column from metal2 to metal5 and fed from a metal5 spine, which keeps the groups' mean source potentials within 3 uV of each other at 500 uA. The output's drain wiring drops about 3 mV more than the copy's at 500 uA, which reads about 0.05% high and which the trim absorbs (both hand calculations are in doc/design_notes.rst). Only the mirror devices are in common centroid: the cascode array holds the bit cascodes, the fixed copy's and the output's in rows of their own, and the drain strap gives the units of different groups unequal gate-to-drain capacitance, both of which the trim at 27 C absorbs.
 
 ![pmos_mirror](doc/pmos_mirror_layout.png) ![nmos_mirror](doc/nmos_mirror_layout.png)
 
@@ -111,7 +111,7 @@ Sign-off simulates the project's own extraction of each mirror (scripts/extract_
 
 ## Production trim
 
-The trim procedure is potentiostat/trim.py. It reads OUT at +-10 uA and +-500 uA at 3.3 V and 27 C, starting from codes 12 and 12 (at codes 16 and 16 a part whose rppd is 10% high reads inside the clip band at 500 uA). It solves both codes together, aiming 0.35% below 2 kohm, measures the chosen codes and their neighbours, keeps the nearest and accepts only when both slopes lie within +-0.65%. Swapped directions, missing or garbled records, clipped readings, codes out of range and a supply outside 3.3 V +-2% are rejected with a message.
+The trim procedure is potentiostat/trim.py. It reads OUT at +-10 uA and +-500 uA at 3.3 V and 27 C, starting from codes 12 and 12 (at codes 16 and 16 a part whose rppd is 10% high reads inside the clip band at 500 uA). It solves both codes together, aiming 0.1% below 2 kohm, measures the chosen codes and their neighbours, keeps the nearest and accepts only when both slopes lie within +-0.65%. Swapped directions, missing or garbled records, clipped readings, codes out of range and a supply outside 3.3 V +-2% are rejected with a message.
 
 ```
 python3 -m potentiostat.trim tests/cases/first.csv tests/cases/neighbours.csv
