@@ -539,14 +539,21 @@ below) at its trimmed code::
 
     k(I) = k0 x (1 + change x (|I| / 500 uA)^order)
 
-The supply transfer H(f), in uA of reading per volt on VDD, is the AC run's
-complex response interpolated in log frequency, since it has a zero, a notch
-and a resonance near 3 MHz that no single pole describes. The input-referred
+The supply transfer H(f, I), in uA of reading per volt on VDD, is the AC
+runs' complex response at five cell currents (-500, -250, 0, +250 and
++500 uA), interpolated in log frequency and then linearly in current, since
+it has a zero, a notch and a resonance near 3 MHz that no single pole
+describes and it changes with the current and its direction. A current more
+than 50 uA beyond the table is refused. The input-referred
 noise density is S(f) = floor x sqrt(1 + fc / f), and the model draws it as a
 seeded time series shaped from that density. The cell's current comes from
 the Randles dummy's own elements, and ``model.replay`` plays a +-0.8 V
 triangle at any scan rate through the cell and the readout, with the noise
-and, if you give one, a sine on VDD. For example::
+and, if you give one, a sine on VDD at the cell current of each sample. A
+replay is sampled at 2 kHz unless you ask for another rate, and carries
+ripple only from the table's lowest frequency (10 Hz) up to below half its
+sample rate, so a ripple at 100 kHz needs sample_hz above 200 kHz. It
+refuses a ripple outside that band. For example::
 
     from potentiostat import model
     parameters = model.load("build/records/runs/spec/model/tt/model.json")
@@ -556,8 +563,9 @@ The model bench (``signoff sim signoff/potentiostat.toml model``) fits every
 parameter at its own corner from block runs on the kit: each mirror's copy
 ratio from 10 uA to 500 uA at the trimmed codes with CE where the cell dummy
 puts it, the readout amplifier's transimpedance and offset with a current
-into the summing node, and the whole macro's supply transfer (AC) and noise
-(.noise) at zero cell current. It then runs the whole macro's trimmed
+into the summing node, and the whole macro's supply transfer (AC) at the
+five currents and its noise (.noise) at zero cell current. It then runs the
+whole macro's trimmed
 transfer curve at 19 currents from -500 uA to +500 uA and prints the largest
 difference between model and transistors as model.error_ua. Sign-off judges
 it at tt against 1.5 uA. The fitted parameters at the three corners were
