@@ -266,10 +266,15 @@ degrees came from the source and drain junctions of the pairs, which load SUM
 and FB, and about 4.5 from the wells' junctions to the substrate. Each Cf
 well is about 75,000 um2 with about 1,100 um of edge, 2.9 pF to 4.1 pF at
 0.035 to 0.05 fF/um2 and 0.3 fF/um over OUT's swing, and the schematic
-carries it as 3.5 pF from SUM and 3.5 pF from FB to VSS. Rz is now 5.2 kohm instead of 3.9 kohm, for
-84.5 degrees at fast_hot, 93.9 at tt and 100.2 at slow_cold (block bench),
-and 90.1 degrees at worst on the macro's readout_loop (fast_hot, vcell
--0.8 V).
+carries it as 3.5 pF from SUM and 3.5 pF from FB to VSS. Rz went from
+3.9 kohm to 5.2 kohm, for 84.5 degrees at fast_hot, 93.9 at tt and 100.2 at
+slow_cold (block bench), but the macro's readout_loop still read 90.1
+degrees at worst in a CI run (fast_hot, vcell -0.8 V), below the 93.1
+degrees before the change. Rz is now 6.2 kohm: 91.4, 99.8 and 103.3 degrees
+on the block bench and 96.8 degrees at worst on the macro (fast_hot, vcell
+-0.8 V). 7.3 kohm gave 100.2 degrees on the macro at fast_hot, with the
+crossover at 3.5 MHz, and was not kept. The pole over OUT's swing did not
+move.
 
 With these changes the macro benches (mirrors extracted) give a worst noise
 of 7.58 nA (slow_cold, Cdl 1 uF, vcell -0.8 V), a quiescent current of

@@ -59,7 +59,7 @@ xm12 OUT load_gate VDD VDD sg13_hv_pmos w=8u l=2u m=16
 
 * Miller compensation
 * Rz moves the zero into the left half-plane, below the output pole.
-xrz gate zero VSS rppd w=1u l=20u    $ 5.2 kohm
+xrz gate zero VSS rppd w=1u l=24u    $ 6.2 kohm
 xcc1 zero OUT cap_cmim w=63u l=63u
 xcc2 zero OUT cap_cmim w=63u l=63u
 xcc3 zero OUT cap_cmim w=63u l=63u
