@@ -133,43 +133,43 @@ Electrical characteristics
      - Source
    * - Gain error after trim, sourced
      - slope from 10 uA to 500 uA, codes set at 3.3 V and 27 C, 10 samples a corner
-     - -1.16
-     - -0.68 to +0.12
-     - +1.09
+     - -0.59
+     - -0.59 to +0.30
+     - +0.50
      - %
      - extracted, S
    * - Gain error after trim, sunk
      - as above
-     - -1.09
-     - -0.78 to +0.03
-     - +1.16
+     - -0.50
+     - -0.50 to +0.30
+     - +0.63
      - %
      - extracted, S
    * - Reading error after trim
      - 250 mV/s triangle of +-0.8 V, Cdl 1 uF
-     - 2.33
-     - 2.33
-     - 3.62
+     - 1.13
+     - 2.16
+     - 2.16
      - uA
      - extracted, S
    * - Reading error before trim
      - as above, codes 16 and 16
      -
-     - 2.76
+     - 2.93
      -
      - uA
      - extracted, S
    * - Offset before trim
-     - zero current, codes 16 and 16, 30 samples at tt
-     - -0.35
-     - +0.08 mean
-     - +0.46
+     - zero current, codes 16 and 16, mean -+ 3 sigma of 30 samples at tt
+     - -0.71
+     -
+     - +0.83
      - uA
      - extracted, S
    * - Offset before trim, 3 sigma
      - as above, about the mean
      -
-     - 0.66
+     - 0.83
      -
      - uA
      - extracted, S
@@ -189,16 +189,16 @@ Electrical characteristics
      - extracted, C
    * - Trim range, code 0
      - against 1:20
-     - -15.40
      - -15.35
-     - -15.33
+     - -15.35
+     - -15.32
      - %
      - extracted, S
    * - Trim range, code 31
      - against 1:20
-     - +15.32
+     - +15.31
      - +15.35
-     - +15.41
+     - +15.39
      - %
      - extracted, S
    * - One code against the trimmed gain
@@ -210,44 +210,44 @@ Electrical characteristics
      - extracted, R
    * - RE error beyond its zero-current offset
      - VSET - VREF from -0.8 V to +0.8 V
-     - 0.008
-     - 0.008
-     - 0.164
+     - 0.009
+     - 0.009
+     - 0.156
      - mV
      - extracted, S
    * - Supply transfer to the reading
      - 1 kHz to 1 MHz, input-referred, vcell -0.8, 0, +0.8 V, 10 samples
-     - 13.9
-     - 14.9 to 18.4
-     - 21.5
+     - 0.83
+     - 0.95 to 4.03
+     - 7.26
      - uA/V
      - extracted, S
    * - Supply transfer to the true cell current
      - as above, largest at 500 uA sunk
      -
-     - 360
-     - 397
+     - 114
+     - 124
      - uA/V
      - extracted, S
    * - Control loop phase margin
      - Cdl 100 nF and 1 uF, vcell -0.8, 0, +0.8 V
-     - 59.0
-     - 60.3 to 85.3
-     - 85.4
+     - 59.1
+     - 61.2 to 86.9
+     - 87.3
      - deg
      - extracted, S
    * - Control loop phase margin at part current
      - Cdl 100 nF, vcell +-0.2, +-0.35, +-0.5 V
-     - 58.6
-     - 59.9 to 82.2
-     - 83.3
+     - 59.0
+     - 61.0 to 81.4
+     - 84.6
      - deg
      - extracted, S
    * - Readout loop phase margin
      - vcell -0.8, 0, +0.8 V
-     - 93.1
-     - 98.8 to 109.6
-     - 114.2
+     - 96.8
+     - 101.5 to 108.6
+     - 109.5
      - deg
      - extracted, S
    * - Bias current after a supply ramp, against its steady value
@@ -260,15 +260,15 @@ Electrical characteristics
    * - Quiescent supply current
      - no cell current, 3.3 V, 27 C
      -
-     - 260
+     - 262
      -
      - uA
      - extracted, S
    * - Input-referred noise, 1 Hz to 1 kHz
      - estimated from .noise, Cdl 100 nF and 1 uF, vcell -0.8, 0, +0.8 V
-     - 2.37
-     - 2.46 to 7.45
-     - 7.59
+     - 2.22
+     - 2.40 to 7.45
+     - 7.58
      - nA rms
      - extracted, S
    * - Input-referred noise floor
@@ -296,8 +296,12 @@ Electrical characteristics
 The runs named in the Source column are:
 
 - S: ``signoff run signoff/potentiostat.toml`` in the CI run of 2026-12-23 on
-  a clean clone, ending in SIGNOFF PASS (rows 645 s, planted fault 76 s, on 8
-  cores).
+  a clean clone, ending in SIGNOFF PASS (rows 587 s, planted fault 60 s, on 8
+  cores), with the composite Rf, the MIM and PMOS Cf, the filtered readout
+  bias and the control amplifier's bridge.
+- R and C were not run again after those changes. Their figures (marked R
+  and C) are from the earlier circuit, with 400 pF of MIM, an rppd-only Rf
+  and the 10 pF bypass, and are kept until ``make records`` is run again.
 - R: the runs of ``make records``, 2026-12-23: the model and cv benches at
   tt, slow_cold and fast_hot, and scripts/records.py on their results.
 - C: ``make carry``, 2026-12-23, each mirror's copy-ratio bench on the
@@ -471,17 +475,18 @@ range.
 **What the supply-transfer figure means.** The supply_transfer row is the
 ripple that VDD puts on OUT - VREF, divided by the transimpedance measured in
 the same run, so it is the error that ripple adds to your reading, referred
-to the cell current. At most 21.5 uA/V, 10 mV of ripple adds at most
-0.22 uA to the reading between 1 kHz and 1 MHz.
+to the cell current. At most 7.26 uA/V, 10 mV of ripple adds at most
+0.07 uA to the reading between 1 kHz and 1 MHz.
 
 **What the cell current does under ripple.** Between 1 kHz and 1 MHz the
 control loop has little gain, so supply ripple also moves the true cell
 current, and the readout shows that through its 10 kHz pole only. At zero
 cell current and tt this transfer stays below 0.5 uA/V up to 10 kHz and
 reaches 12 uA/V at 100 kHz and 21 uA/V at 1 MHz (the dashed lines in the
-supply plot), but at 500 uA the psr bench measured up to 397 uA/V between
-1 kHz and 1 MHz. 10 mV of ripple there can therefore move the current in
-your cell by up to 4 uA while the reading moves by at most 0.22 uA. If your electrochemistry is sensitive to fast current ripple,
+supply plot, from the earlier circuit), and at 500 uA the psr bench measured
+up to 124 uA/V between 1 kHz and 1 MHz (S). 10 mV of ripple there can
+therefore move the current in your cell by up to 1.2 uA while the reading
+moves by at most 0.07 uA. If your electrochemistry is sensitive to fast current ripple,
 keep the ripple on VDD well below 10 mV.
 
 **Feedback network and MIM area.** Rf is four 2 um by 71.4 um rppd
@@ -647,41 +652,56 @@ Margins, stretch rows and what was not run
 ------------------------------------------
 
 Every row of the specification is met in the sign-off run S, and its
-planted circuit fault, one readout feedback segment of 57.1 um instead of
-77.1 um, was caught by the untrimmed voltammogram row. On a patched copy at
-tt that row read 29.7 uA in S, and the model bench's fitted Rf fell from
-39.99 kohm to 37.41 kohm in a ``signoff sim`` run of the patched copy.
+planted circuit fault, one readout feedback segment of 51.4 um instead of
+71.4 um, was caught by the untrimmed voltammogram row at 29.5 uA in S. In a
+``signoff sim`` run of the model bench on a patched copy at tt, the fitted Rf
+fell to 37.42 kohm and the trim moved to codes 22 and 22.
 
 Rows met with a thin margin:
 
 - The largest trim step is 0.995% at fast_hot against at most 1%. The row is
   judged without mismatch. With mismatch, the 15 to 16 carry makes one step
-  exceed 1% in 25 of 30 pmos_mirror samples and 29 of 30 nmos_mirror samples
-  at tt (C), up to 1.108% and 1.250%. The gain after trim, which carries it,
-  stays within +-1.16% over the 30 samples of S and within +-1.29% at the
-  crossings.
-- The trim range reaches -15.33% and +15.32% at slow_cold against +-15%.
-  With mismatch, code 31 fell as low as +14.25% and code 0 rose to -14.42% in
-  nmos_mirror samples (C). The gain rows after trim, with their own 10
-  samples a corner, held in every sample.
+  exceed 1% on most parts (C, see the trim-step plot). The gain after trim,
+  which carries it, stays within +-0.63% over the 30 samples of S.
+- The trim range reaches -15.32% and +15.31% at slow_cold against +-15%.
+  With mismatch, code 31 can fall below +15% on some nmos_mirror samples (C).
+  The gain rows after trim, with their own 10 samples a corner, held in
+  every sample.
 
-Stretch rows, which gate nothing, are both missed:
+Both stretch rows are met in S, where they gate nothing:
 
-- Gain within +-1% after trim: missed by 5 of the 60 slopes (30 samples,
-  sourced and sunk), with -1.16% sourced at slow_cold and +1.16% sunk at
-  fast_hot as the worst.
-- Supply transfer of at most 10 uA/V: the best sample reached 13.9 uA/V and
-  the worst 21.5 uA/V at fast_hot with 500 uA sunk.
+- Gain within +-1% after trim: the 60 slopes (30 samples, sourced and sunk)
+  lie within -0.59% and +0.63%. The composite Rf holds the transimpedance
+  within 0.3% of its 27 C value over temperature, which took the worst slope
+  from +-1.16% to this.
+- Supply transfer of at most 10 uA/V: the worst of the 90 values is
+  7.26 uA/V (fast_hot, vcell +0.8 V), and at zero current it is at most
+  2 uA/V, since the readout's bias is filtered and the GP-to-GN bypass is
+  replaced by a bridge that carries no supply ripple.
+
+Two rows lost a little margin with these changes. The quiescent current rose
+from 260 uA to 262 uA, the 2.4 uA of the control amplifier's bridge (half
+that current gave 0.5 degrees less phase margin). The noise, the RE error
+and the readout phase margin kept their margins.
 
 What was not run:
 
 - The control amplifier, the readout amplifier and the bias generator have
   no layout. They were simulated on their schematics with estimated wire
   loads, so their parasitics, their matching in layout and the wiring between
-  blocks are estimates.
+  blocks are estimates. The junction capacitance of the feedback
+  capacitor's PMOS wells (about 3.5 pF each on SUM and FB) is an estimate
+  from the kit's well data, since the MOS model leaves it out.
+- The opposed spread of rppd 10% high with rhigh 25% low, which no corner
+  covers, was run only on a resistor replica at tt (+0.39% of drift at
+  85 C).
 - The mirrors were extracted for capacitance only. Their source wiring's IR
   drop was calculated by hand from the drawn straps (within 2.6 uV between
-  groups at 500 uA), not extracted.
+  groups at 500 uA), not extracted. At +-500 uA the output's drain wiring
+  drops about 3 mV more than the copy's, by the same kind of calculation,
+  which makes the reading about 0.05% high (0.06% at the high
+  sheet-resistance corner) in proportion to the cell current. The trim at
+  27 C absorbs it.
 - Noise is an estimate from .noise, since ngspice's devices are silent in a
   transient run. The model's replays carry that density as a time series.
 - The voltammograms at 10 mV/s to 100 mV/s and the Cdl 100 nF replays come

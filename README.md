@@ -22,42 +22,44 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
 
 ## Results
 
-The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-23 on a clean clone (ending in SIGNOFF PASS, its rows in 645 s and its planted fault in 76 s on 8 cores; an earlier CI run and a run in the working tree that day gave identical figures) with pmos_mirror and nmos_mirror extracted from their layout and bias_generator, control_amp and readout_amp on the schematic with estimated wire loads. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
+The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-23 on a clean clone (ending in SIGNOFF PASS, its rows in 587 s and its planted fault in 60 s on 8 cores) with pmos_mirror and nmos_mirror extracted from their layout and bias_generator, control_amp and readout_amp on the schematic with estimated wire loads. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
-| cv_error_typ, readout error over the 250 mV/s triangle, codes 16 | at most 14 uA | 2.76 uA | 2.76 uA | tt | met |
-| cv_error, the same after trim | at most 14 uA | 2.33 uA | 3.62 uA | slow_cold | met |
-| gain_error_source, 10 samples | within +-2% | -0.68% | -1.16% | slow_cold | met |
-| gain_error_sink, 10 samples | within +-2% | -0.78% | +1.16% | fast_hot | met |
-| gain within +-1% (stretch) | within +-1% | -0.78% | -1.16% | slow_cold | missed by 5 of the 60 slopes, gates nothing |
+| cv_error_typ, readout error over the 250 mV/s triangle, codes 16 | at most 14 uA | 2.93 uA | 2.93 uA | tt | met |
+| cv_error, the same after trim | at most 14 uA | 2.16 uA | 2.16 uA | tt | met |
+| gain_error_source, 10 samples | within +-2% | -0.59% | -0.59% | tt | met |
+| gain_error_sink, 10 samples | within +-2% | -0.50% | +0.63% | fast_hot | met |
+| gain within +-1% (stretch), both directions | within +-1% | -0.59% | +0.63% | fast_hot | met, gates nothing |
 | trim_step | at most 1% | 0.991% | 0.995% | fast_hot | met |
-| trim_low | at most -15% | -15.35% | -15.33% | slow_cold | met |
-| trim_high | at least 15% | 15.35% | 15.32% | slow_cold | met |
-| offset, 3 sigma of 30 samples, before trim | within +-4 uA | 0.66 uA | 0.66 uA | tt | met |
-| re_error | at most 3 mV | 0.008 mV | 0.16 mV | fast_hot | met |
-| supply_transfer, 10 samples | at most 40 uA/V | 18.4 uA/V | 21.5 uA/V | fast_hot, vcell -0.8 V | met |
-| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 18.4 uA/V | 21.5 uA/V | fast_hot, vcell -0.8 V | missed, gates nothing |
-| phase_margin, control loop | at least 45 deg | 60.3 deg | 59.0 deg | fast_hot, Cdl 100 nF, vcell -0.8 V | met |
-| phase_margin_part_current, Cdl 100 nF | at least 45 deg | 59.9 deg | 58.6 deg | slow_cold, vcell -0.2 V | met |
-| readout_phase_margin | at least 45 deg | 98.8 deg | 93.1 deg | fast_hot, vcell -0.8 V | met |
+| trim_low | at most -15% | -15.35% | -15.32% | slow_cold | met |
+| trim_high | at least 15% | 15.35% | 15.31% | slow_cold | met |
+| offset, 3 sigma of 30 samples, before trim | within +-4 uA | 0.83 uA | 0.83 uA | tt | met |
+| re_error | at most 3 mV | 0.009 mV | 0.16 mV | fast_hot | met |
+| supply_transfer, 10 samples | at most 40 uA/V | 4.03 uA/V | 7.26 uA/V | fast_hot, vcell +0.8 V | met |
+| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 4.03 uA/V | 7.26 uA/V | fast_hot, vcell +0.8 V | met, gates nothing |
+| phase_margin, control loop | at least 45 deg | 61.2 deg | 59.1 deg | fast_hot, Cdl 100 nF, vcell -0.8 V | met |
+| phase_margin_part_current, Cdl 100 nF | at least 45 deg | 61.0 deg | 59.0 deg | fast_hot, vcell -0.5 V | met |
+| readout_phase_margin | at least 45 deg | 101.5 deg | 96.8 deg | fast_hot, vcell -0.8 V | met |
 | startup, ramps of 1 us and 1 ms | 0.9 to 1.1 | 1.00 | 1.00 | every corner | met |
-| quiescent_current | at most 500 uA | 260 uA | | tt only | met |
-| noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 7.45 nA | 7.59 nA | slow_cold, Cdl 1 uF, vcell -0.8 V | met |
-| model_agreement, model against transistors on the trimmed transfer curve | at most 1.5 uA | 0.0086 uA | | tt only | met |
+| quiescent_current | at most 500 uA | 262 uA | | tt only | met |
+| noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 7.45 nA | 7.58 nA | slow_cold, Cdl 1 uF, vcell -0.8 V | met |
+| model_agreement, model against transistors on the trimmed transfer curve | at most 1.5 uA | 0.0098 uA | | tt only | met |
 
-The two mirrors are also signed off on their own (`signoff run signoff/pmos_mirror.toml` and `signoff/nmos_mirror.toml`, the same day), each ending in SIGNOFF PASS: zero DRC errors, an LVS match, its planted fault caught, and the copy-ratio step on the extracted block alone, loaded by the readout amplifier holding the summing node.
+The macro holds 84,664 um² of MIM by the schematics' count (`python3 scripts/mim_area.py`, also run by the unit tests), within half of the kit's recommended MIM area for a whole chip (rule MIM.gR, 174,800 um²), with no device above 5,625 um². The specification names about 400 pF of cap_cmim for the readout's feedback capacitor, which alone would take 264,600 um². The readout therefore realises its 10 kHz pole with 88 pF of MIM and PMOS gate-to-well capacitors in parallel, and the pole stays within 8.2 kHz to 13.7 kHz over OUT's swing at every corner and crossing (the readout_pole block bench). The datasheet gives the details.
+
+The two mirrors are also signed off on their own (`signoff run signoff/pmos_mirror.toml` and `signoff/nmos_mirror.toml`, in the same CI run), each ending in SIGNOFF PASS: zero DRC errors, an LVS match, its planted fault caught, and the copy-ratio step on the extracted block alone, loaded by the readout amplifier holding the summing node.
 
 | Row | Limit | pmos_mirror, worst | nmos_mirror, worst |
 |---|---|---|---|
 | copy_step, largest step over the 32 codes, against 1:20 | at most 1% | 0.9853% (tt) | 0.9854% (slow_cold) |
 | DRC errors, the kit's KLayout decks | none | 0 | 0 |
 | LVS | match | match | match |
-| Area | | 88,056 um² | 88,056 um² |
+| Area | | 91,346 um² | 92,233 um² |
 
-The supply-transfer row is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure as cell_ua_per_v, which gates nothing: in the same run it reached 360 uA/V at tt, 397 uA/V at slow_cold and 300 uA/V at fast_hot, all at 500 uA sunk.
+The supply-transfer row is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure as cell_ua_per_v, which gates nothing: in the same run it reached 114 uA/V at tt, 111 uA/V at slow_cold and 124 uA/V at fast_hot, all at 500 uA sourced.
 
-The same run planted its circuit fault, one readout feedback segment of 57.1 um instead of 77.1 um, and the untrimmed voltammogram row caught it at 29.7 uA. In a run of the cv_typ and model benches at tt on a patched copy (`signoff sim`), the model bench's fitted Rf fell from 39.99 kohm to 37.41 kohm and the trim moved from codes 15 and 15 to 22 and 22. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off, and the trim-step spread over mismatch was run with `make carry`; both are recorded in doc/design_notes.rst. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
+The same run planted its circuit fault, one readout feedback segment of 51.4 um instead of 71.4 um, and the untrimmed voltammogram row caught it at 29.5 uA. In a run of the model bench at tt on a patched copy (`signoff sim`), the fitted Rf fell to 37.42 kohm (-6.5%) and the trim moved to codes 22 and 22. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off, and the trim-step spread over mismatch was run with `make carry`; both are recorded in doc/design_notes.rst. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
 
 ## Ports
 
@@ -137,4 +139,6 @@ The record format is described in the module. The first records must be taken at
 
 ## CI time
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 18 min 28 s on the 8-core machine (2026-12-23): the Python environment, the two mirror layouts and their merged extractions, 222 unit tests, and signoff run on nmos_mirror (SIGNOFF PASS), pmos_mirror (SIGNOFF PASS, with its planted fault rebuilding both layouts) and potentiostat (SIGNOFF PASS, the run named under Results, with 645 s of rows and 76 s for its planted fault). The start-up bench's 1 ms ramps, at about 4 minutes each, are its longest runs.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 17 min 7 s on the 8-core machine (2026-12-23): the Python environment, the two mirror layouts and their merged extractions, the unit tests, and signoff run on nmos_mirror (SIGNOFF PASS), pmos_mirror (SIGNOFF PASS, with its planted fault rebuilding both layouts) and potentiostat (SIGNOFF PASS, the run named under Results, with 587 s of rows and 60 s for its planted fault).
+
+`make crossings` and `make records` were not run again after the changes to the readout amplifier, the control amplifier and the mirrors' rings. The crossing table in doc/design_notes.rst and the model's parameter table, curves and records in the datasheet are from the earlier circuit and say so.
