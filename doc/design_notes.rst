@@ -77,10 +77,10 @@ reached GN only through GP and the class-AB PMOS (49.5 degrees at slow_cold,
 Cdl 100 nF, vcell -0.35 V). The switch gate now sits 0.6 V below a replica
 of the tail's gate, the halves are 200u/10u with 20 kohm of rppd in each
 source and share the PMOS pair's well, bulk at the tail. In a VSET sweep at
-every corner and crossing the tail current holds within 0.5% and the switch
-takes over only as the tail nears saturation. This alone took the noise at
-fast_hot, Cdl 1 uF, +0.8 V from 9.65 nA to 8.41 nA, and the margin at
-slow_cold, -0.35 V, from 49.5 to 56.3 degrees.
+every corner and crossing the tail current holds within 0.5%. This alone
+took the noise at fast_hot, Cdl 1 uF, +0.8 V from 9.65 nA to 8.41 nA, and
+the margin at slow_cold, -0.35 V, from 49.5 to 56.3 degrees. The switch
+still conducted at mid-supply, as a later entry records.
 
 **Noise at the top of the input range came from the NMOS pair alone.** With
 the switch mended, slow_hot_low (ss, 3.0 V, 85 C, wcs), Cdl 1 uF, +0.8 V still
@@ -127,6 +127,185 @@ state. The NMOS tail is 25 uA, which passes every point of the row. The bench
 stays sensitive: in a sweep of VDD from 3.0 V to 3.6 V with 1 ms ramps, 2 of
 15 runs stopped the same way (slow_cold at 3.15 V and 3.6 V) while the core
 was still starting, against 1 of 15 for the earlier circuit.
+
+**The bypass from GP to GN carried supply ripple.** At 500 uA sunk, GP follows
+VDD while the PMOS output is nearly off, and the 10 pF from GP to GN passed
+that ripple to GN and on into the sunk current. With the readout
+amplifier's bias made quiet for the test (40 pF of cap_cmim from its IB to
+VDD, not kept), psr at tt and -0.8 V read 18.8 uA/V with 10 pF, 7.7 uA/V with
+2 pF and 4.2 uA/V with none, while the loop bench at Cdl 100 nF gave 60.3,
+51.2 and 48.3 degrees. These and the attempts below are nominal runs of the
+loop and psr decks on the extracted mirrors, the other blocks schematic,
+Cdl 100 nF, with no bypass unless named:
+
+* Twice the class-AB current (bottom sources at 25 uA, class-AB and floating
+  devices twice as wide): 44.4 degrees at -0.8 V. The crossover rose from
+  189 kHz to 243 kHz and met the next pole.
+* Class-AB and floating devices twice as wide at the same current: 56.0
+  degrees, but the output idled at 63 uA instead of 16 uA, and the idle half
+  kept 24 uA at 219 uA sunk. trim_step allows the idle half only about
+  3.5 uA at 250 uA, so the idle half's current cannot move this pole.
+* The bottom sources as a mirror of sink_1, which sends each input pair's
+  signal to its own gate: the output stage then copies the top mirror's
+  VSG and idled at 283 uA.
+* A signal bridge: two 5 pF cap_cmim from GP into the source of a common-gate
+  PMOS (xbridge, gate at cas_p, 2.4 uA), whose drain fed fold_n2. Its source
+  follows VDD, so GP's ripple meets no voltage across the capacitors, while
+  GP's signal does. It gave 58.2 degrees at tt and 57.9 at fast_hot, and
+  3.0 and 4.3 uA/V. With 5 pF in the bridge the margin fell to 54.9 degrees,
+  and 15 pF gained only 0.6 degrees.
+* The bridge's 2.4 uA in fold_n2 needed 2.4 uA more in xbot2, and the noise
+  at slow_cold, Cdl 1 uF, -0.8 V rose from 7.59 nA to 7.67 nA. A resistor as
+  the bridge's source gave 7.67 nA as well, a degenerated source 7.79 nA and
+  1.2 uA in the bridge 7.62 nA, so the extra current in the bottom source
+  made it.
+
+The bridge's drain now returns its DC current through 250 kohm of rppd to
+VSS and reaches fold_n2 through a third 5 pF unit, so the bottom sources keep
+their 20 uA and the bridge's noise stays above the 1 kHz band. The noise
+is back at 7.59 nA and the lowest margin of both rows is 59.0 degrees
+(fast_hot, -0.5 V). The three units take 9,988 um² of MIM.
+
+**The tail switch conducted at mid-supply.** The switch was meant to take the
+PMOS pair's tail current only as the tail neared saturation. The
+control_switch block bench (bias generator and amplifier alone, RE tied to
+VSET, 100 pF on each gate) showed at slow_cold that it took 1% of the tail at
+VSET = 0.93 V with 1.16 V still across the tail, and 16.5 uA against the
+pair's 10.9 uA at mid-supply. Its gate sat 0.6 V below the replica and each
+half dropped 0.3 V across its 20 kohm, which spread the hand-over over 0.7 V
+of tail voltage. With the switch disabled the tail lost 1% of its current at
+about 0.4 V across it. The gate now sits at the replica of the tail's gate
+and the source resistors are gone. At slow_cold the switch takes 1% with
+0.64 V across the tail and half with 0.43 V, carries 0.88 uA at mid-supply
+(0.02 uA at tt), and the tail loses 2.5% by VSET = VDD - 0.3 V. The
+weak-inversion slope of the wide switch sets the 0.2 V between those points.
+A gate 0.15 V below the replica started the switch with 0.77 V across the
+tail, and a replica diode four times as wide took half with only 0.19 V
+across it and lost 38% of the tail current.
+
+**The switch gate brought VDD ripple into the tail.** With the replica diode
+on the switch gates directly, psr at fast_hot, -0.8 V rose from 4.3 uA/V to
+8.4 uA/V with the first bridge, and read 9.4 uA/V with the present one
+(nominal, quiet readout bias as above). The replica follows VDD,
+and the 17 pF of switch gate coupled that ripple into tail_p, from where it
+reached both folding nodes and moved GP and GN together. 106 kohm of rppd
+between the replica and the gates, which carries no DC current, gives
+6.0 uA/V at -0.8 V and 5.9 uA/V at +0.8 V. 300 kohm gave 3.1 and 6.6 uA/V
+and 1 Mohm 2.0 and 7.8 uA/V, because once the switch conducts its gate must
+follow VDD as the tail's does.
+
+**Control amplifier figures after the bridge and the switch fix.** The
+control_switch bench gives the tail switch's hand-over:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switch at 1% of tail (VSET, across tail)
+     - Half (VSET, across tail)
+     - Pair and switch at mid-supply
+     - Tail lost at VDD - 0.3 V
+   * - tt
+     - 1.76 V, 0.69 V
+     - 2.07 V, 0.46 V
+     - 30.0 uA, 0.02 uA
+     - 2.6%
+   * - slow_cold
+     - 1.45 V, 0.64 V
+     - 1.73 V, 0.43 V
+     - 26.5 uA, 0.88 uA
+     - 2.5%
+   * - fast_hot
+     - 2.04 V, 0.81 V
+     - 2.39 V, 0.54 V
+     - 33.8 uA, 0.003 uA
+     - 2.5%
+
+Before the fix the same bench gave, at slow_cold, 1% at 0.93 V (1.16 V
+across) and 16.5 uA in the switch at mid-supply, and at tt 1% at 1.24 V
+(1.21 V across) and 11.1 uA at mid-supply.
+
+The macro benches, with the mirrors extracted and the other blocks on their
+schematics, gave the figures below. Each is the worst over the row's points
+(phase margin over Cdl 100 nF and 1 uF, noise at Cdl 1 uF), without mismatch
+unless samples are named. The supply transfer was measured with the readout
+amplifier's bias made quiet by 10 pF of cap_cmim from its IB to VDD, a test
+edit that is not kept, and 10 samples. Without it the row reads 19.8 uA/V to
+21.8 uA/V at -0.8 V, from the readout's bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Phase margin, phase_margin points
+     - 61.0 deg
+     - 62.4 deg
+     - 59.1 deg
+   * - Phase margin, part current points
+     - 61.0 deg
+     - 62.4 deg
+     - 59.0 deg
+   * - Supply transfer at -0.8 V, 0 V, +0.8 V
+     - 7.62, 6.45, 7.55 uA/V
+     - 7.12, 5.53, 6.40 uA/V
+     - 8.76, 7.59, 9.02 uA/V
+   * - Noise
+     - 7.45 nA
+     - 7.59 nA
+     - 7.54 nA
+   * - RE error
+     - 0.009 mV
+     - 0.009 mV
+     - 0.155 mV
+   * - Trim step
+     - 0.991%
+     - 0.990%
+     - 0.995%
+   * - Start-up, 1 us and 1 ms ramps
+     - 1.00
+     - 1.00
+     - 1.00
+
+The quiescent current is 262 uA at tt, of which the control amplifier draws
+about 95 uA. The supply transfer at vcell 0 is the readout's own and sets
+the floor. With 40 pF on the readout's IB instead, the worst samples at
+-0.8 V and +0.8 V are 3.95 and 4.35 uA/V at tt, 3.56 and 3.33 uA/V at
+slow_cold, and 6.19 and 8.13 uA/V at fast_hot. The 8 uA/V aim is therefore
+missed at fast_hot by one sample at +0.8 V, where the ripple comes through
+the sourcing PMOS, not the bridge, and by every sample once the readout's
+own floor of 7.2 to 7.6 uA/V is added.
+
+With 5 mismatch samples at slow_cold the lowest phase margin is 61.4 degrees
+(Cdl 100 nF, -0.35 V), the highest noise 7.60 nA (Cdl 1 uF, -0.8 V) and the
+largest RE error 0.35 mV. The crossings, with 5 samples, the loop at Cdl
+100 nF over both rows' points and the noise at Cdl 1 uF, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase margin
+     - Noise
+     - RE error
+   * - ss, 3.0 V, 85 C, wcs
+     - 60.2 deg
+     - 7.87 nA
+     - 0.31 mV
+   * - ff, 3.0 V, 85 C, bcs
+     - 57.8 deg
+     - 7.61 nA
+     - 0.36 mV
+   * - ss, 3.0 V, 0 C, bcs
+     - 59.6 deg
+     - 7.72 nA
+     - 0.33 mV
+   * - ff, 3.6 V, 85 C, wcs
+     - 59.3 deg
+     - 7.51 nA
+     - 0.24 mV
 
 Bias generator
 --------------
