@@ -243,19 +243,24 @@ Findings
        reaching VSS through one 0.2 um drop, next to output drains that go
        to an electrode pad.
      - Minor
-     - See the design notes' drawn-mirror section for the ring straps and
-       their resistance.
+     - Each array's own tie ring is strapped on metal1 to metal5 on every
+       side, within 0.5 ohm of its rail, and a 3 um outer ring of the other
+       tie (substrate to VSS around the PMOS array, an n-well ring to VDD
+       around the NMOS array) sits within 1.21 ohm of its pins on all four
+       sides, against about 145 ohm before.
      - DRC, LVS and the layout pictures of both mirrors.
-     - See notes
+     - Yes
    * - R21
      - The drain-side drop of the output units, about 6 mV to 7 mV at
        500 uA against 0.5 mV for the fixed copy, was not calculated; it
        moves the ratio by about +0.1%.
      - Minor
-     - The hand calculation beside the source-side one in the design notes,
-       and a line in the datasheet. The trim at 27 C absorbs it.
+     - The output's metal4 drain bus is twice as wide, for a mean drop of
+       3.6 mV against 0.57 mV for the fixed copy, about +0.05% of ratio at
+       500 uA. The hand calculation is in the design notes and a line in the
+       datasheet. The trim at 27 C absorbs it.
      - The design notes.
-     - See notes
+     - Yes
    * - R22
      - Only the mirror devices are in common centroid. The cascode array is
        ordered by group, and the drain strap covers 16 fF of gate-to-drain
