@@ -179,7 +179,7 @@ def supply_transfer(parameters, frequency_hz, current_ua=0.0):
     low, high = parameters.supply_hz[0], parameters.supply_hz[-1]
     if np.any(frequency < low) or np.any(frequency > high):
         raise ModelError(f"supply transfer asked outside {low:g} Hz to {high:g} Hz")
-    currents = parameters.supply_current_ua
+    currents = np.asarray(parameters.supply_current_ua)
     margin = 0.1 * max(abs(currents[0]), abs(currents[-1]), FULL_SCALE_UA)
     if np.any(current < currents[0] - margin) or np.any(current > currents[-1] + margin):
         raise ModelError(f"supply transfer asked outside {currents[0]:g} uA to {currents[-1]:g} uA")
@@ -196,8 +196,7 @@ def supply_transfer(parameters, frequency_hz, current_ua=0.0):
     held = np.clip(current, currents[0], currents[-1])
     upper = np.clip(np.searchsorted(currents, held, side="right"), 1, len(currents) - 1)
     lower = upper - 1
-    span = np.asarray(currents)[upper] - np.asarray(currents)[lower]
-    share = (held - np.asarray(currents)[lower]) / span
+    share = (held - currents[lower]) / (currents[upper] - currents[lower])
     below = np.take_along_axis(rows, lower[None, ...], 0)[0]
     above = np.take_along_axis(rows, upper[None, ...], 0)[0]
     return below + share * (above - below)
