@@ -569,6 +569,16 @@ floor and corner (75 pA/rtHz and 129 Hz at tt) give 3.27 nA rms from 1 Hz to
 rises by about 20% near 1 kHz ahead of the readout's pole. The model bench
 prints both figures.
 
+**The model missed the transistors by 0.17 uA at fast_hot.** With the MIM
+and PMOS feedback capacitor, the records run of the model bench gave
+model.error_ua of 0.0098 uA at tt and 0.0114 uA at slow_cold but 0.167 uA
+at fast_hot, at 500 uA sunk. The readout fit left 208 uV at fast_hot
+against under 5 uV elsewhere, and the readout's slope was 0.06% steeper with
+OUT above VREF. That matches the SUM-side well's leakage at 85 C, which
+grows with OUT. The model keeps a straight-line readout, since the row is
+judged at tt and the figure stays far inside 1.5 uA, and the datasheet
+states the difference.
+
 Drawn mirrors
 -------------
 
@@ -780,12 +790,15 @@ Crossings
 Each block's benches and the macro's gain, cv, re_track, trim_sweep, loop,
 psr and noise benches were run once outside sign-off at the crossings that
 the specification's ranges allow (``make crossings``, design/blocks.toml and
-design/crossings.toml), with the mirrors extracted and 5 mismatch samples at
-each crossing. The loop bench ran at Cdl 100 nF and 1 uF and vcell -0.8 V,
--0.35 V, 0 V and 0.8 V, the noise bench at both Cdl and vcell -0.8 V, 0 V and
-0.8 V, the psr bench at those three vcell, and each column gives the worst
-case over the points and samples. trim_sweep also ran without mismatch, as
-its rows are judged. Nothing missed a row, so no crossing was added as one.
+design/crossings.toml, 2026-12-23, 16.5 minutes on 8 cores), on the circuit
+with the composite Rf, the MIM and PMOS Cf, the filtered readout bias and the
+control amplifier's bridge, with the mirrors extracted and 5 mismatch
+samples at each crossing. The loop bench ran at Cdl 100 nF and 1 uF and
+vcell -0.8 V, -0.35 V, 0 V and 0.8 V, the noise bench at both Cdl and vcell
+-0.8 V, 0 V and 0.8 V, the psr bench at those three vcell, and each column
+gives the worst case over the points and samples. trim_sweep also ran
+without mismatch, as its rows are judged. Nothing missed a row, so no
+crossing was added as one.
 
 .. list-table::
    :header-rows: 1
@@ -799,48 +812,56 @@ its rows are judged. Nothing missed a row, so no crossing was added as one.
      - Supply transfer
      - Noise
    * - ss, 3.0 V, 85 C, wcs
-     - +1.03%, +1.25%
-     - 6.33 uA
-     - 0.41 mV
-     - 0.993%, -15.38%, +15.37%
-     - 57.6 deg
-     - 20.5 uA/V
-     - 7.92 nA
+     - -0.62%, +0.31%
+     - 3.01 uA
+     - 0.31 mV
+     - 0.993%, -15.36%, +15.34%
+     - 60.2 deg
+     - 4.93 uA/V
+     - 7.87 nA
    * - ff, 3.0 V, 85 C, bcs
-     - +1.10%, +0.97%
-     - 5.42 uA
-     - 0.55 mV
-     - 0.994%, -15.39%, +15.40%
-     - 57.7 deg
-     - 22.3 uA/V
-     - 7.63 nA
+     - +0.42%, +0.54%
+     - 2.51 uA
+     - 0.36 mV
+     - 0.994%, -15.36%, +15.37%
+     - 57.8 deg
+     - 6.05 uA/V
+     - 7.61 nA
    * - ss, 3.0 V, 0 C, bcs
-     - -1.04%, -1.13%
-     - 5.40 uA
-     - 0.42 mV
-     - 0.990%, -15.33%, +15.33%
-     - 57.5 deg
-     - 21.5 uA/V
-     - 7.71 nA
+     - -0.21%, -0.49%
+     - 2.33 uA
+     - 0.33 mV
+     - 0.990%, -15.32%, +15.32%
+     - 59.6 deg
+     - 4.75 uA/V
+     - 7.72 nA
    * - ff, 3.6 V, 85 C, wcs
-     - +1.05%, +1.29%
-     - 6.52 uA
-     - 0.54 mV
-     - 0.993%, -15.38%, +15.39%
-     - 58.3 deg
-     - 22.0 uA/V
-     - 7.60 nA
+     - -0.57%, +0.43%
+     - 2.80 uA
+     - 0.24 mV
+     - 0.994%, -15.29%, +15.37%
+     - 59.3 deg
+     - 8.44 uA/V
+     - 7.51 nA
 
-With mismatch the trim sweep's largest step reached 1.077% to 1.090% and
-code 31 fell to +14.58% to +14.64% in some samples at every crossing, the
-same spread that ``make carry`` shows at tt. The gain after trim, which
-carries it, stayed within +-1.29%. The cell current's own supply transfer
-reached 348 uA/V at 500 uA sunk (ss, 3.0 V, 0 C, bcs).
+The gain after trim stayed within -0.62% and +0.54% at every crossing, so
+the stretch row of +-1% holds there too (it was +-1.29% with rppd alone).
+The supply transfer stayed within the stretch row's 10 uA/V, but reached
+8.44 uA/V at ff, 3.6 V, 85 C with wcs passives and 500 uA sourced, above the
+8 uA/V aimed at for the corners. The phase margin's worst case, 57.8
+degrees, is at 500 uA sunk with Cdl 100 nF at ff, 3.0 V, 85 C.
+
+With mismatch the trim sweep's largest step reached 1.030% to 1.075%, and
+code 0 reached only -14.78% to -14.86% in some samples at every crossing,
+while code 31 stayed above +15.1%. That is the spread that ``make carry``
+shows at tt, and the gain after trim, which carries it, held in every
+sample. The cell current's own supply transfer reached 152 uA/V at 500 uA
+sourced (ff, 3.6 V, 85 C, wcs).
 
 The first crossing is the headroom case of 500 uA sourced at the slowest,
 hottest and lowest supply, where CE sits 0.6 V below VDD. The output cascode
-kept the copy ratio there: the gain error moved by up to +1.2% from the trim,
-most of it the rppd drift from 27 C to 85 C. The start-up, readout amplifier
-and bias benches also passed at every crossing (started_ratio 1, readout
-phase margin at least 86.9 degrees, the bias currents within 4.5 uA to
-5.7 uA, and OUT within 0.21 V of a rail at 29 uA in Rf at its closest).
+kept the copy ratio there. The start-up, readout amplifier and bias benches
+also passed at every crossing (started_ratio 1, readout phase margin at
+least 91.1 degrees, the bias currents within 4.52 uA to 5.72 uA, readout
+supply rejection at most 2.4 uA/V, and OUT within 0.21 V of a rail at
+29 uA in Rf at its closest).
