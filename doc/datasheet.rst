@@ -183,8 +183,8 @@ Electrical characteristics
    * - Largest trim step against 1:20, with mismatch
      - 30 samples at tt, pmos_mirror / nmos_mirror
      -
-     - 1.024 / 1.067 mean
-     - 1.108 / 1.250
+     - 1.033 / 1.068 mean
+     - 1.117 / 1.187
      - %
      - extracted, C
    * - Trim range, code 0
@@ -203,9 +203,9 @@ Electrical characteristics
      - extracted, S
    * - One code against the trimmed gain
      - at the trimmed codes, from the trim's records
-     - 0.871
+     - 0.855
      - 0.968
-     - 1.066
+     - 1.078
      - %
      - extracted, R
    * - RE error beyond its zero-current offset
@@ -273,23 +273,23 @@ Electrical characteristics
      - extracted, S
    * - Input-referred noise floor
      - zero current, Cdl 1 uF, fitted from .noise
-     - 75.2
-     - 75.2
-     - 78.6
+     - 69.3
+     - 70.6
+     - 76.2
      - pA/rtHz
      - extracted, R
    * - Flicker corner of the input-referred noise
      - as above
-     - 118
-     - 129
-     - 134
+     - 138
+     - 141
+     - 141
      - Hz
      - extracted, R
    * - Model against transistors
      - trimmed transfer curve, -500 uA to +500 uA
-     - 0.0083
-     - 0.0086
-     - 0.0104
+     - 0.0098
+     - 0.0098
+     - 0.1672
      - uA
      - model and extracted, S (tt) and R
 
@@ -299,13 +299,12 @@ The runs named in the Source column are:
   a clean clone, ending in SIGNOFF PASS (rows 587 s, planted fault 60 s, on 8
   cores), with the composite Rf, the MIM and PMOS Cf, the filtered readout
   bias and the control amplifier's bridge.
-- R and C were not run again after those changes. Their figures (marked R
-  and C) are from the earlier circuit, with 400 pF of MIM, an rppd-only Rf
-  and the 10 pF bypass, and are kept until ``make records`` is run again.
-- R: the runs of ``make records``, 2026-12-23: the model and cv benches at
-  tt, slow_cold and fast_hot, and scripts/records.py on their results.
-- C: ``make carry``, 2026-12-23, each mirror's copy-ratio bench on the
-  extracted block alone with 30 mismatch samples at tt.
+- R: the runs of ``make records``, 2026-12-23, on the same circuit as S: the
+  model and cv benches at tt, slow_cold and fast_hot, and scripts/records.py
+  on their results.
+- C: ``make carry``, run by ``make records`` on the same day, each mirror's
+  copy-ratio bench on the extracted block alone with 30 mismatch samples at
+  tt.
 
 Sources: *extracted* means the mirrors were simulated from their own
 extraction (Magic's flat netlist with each group's parallel units merged and
@@ -327,16 +326,19 @@ Voltammograms at tt after trim, from ``make records``: the model at 10 mV/s
 with Cdl of 100 nF and 1 uF (the capacitive current is then 1 nA to 10 nA,
 so the traces lie on each other), the model and the transistors (the cv
 bench, mirrors extracted) at 250 mV/s with Cdl 1 uF, and each reading's
-error against the true cell current. The error is the trimmed gain, 0.47%
+error against the true cell current. The error is the trimmed gain, 0.44%
 low at tt.
 
 .. image:: readout_error.png
 
 Reading error against current after trim at the three corners, from the
 model bench's transfer curve (points, transistors with the mirrors extracted)
-and the model (lines), ``make records``. At tt the error is the trim's aim, 0.35%
-below 2 kohm, and its residual. At the other corners most of it is rppd's
-drift with temperature from the trim at 27 C.
+and the model (lines), ``make records``. At tt the error is the trim's aim, 0.1%
+below 2 kohm, and the residual of the nearest code, 0.44% low in all. At
+the other corners the error is that corner's own code residual together
+with the small drift that the composite Rf leaves from 27 C. At fast_hot the transistors read about 0.15 uA more than the model
+at 500 uA sunk, which is the leakage of the feedback capacitor's SUM-side
+well (see the model's parameters below).
 
 .. image:: supply_transfer.png
 
@@ -439,13 +441,13 @@ process corner (``make records``, transistors with the mirrors extracted):
      - 0.968%
      - 0.969%
    * - slow_cold (ss, slow rppd)
-     - 6, 6
-     - 1.066%
-     - 1.066%
+     - 5, 5
+     - 1.077%
+     - 1.078%
    * - fast_hot (ff, fast rppd)
-     - 26, 26
-     - 0.871%
-     - 0.871%
+     - 28, 28
+     - 0.855%
+     - 0.857%
 
 Each figure is the change of that half's slope between the two nearest pairs
 one code apart, against the trimmed slope. It lies 2% to 2.5% below one
@@ -453,7 +455,7 @@ unit against the copy's units, because each slope carries a share of the
 other half.
 
 The nearest code can therefore leave a part up to half a step from the
-target, 0.53% at the slow corner, where one code is worth 1.07% of the gain
+target, 0.54% at the slow corner, where one code is worth 1.08% of the gain
 although the trim-step row, against the nominal 1:20, reads under 1%.
 
 Integration notes
@@ -481,9 +483,9 @@ to the cell current. At most 7.26 uA/V, 10 mV of ripple adds at most
 **What the cell current does under ripple.** Between 1 kHz and 1 MHz the
 control loop has little gain, so supply ripple also moves the true cell
 current, and the readout shows that through its 10 kHz pole only. At zero
-cell current and tt this transfer stays below 0.5 uA/V up to 10 kHz and
-reaches 12 uA/V at 100 kHz and 21 uA/V at 1 MHz (the dashed lines in the
-supply plot, from the earlier circuit), and at 500 uA the psr bench measured
+cell current and tt this transfer stays below 0.2 uA/V up to 10 kHz and
+reaches 2.9 uA/V at 100 kHz and 16 uA/V at 1 MHz (the dashed lines in the
+supply plot, R), and at 500 uA the psr bench measured
 up to 124 uA/V between 1 kHz and 1 MHz (S). 10 mV of ripple there can
 therefore move the current in your cell by up to 1.2 uA while the reading
 moves by at most 0.07 uA. If your electrochemistry is sensitive to fast current ripple,
@@ -516,7 +518,7 @@ pole stays within 8.2 kHz to 13.7 kHz over OUT's swing at every corner and
 crossing (readout_pole block bench). Each capacitor well adds about 3.5 pF
 of junction capacitance to the substrate on SUM and on FB, carried in the
 schematic as a wire load. It cost the readout block about 13 degrees of
-phase margin at fast_hot, which a larger zero resistor (5.2 kohm) gave
+phase margin at fast_hot, which a larger zero resistor (now 6.2 kohm) gave
 back, and left the noise row unchanged.
 
 **Start-up.** The bias generator has its own start-up circuit. The bias
@@ -585,66 +587,84 @@ it at tt against 1.5 uA. The fitted parameters at the three corners were
      - fast_hot
    * - Trimmed codes
      - 15, 15
-     - 6, 6
-     - 26, 26
+     - 5, 5
+     - 28, 28
    * - Rf
-     - 39.992 kohm
-     - 43.793 kohm
-     - 36.401 kohm
+     - 40.006 kohm
+     - 44.498 kohm
+     - 35.675 kohm
    * - V_os
-     - -82.4 uV
-     - -69.5 uV
-     - -117.7 uV
+     - -83.4 uV
+     - -71.4 uV
+     - +130.3 uV
+   * - Largest residual of the readout's straight-line fit
+     - 4.6 uV
+     - 1.6 uV
+     - 207.8 uV
    * - Sourcing k0, against 1:20
      - -0.494%
-     - -9.360%
-     - +10.345%
+     - -10.345%
+     - +12.315%
    * - Sourcing change at 500 uA, order
      - +0.037%, 6.38
-     - +0.032%, 6.75
-     - +0.050%, 6.30
+     - +0.032%, 6.65
+     - +0.051%, 6.16
    * - Sinking k0, against 1:20
      - -0.490%
-     - -9.357%
-     - +10.348%
+     - -10.342%
+     - +12.318%
    * - Sinking change at 500 uA, order
      - +0.086%, 2.93
-     - +0.088%, 2.85
-     - +0.094%, 3.35
-   * - Largest H(f), 1 kHz to 1 MHz
-     - 15.2 uA/V
-     - 15.6 uA/V
-     - 15.4 uA/V
+     - +0.088%, 2.83
+     - +0.094%, 3.29
+   * - Largest H(f), 1 kHz to 1 MHz, zero current
+     - 0.85 uA/V
+     - 0.82 uA/V
+     - 1.04 uA/V
+   * - Largest H(f), 1 kHz to 1 MHz, over the five currents
+     - 3.73 uA/V at -250 uA
+     - 3.45 uA/V at -500 uA
+     - 5.18 uA/V at -250 uA
    * - Noise floor, flicker corner
-     - 75.2 pA/rtHz, 129 Hz
-     - 78.6 pA/rtHz, 118 Hz
-     - 78.5 pA/rtHz, 134 Hz
+     - 70.6 pA/rtHz, 141 Hz
+     - 69.3 pA/rtHz, 138 Hz
+     - 76.2 pA/rtHz, 141 Hz
    * - Noise 1 Hz to 1 kHz, model and .noise
-     - 3.27 and 3.48 nA
-     - 3.35 and 3.59 nA
-     - 3.45 and 3.66 nA
+     - 3.14 and 3.32 nA
+     - 3.06 and 3.00 nA
+     - 3.39 and 3.59 nA
    * - model.error_ua
-     - 0.0086 uA
-     - 0.0104 uA
-     - 0.0083 uA
+     - 0.0098 uA
+     - 0.0114 uA
+     - 0.1672 uA
 
 The copies' change with current is small and mostly at the top of the range,
 where each output cascode nears the edge of saturation as CE moves 0.9 V
-from mid-supply. The sign-off run found the same 0.0086 uA at tt.
+from mid-supply. The sign-off run S found the same 0.0098 uA at tt.
 
-The fitted noise floor and corner integrate to about 6% less than the .noise
-spectrum itself from 1 Hz to 1 kHz, because the density rises by about 20%
-near 1 kHz ahead of the readout's pole. On the cv bench's 250 mV/s triangle
-(transistors, mirrors extracted), the model's readout of the transistors'
-own cell current agreed with their OUT within 0.016 uA at every
-corner, and the model's cell current agreed with the transistors' within
-0.17 uA.
+At fast_hot the readout is not quite a straight line. Its slope is 0.06%
+steeper with OUT above VREF (current sunk) than below, and the fit leaves
+208 uV at the ends against under 5 uV at the other corners. That is the
+size of the leakage of the feedback capacitor's SUM-side well at 85 C,
+which grows from about 5 nA at OUT = VREF to about 20 nA at VREF + 0.9 V.
+The model leaves it out, so at fast_hot it reads 0.17 uA apart from the
+transistors at 500 uA sunk. Sign-off judges the model at tt only.
+
+The fitted noise floor and corner integrate to within 6% of the .noise
+spectrum itself from 1 Hz to 1 kHz (5% less at tt), because the density
+rises near 1 kHz ahead of the readout's pole. On the cv bench's 250 mV/s
+triangle (transistors, mirrors extracted), the model's readout of the
+transistors' own cell current agreed with their OUT within 0.016 uA at tt
+and slow_cold and 0.17 uA at fast_hot, and the model's cell current agreed
+with the transistors' within 0.065 uA at tt and slow_cold and 0.17 uA at
+fast_hot.
 
 ``make records`` replays the five scan rates of 10, 25, 50, 100 and
 250 mV/s at Cdl 100 nF and 1 uF at the three corners, and writes
 doc/model_records.csv and the plots above. Over those 30 replays the peak
 currents were +-496.90 uA to +-497.06 uA, the largest reading error was
-2.34 uA at tt, 3.63 uA at slow_cold and 2.49 uA at fast_hot, almost all of it the trimmed gain, and the noise in the reading was 3.4 to 4.1 nA rms (it
+2.17 uA at tt, 1.14 uA at slow_cold and 1.40 uA at fast_hot, almost all of
+it the trimmed gain, and the noise in the reading was 3.2 to 4.0 nA rms (it
 grows at the slow rates, whose longer records reach further into the
 flicker noise).
 
@@ -661,10 +681,13 @@ Rows met with a thin margin:
 
 - The largest trim step is 0.995% at fast_hot against at most 1%. The row is
   judged without mismatch. With mismatch, the 15 to 16 carry makes one step
-  exceed 1% on most parts (C, see the trim-step plot). The gain after trim,
+  exceed 1% on most parts, 28 of 30 pmos_mirror samples and all 30
+  nmos_mirror samples, up to 1.187% (C, see the trim-step plot). The gain after trim,
   which carries it, stays within +-0.63% over the 30 samples of S.
 - The trim range reaches -15.32% and +15.31% at slow_cold against +-15%.
-  With mismatch, code 31 can fall below +15% on some nmos_mirror samples (C).
+  With mismatch, either end can fall short on some samples: code 0 reached
+  only -14.83% (pmos_mirror) and -14.77% (nmos_mirror), and code 31 only
+  +14.74% and +14.58% (C).
   The gain rows after trim, with their own 10 samples a corner, held in
   every sample.
 
@@ -678,6 +701,11 @@ Both stretch rows are met in S, where they gate nothing:
   7.26 uA/V (fast_hot, vcell +0.8 V), and at zero current it is at most
   2 uA/V, since the readout's bias is filtered and the GP-to-GN bypass is
   replaced by a bridge that carries no supply ripple.
+
+Both also held at the four crossings of the specification's ranges with 5
+samples each (``make crossings``, recorded in the design notes): the gain
+after trim within -0.62% and +0.54%, and the supply transfer at most
+8.44 uA/V (ff, 3.6 V, 85 C with wcs passives, 500 uA sourced).
 
 Two rows lost a little margin with these changes. The quiescent current rose
 from 260 uA to 262 uA, the 2.4 uA of the control amplifier's bridge (half

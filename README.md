@@ -46,7 +46,7 @@ The figures below are from the `signoff run signoff/potentiostat.toml` of the CI
 | noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 7.45 nA | 7.58 nA | slow_cold, Cdl 1 uF, vcell -0.8 V | met |
 | model_agreement, model against transistors on the trimmed transfer curve | at most 1.5 uA | 0.0098 uA | | tt only | met |
 
-The macro holds 84,664 um² of MIM by the schematics' count (`python3 scripts/mim_area.py`, also run by the unit tests), within half of the kit's recommended MIM area for a whole chip (rule MIM.gR, 174,800 um²), with no device above 5,625 um². The specification names about 400 pF of cap_cmim for the readout's feedback capacitor, which alone would take 264,600 um². The readout therefore realises its 10 kHz pole with 88 pF of MIM and PMOS gate-to-well capacitors in parallel, and the pole stays within 8.2 kHz to 13.7 kHz over OUT's swing at every corner and crossing (the readout_pole block bench). The datasheet gives the details.
+The macro holds 84,664 um² of MIM by the schematics' count (`python3 scripts/mim_area.py`, also run by the unit tests), within half of the kit's recommended MIM area for a whole chip (rule MIM.gR). The specification's 400 pF of cap_cmim for the readout's feedback capacitor would take more than that alone, so the datasheet's feedback-network notes describe the MIM and PMOS capacitor that replaces it.
 
 The two mirrors are also signed off on their own (`signoff run signoff/pmos_mirror.toml` and `signoff/nmos_mirror.toml`, in the same CI run), each ending in SIGNOFF PASS: zero DRC errors, an LVS match, its planted fault caught, and the copy-ratio step on the extracted block alone, loaded by the readout amplifier holding the summing node.
 
@@ -85,7 +85,7 @@ make          # draw and extract the mirrors, then the typical voltammogram, plo
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner, checks the drawn mirrors' DRC and LVS, and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today all three configurations end in SIGNOFF PASS, and signoff/pending lists nothing.
+`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner, checks the drawn mirrors' DRC and LVS, and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today all three configurations end in SIGNOFF PASS, and signoff/pending lists the three blocks that are not drawn yet (readout_amp, control_amp and bias_generator), which CI prints at the end.
 
 | Target | What it does |
 |---|---|
@@ -141,4 +141,4 @@ The record format is described in the module. The first records must be taken at
 
 A whole `.ci/run` on a clean clone, with an empty HOME, took 17 min 7 s on the 8-core machine (2026-12-23): the Python environment, the two mirror layouts and their merged extractions, the unit tests, and signoff run on nmos_mirror (SIGNOFF PASS), pmos_mirror (SIGNOFF PASS, with its planted fault rebuilding both layouts) and potentiostat (SIGNOFF PASS, the run named under Results, with 587 s of rows and 60 s for its planted fault).
 
-`make crossings` and `make records` were not run again after the changes to the readout amplifier, the control amplifier and the mirrors' rings. The crossing table in doc/design_notes.rst and the model's parameter table, curves and records in the datasheet are from the earlier circuit and say so.
+`make crossings` (16.5 minutes) and `make records` (10 minutes) were run on the same circuit on 2026-12-23, on the 8-core machine. At the four crossings, with 5 samples each, every row held, the gain after trim stayed within -0.62% and +0.54% and the supply transfer at most 8.44 uA/V (doc/design_notes.rst). The datasheet's model parameters, curves and doc/model_records.csv come from the records run.
