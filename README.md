@@ -141,4 +141,6 @@ The record format is described in the module. The first records must be taken at
 
 A whole `.ci/run` on a clean clone, with an empty HOME, took 17 min 7 s on the 8-core machine (2026-12-23): the Python environment, the two mirror layouts and their merged extractions, the unit tests, and signoff run on nmos_mirror (SIGNOFF PASS), pmos_mirror (SIGNOFF PASS, with its planted fault rebuilding both layouts) and potentiostat (SIGNOFF PASS, the run named under Results, with 587 s of rows and 60 s for its planted fault).
 
+The next clean-clone run, after the crossing and model records had changed only documentation, took 18 min 10 s and ended with the same verdicts and the same row figures. Its potentiostat rows took 648 s and its fault 68 s. With no circuit or bench changed between the two, that 61 s is the spread of run time on this machine, not a cost of a change.
+
 `make crossings` (16.5 minutes) and `make records` (10 minutes) were run on the same circuit on 2026-12-23, on the 8-core machine. At the four crossings, with 5 samples each, every row held, the gain after trim stayed within -0.62% and +0.54% and the supply transfer at most 8.44 uA/V (doc/design_notes.rst). The datasheet's model parameters, curves and doc/model_records.csv come from the records run.
