@@ -53,7 +53,8 @@ Findings
    * - R3
      - The gain-after-trim budget summed to 2.02% to 2.17%.
      - Serious
-     - Trim target 0.35% below 2 kohm, both codes solved together, the
+     - Trim target below 2 kohm (0.35% at first, 0.1% since the composite
+       Rf took out most of the drift), both codes solved together, the
        chosen codes and their neighbours measured, acceptance within
        +-0.65%. Units of 15 um² in both halves.
      - gain_error_source and gain_error_sink at every corner with 10 samples;

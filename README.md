@@ -59,7 +59,7 @@ The two mirrors are also signed off on their own (`signoff run signoff/pmos_mirr
 
 The supply-transfer row is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure as cell_ua_per_v, which gates nothing: in the same run it reached 114 uA/V at tt, 111 uA/V at slow_cold and 124 uA/V at fast_hot, all at 500 uA sourced.
 
-The same run planted its circuit fault, one readout feedback segment of 51.4 um instead of 71.4 um, and the untrimmed voltammogram row caught it at 29.5 uA. In a run of the model bench at tt on a patched copy (`signoff sim`), the fitted Rf fell to 37.42 kohm (-6.5%) and the trim moved to codes 22 and 22. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off, and the trim-step spread over mismatch was run with `make carry`; both are recorded in doc/design_notes.rst. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
+The same run planted its circuit fault, one readout feedback segment of 51.4 um instead of 71.4 um, and the untrimmed voltammogram row caught it at 29.5 uA. In a run of the model bench at tt on a patched copy (`signoff sim`), the fitted Rf fell to 37.42 kohm (-6.5%) and the trim moved to codes 22 and 22. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off on the same circuit (`make crossings`, 2026-12-23, 5 samples at each of four crossings), where every row held, the gain after trim stayed within -0.62% and +0.54% and the supply transfer at most 8.44 uA/V. They and the trim-step spread over mismatch (`make carry`) are recorded in doc/design_notes.rst, and the datasheet's model parameters, curves and doc/model_records.csv come from `make records` on the same day. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
 
 ## Ports
 
@@ -142,5 +142,3 @@ The record format is described in the module. The first records must be taken at
 A whole `.ci/run` on a clean clone, with an empty HOME, took 17 min 7 s on the 8-core machine (2026-12-23): the Python environment, the two mirror layouts and their merged extractions, the unit tests, and signoff run on nmos_mirror (SIGNOFF PASS), pmos_mirror (SIGNOFF PASS, with its planted fault rebuilding both layouts) and potentiostat (SIGNOFF PASS, the run named under Results, with 587 s of rows and 60 s for its planted fault).
 
 The next clean-clone run, after the crossing and model records had changed only documentation, took 18 min 10 s and ended with the same verdicts and the same row figures. Its potentiostat rows took 648 s and its fault 68 s. With no circuit or bench changed between the two, that 61 s is the spread of run time on this machine, not a cost of a change.
-
-`make crossings` (16.5 minutes) and `make records` (10 minutes) were run on the same circuit on 2026-12-23, on the 8-core machine. At the four crossings, with 5 samples each, every row held, the gain after trim stayed within -0.62% and +0.54% and the supply transfer at most 8.44 uA/V (doc/design_notes.rst). The datasheet's model parameters, curves and doc/model_records.csv come from the records run.
