@@ -65,14 +65,6 @@ xcc2 zero OUT cap_cmim w=63u l=63u
 xcc3 zero OUT cap_cmim w=63u l=63u
 xcc4 zero OUT cap_cmim w=63u l=63u
 
-* Estimated wire loads
-xwire1 tail VSS cparasitic c=50f
-xwire2 fold1 VSS cparasitic c=50f
-xwire3 fold2 VSS cparasitic c=50f
-xwire4 mirror VSS cparasitic c=30f
-xwire5 gate VSS cparasitic c=30f
-xwire6 OUT VSS cparasitic c=50f
-
 * Junctions of the capacitor wells to the substrate
 * Each Cf well is about 75000 um2 with 1100 um of edge, 0.035 to 0.05 fF/um2
 * and 0.3 fF/um, so 2.9 pF to 4.1 pF over OUT's swing.
