@@ -1,5 +1,10 @@
 * Control loop gain
 .include spice/potentiostat.spice
+.include spice/bias_generator.spice
+.include spice/control_amp.spice
+.include spice/pmos_mirror.spice
+.include spice/nmos_mirror.spice
+.include spice/readout_amp.spice
 .include benches/cell_dummy.spice
 .include benches/fixture.spice
 .param vcell=0 cdl=1u code_p=16 code_n=16

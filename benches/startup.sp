@@ -1,10 +1,16 @@
 * Bias generator start-up
 .include spice/potentiostat.spice
+.include spice/bias_generator.spice
+.include spice/control_amp.spice
+.include spice/pmos_mirror.spice
+.include spice/nmos_mirror.spice
+.include spice/readout_amp.spice
 .include benches/cell_dummy.spice
 .include benches/fixture.spice
 .param cdl=1u code_p=16 code_n=16
 .param supply_start=0 ramp=1u
-.csparam stop_time={5*ramp+200u}
+.csparam stop_time={ramp+20u}
+.csparam max_step={min(ramp/200, 50n)}
 
 vset set_source 0 {vdd/2}
 xdut vdd 0 vset vref re ce out trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 potentiostat
@@ -15,9 +21,8 @@ set numdgt=10
 save vdd xdut.xcore.xbias.degeneration
 
 * Ramp from all nodes at 0 V, with every block as the generator's load
-* A step of a hundred-thousandth of the run follows the core's snap at
-* slow_cold; at a twenty-thousandth the run stopped there with the extracted mirrors.
-let max_step = stop_time/100000
+* Steps of at most 50 ns follow the core's snap, which comes during the ramp;
+* at 260 ns the run stopped there at slow_cold with the extracted mirrors.
 tran $&max_step $&stop_time 0 $&max_step uic
 let points = length(v(vdd))
 let vdd_end = v(vdd)[points-1]

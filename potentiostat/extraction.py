@@ -5,6 +5,7 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass
 
 MOS_MODELS = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos")
+PASSIVE_TERMINALS = {"rppd": 3, "rhigh": 3, "cap_cmim": 2}
 AREA_KEYS = ("ad", "pd", "as", "ps")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -27,6 +28,14 @@ class Device:
     areas: tuple
 
 
+@dataclass(frozen=True)
+class Passive:
+    model: str
+    terminals: tuple
+    width: float
+    length: float
+
+
 def number(text, where):
     match = VALUE.match(text)
     if not match:
@@ -34,9 +43,26 @@ def number(text, where):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
+def parse_passive(fields, where):
+    """A drawn resistor or MIM unit, terminals first, then model, w and l."""
+    model = next((field for field in fields[1:] if field in PASSIVE_TERMINALS), None)
+    if model is None or fields.index(model) != 1 + PASSIVE_TERMINALS[model]:
+        raise ExtractionError(f"{where}: '{' '.join(fields)}' is no device of the kit")
+    at = fields.index(model)
+    values = {}
+    for field in fields[at + 1:]:
+        key, _, value = field.partition("=")
+        values[key.lower()] = number(value, where)
+    if "w" not in values or "l" not in values:
+        raise ExtractionError(f"{where}: a {model} without w or l")
+    if values.get("m", 1) != 1:
+        raise ExtractionError(f"{where}: a {model} with m={values['m']}, which Magic does not write")
+    return Passive(model, tuple(fields[1:at]), values["w"], values["l"])
+
+
 def parse(text):
-    """Devices, capacitors and the subcircuit name of Magic's flat netlist."""
-    devices, capacitors, name = [], [], None
+    """Transistors, drawn passives, capacitors and the subcircuit name of Magic's flat netlist."""
+    devices, passives, capacitors, name = [], [], [], None
     for number_line, line in enumerate(text.splitlines(), 1):
         where = f"line {number_line}"
         fields = line.split("$")[0].split()
@@ -52,10 +78,12 @@ def parse(text):
         elif fields[0].lower() in (".ends", ".end"):
             continue
 
+        # Resistors and MIM units
+        elif head == "X" and (len(fields) < 6 or fields[5] not in MOS_MODELS):
+            passives.append(parse_passive(fields, where))
+
         # Transistors
         elif head == "X":
-            if len(fields) < 6 or fields[5] not in MOS_MODELS:
-                raise ExtractionError(f"{where}: '{line.strip()}' is no transistor of the kit")
             values = {}
             for field in fields[6:]:
                 key, _, value = field.partition("=")
@@ -73,12 +101,12 @@ def parse(text):
                 raise ExtractionError(f"{where}: '{line.strip()}' is no two-terminal capacitor")
             capacitors.append((fields[1], fields[2], number(fields[3], where)))
         else:
-            raise ExtractionError(f"{where}: '{line.strip()}' is neither a transistor nor a capacitor")
+            raise ExtractionError(f"{where}: '{line.strip()}' is neither a device nor a capacitor")
     if name is None:
         raise ExtractionError("no .subckt in the flat netlist")
     if not devices:
         raise ExtractionError("no transistors in the flat netlist")
-    return name, devices, capacitors
+    return name, devices, passives, capacitors
 
 
 def merge(devices):
@@ -128,13 +156,37 @@ def rename(nets, ports, substrate):
     return names
 
 
-def write(cell, ports, devices, capacitors, substrate=None, generator="scripts/extract_merged.py"):
-    """Netlist of the cell with merged devices and summed capacitors; dummies with every terminal on one net are left out."""
+def well_junction(area_um2, perimeter_um, reverse_v):
+    """Capacitance in farads of an n-well's junction to the substrate at a reverse bias.
+
+    Magic extracts no well junction. The figures are the kit's deep n-well
+    junction to the substrate (its ddnwpsub diode, area and edge parts at zero
+    depth offset), the nearest that the kit models for a well over the substrate.
+    """
+    if area_um2 <= 0 or perimeter_um <= 0 or reverse_v < 0:
+        raise ExtractionError(f"no well junction for {area_um2} um2, {perimeter_um} um at {reverse_v} V")
+    area = 70.13e-18 / (1 + reverse_v / 0.3357) ** 0.3874
+    edge = 471.3e-18 / (1 + reverse_v / 0.6372) ** 0.2843
+    return area_um2 * area + perimeter_um * edge
+
+
+def write(cell, ports, devices, capacitors, substrate=None, generator="scripts/extract_merged.py",
+          passives=(), wells=()):
+    """Netlist of the cell with merged devices, drawn passives, summed capacitors and well junctions.
+
+    Transistor dummies with every terminal on one net, and resistors or MIM
+    units whose two ends share a net, are left out. wells holds (net, farads).
+    """
     merged = [(device, count) for device, count in merge(devices)
               if len({device.drain, device.gate, device.source, device.bulk}) > 1]
+    drawn = [passive for passive in passives if passive.terminals[0] != passive.terminals[1]]
     totals = sum_capacitors(capacitors)
     nets = {net for device, _ in merged for net in (device.drain, device.gate, device.source, device.bulk)}
+    nets |= {net for passive in drawn for net in passive.terminals}
+    nets |= {net for net, _ in wells}
     nets |= {net for pair in totals for net in pair}
+    if wells and substrate is None:
+        raise ExtractionError("well junctions need the substrate's port")
     names = rename(nets, ports, substrate)
     missing = [port for port in ports if port not in names.values()]
     if missing:
@@ -148,6 +200,15 @@ def write(cell, ports, devices, capacitors, substrate=None, generator="scripts/e
         areas = " ".join(f"{key}={value:.6g}" for key, value in zip(AREA_KEYS, device.areas))
         terminals = " ".join(names[net] for net in (device.drain, device.gate, device.source, device.bulk))
         lines.append(f"xm{index} {terminals} {device.model} w={device.width:.6g} l={device.length:.6g} {areas} m={count}")
+
+    # Drawn resistors and MIM units
+    for index, passive in enumerate(drawn, 1):
+        terminals = " ".join(names[net] for net in passive.terminals)
+        lines.append(f"x{passive.model}{index} {terminals} {passive.model} w={passive.width:.6g} l={passive.length:.6g}")
+
+    # Well junctions to the substrate
+    for index, (net, farads) in enumerate(wells, 1):
+        lines.append(f"cwell{index} {names[net]} {substrate} {farads:.6g}")
 
     # Wiring capacitance
     index = 0

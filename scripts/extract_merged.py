@@ -1,4 +1,4 @@
-"""Merged extraction of a drawn mirror"""
+"""Merged extraction of a drawn block"""
 
 import os
 import subprocess
@@ -6,7 +6,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from potentiostat.extraction import ExtractionError, parse, schematic_ports, write
+from potentiostat.extraction import ExtractionError, parse, schematic_ports, well_junction, write
+from potentiostat.wells import WellError, measure
+
+# Reverse bias of every well junction: the signal wells sit near mid-supply
+WELL_BIAS_V = 1.65
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -63,9 +67,19 @@ def main(arguments):
         # Extract flat, then merge each group's parallel units
         print(f"extracting {cell} from {gds}", flush=True)
         text = extract(cell, gds, ROOT / "build/work/extract" / cell)
-        name, devices, capacitors = parse(text)
-        netlist, merged, farads = write(cell, ports, devices, capacitors, substrate="VSS")
-    except (ExtractionError, OSError, subprocess.TimeoutExpired) as error:
+        name, devices, passives, capacitors = parse(text)
+
+        # Add the well junctions that Magic leaves out
+        wells, unlabelled = measure(gds, cell)
+        junctions = [(net, well_junction(area, edge, WELL_BIAS_V))
+                     for net, (area, edge) in sorted(wells.items()) if net != "VSS"]
+        for net, (area, edge) in sorted(wells.items()):
+            print(f"  well {net}: {area:.0f} um2, {edge:.0f} um of edge", flush=True)
+        if unlabelled:
+            print(f"  wells on unlabelled nets, left out: {unlabelled:.0f} um2", flush=True)
+        netlist, merged, farads = write(cell, ports, devices, capacitors, substrate="VSS",
+                                        passives=passives, wells=junctions)
+    except (ExtractionError, WellError, OSError, subprocess.TimeoutExpired) as error:
         print(f"extraction failed: {error}", file=sys.stderr)
         return 1
 
@@ -75,8 +89,10 @@ def main(arguments):
         print(f"  {device.model} w={device.width * 1e6:.3g}u l={device.length * 1e6:.3g}u m={count}: "
               f"{device.drain} {device.gate} {device.source}")
     dummies = len(devices) - sum(count for _, count in merged)
-    print(f"{cell}: {len(devices)} devices, {dummies} shorted dummies left out, the rest merged into {len(merged)}, "
-          f"{farads * 1e12:.3f} pF of wiring, written to {output}")
+    well_farads = sum(farads for _, farads in junctions)
+    print(f"{cell}: {len(devices)} transistors, {dummies} shorted dummies left out, the rest merged into {len(merged)}, "
+          f"{len(passives)} resistors and MIM units, {farads * 1e12:.3f} pF of wiring, "
+          f"{well_farads * 1e12:.3f} pF of well junctions, written to {output}")
     return 0
 
 

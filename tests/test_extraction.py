@@ -4,15 +4,15 @@ from pathlib import Path
 
 import pytest
 
-from potentiostat.extraction import ExtractionError, parse, schematic_ports, write
+from potentiostat.extraction import ExtractionError, parse, schematic_ports, well_junction, write
 
 CASES = Path(__file__).resolve().parent / "cases"
 PORTS = ["VDD", "VSS", "GP", "VCASP", "OUT", "SUM"]
 
 
 def merged_case():
-    name, devices, capacitors = parse((CASES / "flat_array.spice").read_text())
-    text, merged, farads = write("array", PORTS, devices, capacitors, substrate="VSS")
+    name, devices, passives, capacitors = parse((CASES / "flat_array.spice").read_text())
+    text, merged, farads = write("array", PORTS, devices, capacitors, substrate="VSS", passives=passives)
     print(text)
     return name, devices, text, merged, farads
 
@@ -61,13 +61,55 @@ def test_inner_names_made_plain():
     assert "SUM net2 3e-14" in text
 
 
+# drawn passives
+
+def test_resistors_and_mim_units_kept_as_drawn():
+    _, _, text, _, _ = merged_case()
+    assert "xrppd1 SUM net3 VSS rppd w=2e-06 l=7.14e-05" in text
+    assert "xrhigh2 net3 OUT VSS rhigh w=1.3e-05 l=2.8e-05" in text
+    assert "xcap_cmim3 SUM OUT cap_cmim w=7e-05 l=7e-05" in text
+
+
+def test_shorted_passives_left_out():
+    _, _, text, _, _ = merged_case()
+    assert text.count(" rppd ") == 1 and text.count(" cap_cmim ") == 1
+
+
+# well junctions
+
+def test_well_junction_known_answer():
+    # 0.0701 fF/um2 and 0.471 fF/um at 0 V; 1.99x and 1.44x less at 1.65 V
+    assert well_junction(90000, 3000, 0.0) == pytest.approx(90000 * 70.13e-18 + 3000 * 471.3e-18, rel=1e-9)
+    assert well_junction(90000, 3000, 1.65) == pytest.approx(4.15e-12, rel=0.01)
+    assert well_junction(90000, 3000, 3.0) < well_junction(90000, 3000, 1.0)
+
+
+@pytest.mark.parametrize("area, edge, volts", [(0, 100, 1.0), (100, 0, 1.0), (100, 40, -0.5)])
+def test_well_junction_refuses_bad_input(area, edge, volts):
+    with pytest.raises(ExtractionError, match="no well junction"):
+        well_junction(area, edge, volts)
+
+
+def test_well_junctions_written_to_the_substrate():
+    _, devices, passives, capacitors = parse((CASES / "flat_array.spice").read_text())
+    text, _, _ = write("array", PORTS, devices, capacitors, substrate="VSS", passives=passives,
+                       wells=[("SUM", 4.1e-12), ("GP", 2e-14)])
+    assert "cwell1 SUM VSS 4.1e-12" in text and "cwell2 GP VSS 2e-14" in text
+    with pytest.raises(ExtractionError, match="need the substrate"):
+        write("array", PORTS, devices, capacitors, passives=passives, wells=[("SUM", 4.1e-12)])
+
+
 # refused inputs
 
 @pytest.mark.parametrize("line, message", [
     ("X9 A B C D sg13_hv_pmos w=1.5u", "without w or l"),
     ("X9 A B C D sg13_hv_pmos w=1.5u l=1u m=2", "with m=2"),
-    ("X9 A B C D nfet w=1u l=1u", "no transistor of the kit"),
-    ("R1 A B 100", "neither a transistor nor a capacitor"),
+    ("X9 A B C D nfet w=1u l=1u", "no device of the kit"),
+    ("X9 A B rppd w=1u l=10u", "no device of the kit"),
+    ("X9 A B C cap_cmim w=10u l=10u", "no device of the kit"),
+    ("X9 A B C rhigh w=1u", "a rhigh without w or l"),
+    ("X9 A B cap_cmim w=10u l=10u m=2", "a cap_cmim with m=2"),
+    ("R1 A B 100", "neither a device nor a capacitor"),
     ("C9 A B", "no two-terminal capacitor"),
     ("C9 A B 2x", "'2x' is not a value"),
 ])
@@ -85,13 +127,13 @@ def test_empty_netlist_refused():
 
 
 def test_missing_port_refused():
-    _, devices, capacitors = parse((CASES / "flat_array.spice").read_text())
+    _, devices, _, capacitors = parse((CASES / "flat_array.spice").read_text())
     with pytest.raises(ExtractionError, match="ports TRIM_P0 are on no extracted net"):
         write("array", PORTS + ["TRIM_P0"], devices, capacitors, substrate="VSS")
 
 
 def test_floating_substrate_refused():
-    _, devices, capacitors = parse((CASES / "flat_array.spice").read_text())
+    _, devices, _, capacitors = parse((CASES / "flat_array.spice").read_text())
     with pytest.raises(ExtractionError, match="substrate is not tied"):
         write("array", PORTS, devices, capacitors)
 

@@ -8,6 +8,11 @@ X4 SUM VCASP a_10_20# VDD sg13_hv_pmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5
 X5 OUT GP VDD VDD sg13_hv_pmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5u l=5u
 X6 VDD VDD VDD VDD sg13_hv_pmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5u l=10u
 X7 VDD VDD VDD VDD sg13_hv_pmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5u l=10u
+X8 SUM u2.mid VSS rppd l=71.4u w=2u
+X9 u2.mid OUT VSS rhigh l=28u w=13u
+X10 SUM OUT cap_cmim l=70u w=70u
+X11 rf_0.B rf_0.B VSS rppd l=71.4u w=2u
+X12 OUT OUT cap_cmim l=70u w=70u
 C0 GP VDD 2.5f
 C1 VDD GP 1.5f
 C2 OUT sub 0.2f $ **FLOATING
