@@ -276,6 +276,14 @@ proc device_row {side height gap devices {split 0}} {
         set half [expr {max(0.1, $w / 2.0 - 0.13)}]
         foreach {net xc} [list $drain [expr {$x - $sd}] $source [expr {$x + $sd}]] {
             if {$net eq "-"} continue
+            if {$w < 0.6} {
+                # Hang a pad below a narrow contact, whose metal1 holds no via
+                set pad [expr {$yc + $w / 2.0 - 0.045}]
+                rect m1 [expr {$xc - 0.15}] [expr {$pad - 0.61}] [expr {$xc + 0.15}] $pad
+                rect via1 [expr {$xc - 0.1}] [expr {$pad - 0.56}] [expr {$xc + 0.1}] [expr {$pad - 0.36}]
+                stub $net $xc $y0 $y1
+                continue
+            }
             rect via1 [expr {$xc - 0.1}] [expr {$yc - $half}] [expr {$xc + 0.1}] [expr {$yc + $half}]
             stub $net $xc $y0 $y1
         }
