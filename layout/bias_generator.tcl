@@ -372,7 +372,8 @@ proc resistor_row {height gap placements} {
     dict set cursor east [expr {$y1 + $gap}]
 }
 
-# Placement, west side: core NMOS, their cascodes, kick and VCASN replica
+# Placement, west side: core NMOS, their cascodes, kick and VCASN replica,
+# output cascodes
 new_cell $top
 array_rows west "core NMOS map" $core_map $core_groups n10_2 4.0 0.0 12.2 0.4
 array_rows west "core NMOS cascode map" $cascode_map $cascode_groups n10_4 6.0 -1.0 12.2 0.4
@@ -386,6 +387,7 @@ foreach x {4 7 10 13 16 19} {
     }
 }
 device_row west 8.0 0.4 $devices
+array_rows west "output cascode map" $output_map $output_cascode_groups n4_1 4.0 2.0 11.0 0.4
 
 # Placement, east side: resistors near the core
 puts "$top: resistors west to east: xr_core, xr_ctat, xr_vcasn, xr_vcasp"
@@ -449,9 +451,8 @@ foreach {unit mirror cascode} {
 device_row east 11.0 2.0 $devices
 device_row east 13.0 2.0 $cascodes 1
 
-# Output sinks and their cascodes
+# Output sinks
 array_rows east "output sink map" $output_map $output_groups n4_4 6.0 [expr {$east_x + 3.0}] 8.4 0.4
-array_rows east "output cascode map" $output_map $output_cascode_groups n4_1 4.0 [expr {$east_x + 9.0}] 11.0 0.4
 
 # Straps: metal4 buses in the corridor
 puts "$top: buses and guard ring"
