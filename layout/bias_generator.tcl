@@ -307,7 +307,7 @@ proc device_row {side height gap devices {split 0}} {
     return $origin
 }
 
-# Print a map with each group's centroid, then draw its rows, top row first
+# Print a map with each group's centroid, then draw its rows bottom up
 proc array_rows {side title map groups unit pitch_x x0 height gap} {
     global top units
     set rows [split [string trim $map] \n]
