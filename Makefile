@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CV_RUN := build/signoff/potentiostat.sim.cv_typ/spec/cv_typ/tt
-BLOCK_BENCHES := bias_op bias_startup readout_dc readout_loop readout_noise readout_psr
+BLOCK_BENCHES := bias_op bias_startup control_switch readout_dc readout_loop readout_noise readout_pole readout_psr
 CROSSINGS := slow_hot_low,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 MACRO_BENCHES := gain cv re_track trim_sweep
 
@@ -60,20 +60,28 @@ crossings: extracted venv
 clean:
 	rm -rf build
 
-# Mirror layouts from the kit's generators, and their plots
+# Layouts from the kit's generators, and their plots
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 MIRROR_HALVES := pmos nmos
+BLOCKS := bias_generator
+DRAWN := pmos_mirror nmos_mirror $(BLOCKS)
 
 .PHONY: layout layout-plots extracted records
 
-layout:
+layout: venv
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@for half in $(MIRROR_HALVES); do \
 	  rm -f build/gds/$${half}_mirror.gds; \
 	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mirror.tcl $$half </dev/null || exit 1; \
 	  test -f build/gds/$${half}_mirror.gds || { echo "$${half}_mirror: no GDS written"; exit 1; }; \
+	done
+	@for block in $(BLOCKS); do \
+	  rm -f build/gds/$$block.gds; \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null || exit 1; \
+	  test -f build/gds/$$block.gds || { echo "$$block: no GDS written"; exit 1; }; \
+	  $(PYTHON) scripts/resistor_marks.py build/gds/$$block.gds || exit 1; \
 	done
 
 layout-plots: layout
@@ -81,8 +89,8 @@ layout-plots: layout
 
 # Merged extractions that sign-off simulates
 extracted: layout venv
-	@for half in $(MIRROR_HALVES); do \
-	  $(PYTHON) scripts/extract_merged.py $${half}_mirror build/gds/$${half}_mirror.gds build/extracted/$${half}_mirror.spice || exit 1; \
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) scripts/extract_merged.py $$cell build/gds/$$cell.gds build/extracted/$$cell.spice || exit 1; \
 	done
 
 # Trim step spread over 30 mismatch samples on the extracted mirrors, outside CI

@@ -63,7 +63,18 @@ def parse_passive(fields, where):
 def parse(text):
     """Transistors, drawn passives, capacitors and the subcircuit name of Magic's flat netlist."""
     devices, passives, capacitors, name = [], [], [], None
+
+    # Join continuation lines to the line they continue
+    joined = []
     for number_line, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not joined:
+                raise ExtractionError(f"line {number_line}: a continuation with nothing to continue")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        else:
+            joined.append((number_line, line))
+
+    for number_line, line in joined:
         where = f"line {number_line}"
         fields = line.split("$")[0].split()
         if not fields or fields[0].startswith("*"):

@@ -119,6 +119,17 @@ def test_garbled_lines_refused(line, message):
         parse(text)
 
 
+def test_continuation_lines_joined():
+    text = (CASES / "flat_array.spice").read_text()
+    text = text.replace(".subckt flat_array", ".subckt flat_array OUT\n+ GP VDD")
+    text = text.replace("X5 OUT GP VDD VDD sg13_hv_pmos", "X5 OUT GP\n+ VDD VDD sg13_hv_pmos")
+    name, devices, _, _ = parse(text)
+    assert name == "flat_array" and len(devices) == 8
+    assert devices[5].source == "VDD" and devices[5].length == pytest.approx(5e-6)
+    with pytest.raises(ExtractionError, match="line 1: a continuation with nothing to continue"):
+        parse("+ A B\n" + text)
+
+
 def test_empty_netlist_refused():
     with pytest.raises(ExtractionError, match="no .subckt"):
         parse("* nothing\n")

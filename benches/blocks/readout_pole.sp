@@ -29,10 +29,10 @@ op
 let transimpedance = (v(out) - $out_sink)/50e-6
 set copy_per_volt = "$&transimpedance"
 
-* Pole at OUT = VREF - 1 V, VREF and VREF + 1 V
+* Pole at OUT = VREF - 1.05 V, VREF and VREF + 1.05 V, the ports' swing
 set low = 1e9
 set high = 0
-foreach volts 1 0 -1
+foreach volts 1.05 0 -1.05
   let icopy = $volts/$copy_per_volt
   alter isum dc = icopy
   ac dec 100 100 1meg

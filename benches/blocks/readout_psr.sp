@@ -34,10 +34,25 @@ foreach icopy 25u 0 -25u
   end
 end
 
+* Move VSS against the outside VREF, at zero current
+alter vdd ac = 0
+alter vss ac = 1
+alter isum dc = 0
+ac dec 20 1k 1meg
+meas ac vss_1k find vm(out) at=1k
+meas ac vss_10k find vm(out) at=10k
+meas ac vss_100k find vm(out) at=100k
+
 * Report
 * Referred to the cell current through the macro's 2 kohm
 let psr_ua_per_v = worst/2e3*1e6
+let vss_1k_ua_per_v = vss_1k/2e3*1e6
+let vss_10k_ua_per_v = vss_10k/2e3*1e6
+let vss_100k_ua_per_v = vss_100k/2e3*1e6
 echo "psr_v_per_v = $&worst"
 echo "psr_ua_per_v = $&psr_ua_per_v"
+echo "vss_1k_ua_per_v = $&vss_1k_ua_per_v"
+echo "vss_10k_ua_per_v = $&vss_10k_ua_per_v"
+echo "vss_100k_ua_per_v = $&vss_100k_ua_per_v"
 .endc
 .end
