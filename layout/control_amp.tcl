@@ -424,7 +424,7 @@ set rows [list \
     inn_north n [pattern_units DBAABD $inn] {} \
     botc n [pattern_units DABBAD $botc] {} \
     bot n [pattern_units DABBAABBAD $bot] {} \
-    bias n [pattern_units DTTSTRTCTD $bias] {} \
+    bias n [pattern_units DTTSRTCTTD $bias] {} \
     tl_small_n n [pattern_units KLFGQ $nsmall] below \
     tln_out n array {tl_n VSS} \
     tlp_out vdd array {tl_p VDD} \
@@ -575,7 +575,7 @@ dict for {net span} $trunk_span {
     rect m3 [expr {$x - $half}] [expr {$y0 - 0.3}] [expr {$x + $half}] [expr {$y1 + 0.3}]
 }
 
-# Labels: ports in the order of the .subckt, then the probed net
+# Labels: ports in the order of the .subckt, then the inner nets
 set index 1
 foreach net {VDD VSS VSET RE GP GN IB} {
     lassign [dict get $trunk_span $net] y0 y1
@@ -585,9 +585,13 @@ foreach net {VDD VSS VSET RE GP GN IB} {
     pin $net $index m3 [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}]
     incr index
 }
-lassign [dict get $trunk_span tail_p] y0 y1
-set x [dict get $trunk_x tail_p]
-text_label tail_p m3 [expr {$x - 0.25}] [expr {($y0 + $y1) / 2.0 - 0.5}] [expr {$x + 0.25}] [expr {($y0 + $y1) / 2.0 + 0.5}]
+foreach net $trunk_order {
+    if {$net in {VDD VSS VSET RE GP GN IB}} continue
+    lassign [dict get $trunk_span $net] y0 y1
+    set x [dict get $trunk_x $net]
+    set y [expr {($y0 + $y1) / 2.0}]
+    text_label $net m3 [expr {$x - 0.25}] [expr {$y - 0.5}] [expr {$x + 0.25}] [expr {$y + 0.5}]
+}
 
 # Placement map
 puts "$top: placement map, bottom row first, axis at x = [format %.2f $axis] um"
