@@ -179,7 +179,7 @@ proc grow_region {region x0 y0 x1 y1} {
 # fingers are wide enough and under the devices otherwise; gate lines run
 # above the gate contacts, and a tie strip closes the row.
 proc row {name region units args} {
-    global base axis unit_gap region_net row_map
+    global base axis unit_gap region_net row_map core_west core_east
     set kind [expr {$region eq "n" ? "n" : "p"}]
     set tie_net [dict get $region_net $region]
     set below [expr {"below" in $args}]
@@ -189,7 +189,7 @@ proc row {name region units args} {
 
     # Tie strip under the first row of a well
     if {"tie_under" in $args} {
-        tie_line $kind $tie_net [expr {$row_x0 - 0.5}] $base [expr {$row_x1 + 0.5}]
+        tie_line $kind $tie_net $core_west $base $core_east
         set base [expr {$base + 1.2}]
     }
 
@@ -248,12 +248,14 @@ proc row {name region units args} {
         net_line $net [expr {$gate_base + 0.7 * [lsearch $gate_nets $net]}] [dict get $gate_east $net]
     }
 
-    # Tie strip over the row
+    # Tie strip over the row, across the core
+# Rows differ in width, so a short strip would leave the corners of a wider
+# neighbour more than 20 um from a tie (LU.a).
     set tie_y [expr {$gate_base + 0.7 * [llength $gate_nets] - 0.2}]
-    set tie_top [tie_line $kind $tie_net [expr {$row_x0 - 0.5}] $tie_y [expr {$row_x1 + 0.5}]]
+    set tie_top [tie_line $kind $tie_net $core_west $tie_y $core_east]
     if {$kind eq "p"} {
-        grow_region $region [expr {$row_x0 - 1.2}] [expr {$bottom < $base ? $bottom - 0.8 : $column_bottom - 0.9}] \
-            [expr {$row_x1 + 1.2}] [expr {$tie_top + 0.8}]
+        grow_region $region [expr {$core_west - 1.2}] [expr {$bottom < $base ? $bottom - 0.8 : $column_bottom - 0.9}] \
+            [expr {$core_east + 1.2}] [expr {$tie_top + 0.8}]
     }
     lappend row_map $name $map
     set base [expr {$tie_top + 0.6}]
@@ -420,18 +422,21 @@ set switch {A {A p 25 10 2 fold_n1 switch tail_p} B {B p 25 10 2 fold_n2 switch 
 set bridge {A {A p 10 1 2 bridge_out cas_p bridge}}
 
 set rows [list \
+    bias_south n [pattern_units DTSRTD $bias] {} \
+    bias_north n [pattern_units DTCTTD $bias] {} \
     inn_south n [pattern_units DABBAD $inn] {} \
     inn_north n [pattern_units DBAABD $inn] {} \
+    bot_south n [pattern_units DABBAD $bot] {} \
+    bot_north n [pattern_units DBAABD $bot] {} \
     botc n [pattern_units DABBAD $botc] {} \
-    bot n [pattern_units DABBAABBAD $bot] {} \
-    bias n [pattern_units DTTSRTCTTD $bias] {} \
     tl_small_n n [pattern_units KLFGQ $nsmall] below \
     tln_out n array {tl_n VSS} \
     tlp_out vdd array {tl_p VDD} \
-    tl_small_p vdd [pattern_units LHFGQIJWCBTTTTTT $psmall] below \
+    tl_small_p vdd [pattern_units LHFGQIJWCB $psmall] below \
     topc vdd [pattern_units DABBAD $topc] {} \
     top_south vdd [pattern_units DABBAD $topm] {} \
     top_north vdd [pattern_units DBAABD $topm] {} \
+    tail_p vdd [pattern_units TTTTTT $psmall] below \
     inp_south tail_p [pattern_units DABBAD $inp] tie_under \
     inp_north tail_p [pattern_units DBAABD $inp] {} \
     switch_south tail_p [pattern_units DABBAD $switch] {} \
