@@ -179,7 +179,7 @@ proc grow_region {region x0 y0 x1 y1} {
 # fingers are wide enough and under the devices otherwise; gate lines run
 # above the gate contacts, and a tie strip closes the row.
 proc row {name region units args} {
-    global base axis unit_gap region_net row_map core_west core_east
+    global base axis unit_gap region_net row_map core_west core_east placed
     set kind [expr {$region eq "n" ? "n" : "p"}]
     set tie_net [dict get $region_net $region]
     set below [expr {"below" in $args}]
@@ -214,12 +214,13 @@ proc row {name region units args} {
     set map {}
     set line_east {}
     foreach unit $units {
-        lassign $unit tag kind w l nf drain gate source
+        lassign $unit tag kind w l nf drain gate source device
         set half [unit_half $l $nf]
         set xc [expr {$x + $half}]
         set yc [expr {$column_bottom + $w / 2.0 + 0.025}]
         place [unit_cell $kind $w $l $nf] $xc $yc
         lappend map $tag
+        if {$device ne "dummy"} {lappend placed $device $xc $yc $name $tag}
 
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [expr {$xc + ($k - $nf / 2.0) * ($l + 0.38)}]
@@ -271,7 +272,7 @@ set array_pitch_y 2.3
 set array_size 12
 
 proc unit_array {name kind net rail region} {
-    global base axis array_pitch_x array_pitch_y array_size row_map
+    global base axis array_pitch_x array_pitch_y array_size row_map placed
     set n $array_size
     set x0 [expr {$axis - ($n - 1) / 2.0 * $array_pitch_x - 5.34}]
     set x1 [expr {$axis + ($n - 1) / 2.0 * $array_pitch_x + 5.34}]
@@ -297,6 +298,7 @@ proc unit_array {name kind net rail region} {
             if {$edge_column || $r == 0 || $r == $n - 1} {
                 rect m1 [expr {$cx - 5.32}] [expr {$cy + 0.5}] [expr {$cx + 5.32}] [expr {$cy + 0.955}]
             } else {
+                lappend placed x$name $cx $cy $name U
                 rect m1 [expr {$cx - 5.32}] [expr {$cy + 0.5}] [expr {$cx - 4.9}] [expr {$cy + 0.955}]
                 via1_at [expr {$cx - 5.19}] [expr {$cy - 0.3}]
             }
@@ -385,45 +387,73 @@ proc pattern_units {pattern names} {
     return $list
 }
 
-set inn {A {A n 20 8 2 fold_p1 RE tail_n} B {B n 20 8 2 fold_p2 VSET tail_n} D {D n 20 8 1 VSS VSS VSS}}
-set botc {A {A n 5 1 2 sink_1 cas_n fold_n1} B {B n 5 1 2 GN cas_n fold_n2} D {D n 5 1 1 VSS VSS VSS}}
-set bot {A {A n 17.5 10 2 fold_n1 bias_n VSS} B {B n 17.5 10 2 fold_n2 bias_n VSS} D {D n 17.5 10 1 VSS VSS VSS}}
+set inn {
+    A {A n 20 8 2 fold_p1 RE tail_n xinn1}
+    B {B n 20 8 2 fold_p2 VSET tail_n xinn2}
+    D {D n 20 8 1 VSS VSS VSS dummy}
+}
+set botc {
+    A {A n 5 1 2 sink_1 cas_n fold_n1 xbotc1}
+    B {B n 5 1 2 GN cas_n fold_n2 xbotc2}
+    D {D n 5 1 1 VSS VSS VSS dummy}
+}
+set bot {
+    A {A n 17.5 10 2 fold_n1 bias_n VSS xbot1}
+    B {B n 17.5 10 2 fold_n2 bias_n VSS xbot2}
+    D {D n 17.5 10 1 VSS VSS VSS dummy}
+}
 set bias {
-    T {T n 17.5 10 2 tail_n bias_n VSS}
-    R {R n 17.5 10 2 bias_n bias_n VSS}
-    S {S n 17.5 10 2 switch_ref bias_n VSS}
-    C {C n 17.5 10 2 cas_p bias_n VSS}
-    D {D n 17.5 10 1 VSS VSS VSS}
+    T {T n 17.5 10 2 tail_n bias_n VSS xtailn}
+    R {R n 17.5 10 2 bias_n bias_n VSS xbiasn}
+    S {S n 17.5 10 2 switch_ref bias_n VSS xswitch_sink}
+    C {C n 17.5 10 2 cas_p bias_n VSS xcasp_sink}
+    D {D n 17.5 10 1 VSS VSS VSS dummy}
 }
 set nsmall {
-    K {K n 7 10 1 float_p bias_n VSS}
-    L {L n 0.5 2 1 float_n float_n tl_n}
-    F {F n 1.25 2 1 sum_1 float_n sink_1}
-    G {G n 1.25 2 1 GP float_n GN}
-    Q {Q n 4 1 1 cas_n cas_n cas_n_r}
+    K {K n 7 10 1 float_p bias_n VSS xtlp_sink}
+    L {L n 0.5 2 1 float_n float_n tl_n xtln_ab}
+    F {F n 1.25 2 1 sum_1 float_n sink_1 xfloatn1}
+    G {G n 1.25 2 1 GP float_n GN xclassn}
+    Q {Q n 4 1 1 cas_n cas_n cas_n_r xcasn_dio}
 }
 set psmall {
-    L {L p 1 2.5 1 float_p float_p tl_p}
-    H {H p 0.8 4 1 float_n IB VDD}
-    F {F p 2.5 2.5 1 sink_1 float_p sum_1}
-    G {G p 2.5 2.5 1 GN float_p GP}
-    Q {Q p 6 1 1 cas_p cas_p cas_p_r}
-    I {I p 4 4 1 IB IB VDD}
-    J {J p 4 4 1 bias_n IB VDD}
-    W {W p 4 4 1 switch_ref switch_ref VDD}
-    C {C p 4 4 1 cas_n IB VDD}
-    B {B p 5 10 1 bridge IB VDD}
-    T {T p 4 4 1 tail_p IB VDD}
+    L {L p 1 2.5 1 float_p float_p tl_p xtlp_ab}
+    H {H p 0.8 4 1 float_n IB VDD xtln_src}
+    F {F p 2.5 2.5 1 sink_1 float_p sum_1 xfloatp1}
+    G {G p 2.5 2.5 1 GN float_p GP xclassp}
+    Q {Q p 6 1 1 cas_p cas_p cas_p_r xcasp_dio}
+    I {I p 4 4 1 IB IB VDD xbias}
+    J {J p 4 4 1 bias_n IB VDD xbiasp1}
+    W {W p 4 4 1 switch_ref switch_ref VDD xswitch_dio}
+    C {C p 4 4 1 cas_n IB VDD xcasn_src}
+    B {B p 5 10 1 bridge IB VDD xbridge_src}
+    T {T p 4 4 1 tail_p IB VDD xtailp}
 }
-set topc {A {A p 5 1 2 sum_1 cas_p fold_p1} B {B p 5 1 2 GP cas_p fold_p2} D {D p 5 1 1 VDD VDD VDD}}
-set topm {A {A p 18.75 10 2 fold_p1 sum_1 VDD} B {B p 18.75 10 2 fold_p2 sum_1 VDD} D {D p 18.75 10 1 VDD VDD VDD}}
-set inp {A {A p 20 6 2 fold_n1 RE tail_p} B {B p 20 6 2 fold_n2 VSET tail_p} D {D p 20 6 1 tail_p tail_p tail_p}}
-set switch {A {A p 25 10 2 fold_n1 switch tail_p} B {B p 25 10 2 fold_n2 switch tail_p} D {D p 25 10 1 tail_p tail_p tail_p}}
-set bridge {A {A p 10 1 2 bridge_out cas_p bridge}}
+set topc {
+    A {A p 5 1 2 sum_1 cas_p fold_p1 xtopc1}
+    B {B p 5 1 2 GP cas_p fold_p2 xtopc2}
+    D {D p 5 1 1 VDD VDD VDD dummy}
+}
+set topm {
+    A {A p 18.75 10 2 fold_p1 sum_1 VDD xtop1}
+    B {B p 18.75 10 2 fold_p2 sum_1 VDD xtop2}
+    D {D p 18.75 10 1 VDD VDD VDD dummy}
+}
+set inp {
+    A {A p 20 6 2 fold_n1 RE tail_p xinp1}
+    B {B p 20 6 2 fold_n2 VSET tail_p xinp2}
+    D {D p 20 6 1 tail_p tail_p tail_p dummy}
+}
+set switch {
+    A {A p 25 10 2 fold_n1 switch tail_p xswitch1}
+    B {B p 25 10 2 fold_n2 switch tail_p xswitch2}
+    D {D p 25 10 1 tail_p tail_p tail_p dummy}
+}
+set bridge {A {A p 10 1 2 bridge_out cas_p bridge xbridge}}
 
 set rows [list \
-    bias_south n [pattern_units DTSRTD $bias] {} \
-    bias_north n [pattern_units DTCTTD $bias] {} \
+    bias_south n [pattern_units DSTCD $bias] {} \
+    bias_north n [pattern_units DTTRTTD $bias] {} \
     inn_south n [pattern_units DABBAD $inn] {} \
     inn_north n [pattern_units DBAABD $inn] {} \
     bot_south n [pattern_units DABBAD $bot] {} \
@@ -495,6 +525,7 @@ new_cell $top
 puts "$top: placing rows"
 set base 0.0
 set row_map {}
+set placed {}
 set previous n
 foreach {name region units options} $rows {
     if {$region ne $previous} {set base [expr {$base + 3.5}]}
@@ -599,18 +630,42 @@ foreach net $trunk_order {
 }
 
 # Placement map
+# Each row lists its units west to east; D is a dummy. Centroids are given
+# from the axis, and the rows of a pair share their y.
 puts "$top: placement map, bottom row first, axis at x = [format %.2f $axis] um"
 foreach {name map} $row_map {
-    if {[llength $map] > 1 && [string length [lindex $map 0]] > 1 && $name ne "resistors"} {
+    if {$name eq "resistors"} {
+        foreach line $map {puts "  resistor $line"}
+    } elseif {[string length [lindex $map 0]] > 1} {
         puts "  $name"
         foreach line $map {puts "    $line"}
-    } elseif {$name eq "resistors"} {
-        foreach line $map {puts "  resistor $line"}
     } else {
-        puts [format "  %-13s %s" $name [join $map ""]]
+        set legend {}
+        foreach {device x y row tag} $placed {
+            if {$row eq $name && "$tag $device" ni $legend} {lappend legend "$tag $device"}
+        }
+        puts [format "  %-13s %-10s %s" $name [join $map ""] [join $legend ", "]]
     }
 }
 foreach {name center} $cap_map {puts [format "  %-13s MIM at (%.2f, %.2f)" $name {*}$center]}
+puts "$top: device centroids"
+set devices {}
+foreach {device x y row tag} $placed {
+    if {$device ni $devices} {lappend devices $device}
+    dict lappend sums $device [list $x $y]
+}
+foreach device $devices {
+    set count 0
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach point [dict get $sums $device] {
+        incr count
+        set sum_x [expr {$sum_x + [lindex $point 0] - $axis}]
+        set sum_y [expr {$sum_y + [lindex $point 1]}]
+    }
+    set dx [expr {abs($sum_x / $count) < 5e-4 ? 0.0 : $sum_x / $count}]
+    puts [format "  %-13s %3d units  dx %+8.3f um  y %8.3f um" $device $count $dx [expr {$sum_y / $count}]]
+}
 
 # Write the GDS
 select top cell
