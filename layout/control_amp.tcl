@@ -134,8 +134,8 @@ proc tie_line {kind net x0 y0 x1} {
 }
 
 # Unit devices
-# A unit is tag, kind, finger width, length, fingers and its drain, gate and
-# source nets. The generator puts the contact columns at a pitch of l + 0.38
+# A unit is tag, kind, finger width, length, fingers, its drain, gate and
+# source nets and the schematic's instance. The generator puts the contact columns at a pitch of l + 0.38
 # um, the column metal from -w/2 - 0.025 to w/2 - 0.165 and the gate contact
 # at w/2 + 0.125 about the cell origin. Even columns are sources.
 proc unit_cell {kind w l nf} {
@@ -184,7 +184,6 @@ proc row {name region units args} {
     set tie_net [dict get $region_net $region]
     set below [expr {"below" in $args}]
     set row_x0 [expr {$axis - [row_width $units] / 2.0}]
-    set row_x1 [expr {$axis + [row_width $units] / 2.0}]
     set bottom $base
 
     # Tie strip under the first row of a well
@@ -341,6 +340,7 @@ proc resistor_row {chains} {
     set width -3.0
     foreach chain $chains {
         lassign $chain name first second length count
+        if {$count % 2} {fail "$name needs an even number of segments"}
         foreach net [list $first $second] {if {$net ni $nets} {lappend nets $net}}
         set width [expr {$width + $count * $segment_pitch + 3.0}]
     }
