@@ -65,7 +65,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 MIRROR_HALVES := pmos nmos
-BLOCKS := bias_generator
+BLOCKS := bias_generator control_amp
 DRAWN := pmos_mirror nmos_mirror $(BLOCKS)
 
 .PHONY: layout layout-plots extracted records
