@@ -65,12 +65,6 @@ xcc2 zero OUT cap_cmim w=63u l=63u
 xcc3 zero OUT cap_cmim w=63u l=63u
 xcc4 zero OUT cap_cmim w=63u l=63u
 
-* Junctions of the capacitor wells to the substrate
-* Each Cf well is about 75000 um2 with 1100 um of edge, 0.035 to 0.05 fF/um2
-* and 0.3 fF/um, so 2.9 pF to 4.1 pF over OUT's swing.
-xwell_sum SUM VSS cparasitic c=3.5p
-xwell_fb  FB  VSS cparasitic c=3.5p
-
 * Rf
 xrf SUM FB VSS readout_feedback
 
