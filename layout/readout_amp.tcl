@@ -343,10 +343,12 @@ set low_height 76.0
 set channel_south [expr {$floor_low + $low_height}]
 
 # Channel tracks on metal4, bottom up: net and width
+# SUM takes the lowest track, next to the lower row's SUM pins and far from
+# OUT, the IB filter and the supplies; VDD keeps load_gate apart from OUT.
 set track_list {
-    SUM 0.5 FB 0.5 VREF 0.5 VSS 3.0 tail 0.5 fold1 0.5 fold2 0.5 source1 0.5 source2 0.5
+    SUM 0.5 FB 0.5 VREF 0.5 tail 0.5 fold1 0.5 fold2 0.5 source1 0.5 source2 0.5
     gate 0.5 mirror 0.5 bias_p 0.5 cascode_p 0.5 bias_n 0.5 zero 1.6 bias_p_source 0.5
-    cascode_source 0.5 VDD 3.0 IB 0.5 load_gate 0.5 OUT 2.0
+    cascode_source 0.5 VSS 3.0 IB 0.5 load_gate 0.5 VDD 3.0 OUT 2.0
 }
 set y [expr {$channel_south + 1.0}]
 foreach {net width} $track_list {
@@ -636,7 +638,7 @@ foreach {name nets} {
 
 # Bias resistor chains xrr and xrc, four segments each, between dummies
 set res_high_y [expr {$floor_high + 31.0}]
-set x [expr {$x + 3.0}]
+set x [expr {$x + 4.6}]
 res_dummy rppd_bias $x $res_high_y -1
 set x [expr {$x + 2.5}]
 set x [res_chain rppd_bias $x 2.5 $res_high_y VDD bias_p_source 4 -1]
