@@ -122,7 +122,7 @@ set mos_cells {
     bias_nmos  sg13_hv_nmos 4   2   1  1
     fold_unit  sg13_hv_pmos 12  6   2  1
     cascode    sg13_hv_pmos 10  2   2  1
-    mirror     sg13_hv_nmos 10  10  1  1
+    mirror     sg13_hv_nmos 5   10  1  1
     driver     sg13_hv_nmos 10  1   4  1
     load_unit  sg13_hv_pmos 8   2   8  1
     bias_pmos  sg13_hv_pmos 8   2   1  1
@@ -424,7 +424,6 @@ proc mos {cell x floor nets {side west} {name ""}} {
     pin_via1 $xg [expr {$yt + 0.29}]
     riser $gate $xg [expr {$yt + 0.29}]
     if {$name ne ""} {lappend placed $name $x [expr {$floor + 2.65 + $w / 2.0}]}
-    return [expr {$half + 1.7}]
 }
 
 # res: one resistor segment centred at (x, y); returns its pad centres
@@ -438,6 +437,14 @@ proc res {cell x y} {
 # Pad riser on a resistor end, outward from the pad, so that via2 stays off its via1
 proc res_riser {net x y outward} {
     riser $net $x [expr {$y + $outward * 0.3}] $outward
+}
+
+# Move the last stub sideways on metal3, so that it rises beside its resistor
+proc jog {dx} {
+    global stubs
+    lassign [lindex $stubs end] net x y
+    m3 $net [expr {min($x, $x + $dx) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $x + $dx) + 0.15}] [expr {$y + 0.15}]
+    set stubs [lreplace $stubs end end [list $net [expr {$x + $dx}] $y]]
 }
 
 # Join two pads of equal height on metal2
@@ -505,7 +512,6 @@ pad_jumper 24.0 44.0 $p_top
 pad_jumper 44.0 48.0 $p_bottom
 res_riser SUM 20.0 $p_top 1
 res_riser FB 31.0 $h_bottom -1
-set stubs [lreplace $stubs end end [list FB 31.0 [expr {$h_bottom - 0.65}]]]
 rect m2 47.85 $p_top 48.15 [expr {$p_top + 0.85}]
 rect via2 47.9 [expr {$p_top + 0.55}] 48.1 [expr {$p_top + 0.75}]
 rect m2 36.85 [expr {$h_top}] 37.15 [expr {$h_top + 0.85}]
@@ -554,10 +560,7 @@ foreach {name source} {xr3 source1 xr4 source2} {
     lassign [res rppd_bias $x $res_y] top_y bottom_y
     res_riser VDD $x $top_y 1
     res_riser $source $x $bottom_y -1
-    set stubs [lreplace $stubs end end]
-    set yv [expr {$bottom_y - 0.65}]
-    m3 $source [expr {$x - 0.15}] [expr {$yv - 0.15}] [expr {$x + 1.35}] [expr {$yv + 0.15}]
-    lappend stubs [list $source [expr {$x + 1.2}] $yv]
+    jog 1.2
     lappend placed $name $x $res_y
 }
 set x [expr {$x + 3.0}]
@@ -572,9 +575,9 @@ foreach {name nets} {xm5 {gate cascode_p fold1 fold1} xm6 {mirror cascode_p fold
     set x [expr {$x + $half + 1.7 + 2.0}]
 }
 
-# NMOS mirror xm7/xm8 between dummies
+# NMOS mirror xm7/xm8 in ABBA between dummies, each as two halves of 5 um
 set x [expr {$x + 1.0}]
-foreach letter {D A B D} {
+foreach letter {D A B B A D} {
     set half 5.19
     set x [expr {$x + $half + 1.2}]
     set nets [dict get {A {gate mirror VSS VSS} B {mirror mirror VSS VSS} D {VSS VSS VSS VSS}} $letter]
@@ -589,10 +592,7 @@ set x [expr {$x + 2 * 1.38 + 4.0}]
 lassign [res rppd_zero $x $res_y] top_y bottom_y
 res_riser zero $x $top_y 1
 res_riser gate $x $bottom_y -1
-set stubs [lreplace $stubs end end]
-set yv [expr {$bottom_y - 0.65}]
-m3 gate [expr {$x - 0.15}] [expr {$yv - 0.15}] [expr {$x + 1.35}] [expr {$yv + 0.15}]
-lappend stubs [list gate [expr {$x + 1.2}] $yv]
+jog 1.2
 lappend placed xrz $x $res_y
 set low_end [expr {$x + 3.0}]
 
@@ -682,6 +682,22 @@ foreach {name x y} $placed {
     if {[string length $line] > 90} {puts " $line"; set line ""}
 }
 if {$line ne ""} {puts " $line"}
+
+# Centroids of the matched pairs
+puts "$top: centroids of the matched pairs"
+foreach name {xm1 xm2 xm3 xm4 xmtail xm7 xm8 xr3 xr4} {
+    set sum_x 0.0
+    set sum_y 0.0
+    set units 0
+    foreach {placed_name x y} $placed {
+        if {$placed_name eq $name} {
+            set sum_x [expr {$sum_x + $x}]
+            set sum_y [expr {$sum_y + $y}]
+            incr units
+        }
+    }
+    puts [format "  %-6s %d units  x %.2f um  y %.2f um" $name $units [expr {$sum_x / $units}] [expr {$sum_y / $units}]]
+}
 
 # Cf MIM: 6 x 2 units over the Cf array, top plates SUM on TopMetal1 and
 # bottom plates FB on Metal5, joined by bars out to the spines
