@@ -333,6 +333,8 @@ foreach y $grid_strips {
     via 1 [expr {$cf_west - 1.0}] $y
     via 2 [expr {$cf_west - 0.2}] $y
     via 3 [expr {$cf_west + 0.6}] $y
+    rect m2 [expr {$cf_west - 1.3}] [expr {$y - 0.2}] [expr {$cf_west + 0.1}] [expr {$y + 0.2}]
+    rect m3 [expr {$cf_west - 0.5}] [expr {$y - 0.2}] [expr {$cf_west + 0.9}] [expr {$y + 0.2}]
 }
 puts "$top: Cf array drawn, [llength $cf_rows] rows of $cf_columns"
 
