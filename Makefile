@@ -43,7 +43,7 @@ signoff: extracted venv
 	done
 
 # Block benches at typical
-blocks: venv
+blocks: extracted venv
 	@for bench in $(BLOCK_BENCHES); do \
 	  $(SIGNOFF) sim design/blocks.toml $$bench --corner tt || exit 1; \
 	done
@@ -65,7 +65,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 MIRROR_HALVES := pmos nmos
-BLOCKS := bias_generator control_amp
+BLOCKS := bias_generator control_amp readout_amp
 DRAWN := pmos_mirror nmos_mirror $(BLOCKS)
 
 .PHONY: layout layout-plots extracted records

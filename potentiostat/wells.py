@@ -51,19 +51,19 @@ def measure(gds, cell):
             extractor.connect(conductor, below)
     extractor.extract_netlist()
 
-    # Sum each net's well
+    # Sum each of the top cell's nets over its subcells
     wells, unlabelled = {}, 0.0
     scale = layout.dbu
-    for circuit in extractor.netlist().each_circuit():
-        for net in circuit.each_net():
-            region = extractor.shapes_of_net(net, well, True).merged()
-            if region.is_empty():
-                continue
-            area = region.area() * scale * scale
-            if not net.name:
-                unlabelled += area
-                continue
-            if net.name in wells:
-                raise WellError(f"two nets named {net.name} own wells in {cell}")
-            wells[net.name] = (area, region.perimeter() * scale)
+    circuit = extractor.netlist().circuit_by_name(cell)
+    for net in circuit.each_net():
+        region = extractor.shapes_of_net(net, well, True).merged()
+        if region.is_empty():
+            continue
+        area = region.area() * scale * scale
+        if not net.name:
+            unlabelled += area
+            continue
+        if net.name in wells:
+            raise WellError(f"two nets named {net.name} own wells in {cell}")
+        wells[net.name] = (area, region.perimeter() * scale)
     return wells, unlabelled

@@ -1,4 +1,4 @@
-"""Layout plots of the mirrors"""
+"""Layout plots of the drawn blocks"""
 
 import os
 import sys
@@ -8,7 +8,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-CELLS = ("pmos_mirror", "nmos_mirror")
+CELLS = ("pmos_mirror", "nmos_mirror", "bias_generator", "control_amp", "readout_amp")
 MAX_BYTES = 300_000
 
 # Drawn layers and their fill: 0 solid, 1 outline
@@ -21,6 +21,7 @@ SHOWN = {
     (10, 0): 0,  # Metal2
     (30, 0): 1,  # Metal3
     (50, 0): 1,  # Metal4
+    (36, 0): 1,  # MIM
 }
 
 
@@ -48,9 +49,10 @@ def plot(cell, png):
 
     # Save a small image, shrinking it until it fits the size budget
     view.zoom_fit()
+    box = view.box()
     width = 1000
     while True:
-        height = width
+        height = max(200, min(2 * width, round(width * box.height() / box.width())))
         view.save_image_with_options(str(png), width, height, 0, 1, 0, view.box(), False)
         size = png.stat().st_size
         if size <= MAX_BYTES or width <= 400:

@@ -69,6 +69,9 @@ xcc4 zero OUT cap_cmim w=63u l=63u
 xrf SUM FB VSS readout_feedback
 
 * Cf, 12 MIM units and anti-parallel PMOS pairs
+* The two groups' wells add about 5.8 pF each from SUM and from FB to the
+* substrate. Only the drawn block's extraction carries them, from the wells'
+* drawn area and edge.
 * MIM carries 88 pF and the PMOS pairs 250 pF to 330 pF. Each PMOS has its
 * gate at one end and its well at the other, with source and drain at VSS. The
 * junctions stay reversed and the channel never inverts, so the pair swings

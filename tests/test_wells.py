@@ -45,6 +45,15 @@ def wells_gds(tmp_path):
     box(layout, top, (8, 0), 51, 1, 53, 3)
     label(layout, top, 8, "VSS", 52, 2)
 
+    # The same well drawn in a subcell, placed once and tapped in the top cell
+    unit = layout.create_cell("unit")
+    box(layout, unit, (31, 0), 0, 0, 8, 4)
+    top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(60, 0))))
+    box(layout, top, (1, 0), 61, 1, 63, 3)
+    box(layout, top, (6, 0), 61.5, 1.5, 61.66, 1.66)
+    box(layout, top, (8, 0), 61, 1, 63, 3)
+    label(layout, top, 8, "VDD", 62, 2)
+
     path = tmp_path / "wells.gds"
     layout.write(str(path))
     return path
@@ -52,7 +61,8 @@ def wells_gds(tmp_path):
 
 def test_known_areas_and_edges(wells_gds):
     wells, unlabelled = measure(wells_gds, "wells")
-    assert wells == {"SUM": pytest.approx((200.0, 60.0)), "FB": pytest.approx((300.0, 100.0))}
+    assert wells == {"SUM": pytest.approx((200.0, 60.0)), "FB": pytest.approx((300.0, 100.0)),
+                     "VDD": pytest.approx((32.0, 24.0))}
     assert unlabelled == pytest.approx(30.0)
 
 
