@@ -23,7 +23,7 @@ save vdd xdut.xcore.xbias.degeneration
 * Ramp from all nodes at 0 V, with every block as the generator's load
 * Steps of at most 50 ns follow the core's snap, which comes during the ramp;
 * at 260 ns the run stopped there at slow_cold with the extracted mirrors.
-tran $&max_step $&stop_time 0 $&max_step uic
+tran 1n $&stop_time 0 $&max_step uic
 let points = length(v(vdd))
 let vdd_end = v(vdd)[points-1]
 let core_end = v(xdut.xcore.xbias.degeneration)[points-1]

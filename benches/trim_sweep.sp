@@ -1,5 +1,6 @@
 * Copy ratio over the trim codes
 .include spice/potentiostat.spice
+.include spice/readout_amp.spice
 .include benches/cell_dummy.spice
 .include benches/fixture.spice
 .param cdl=1u code_p=16 code_n=16
@@ -8,6 +9,8 @@ vset set_source 0 {vdd/2}
 xdut vdd 0 vset vref re ce out trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 potentiostat
 
 * Replica of Rf, for the copy current from the drop across Rf
+* The replica comes from the schematic, which the drawn readout's extraction
+* does not hold as a subcircuit.
 vreplica replica 0 1
 xreplica replica 0 0 readout_feedback
 

@@ -2,7 +2,7 @@
 
 import re
 from collections import Counter, defaultdict
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 MOS_MODELS = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos")
 PASSIVE_TERMINALS = {"rppd": 3, "rhigh": 3, "cap_cmim": 2}
@@ -120,10 +120,34 @@ def parse(text):
     return name, devices, passives, capacitors
 
 
+def share_junctions(devices):
+    """Spread each net's diffusion area and edge over the terminals of one model on it, by width.
+
+    Magic writes a net's whole diffusion on one of the devices it touches, and
+    that device can sit in another well than the rest, as in a capacitor array
+    whose two groups share their source and drain net.
+    """
+    totals = defaultdict(lambda: [0.0, 0.0, 0.0])
+    for device in devices:
+        for net, area, edge in ((device.drain, *device.areas[:2]), (device.source, *device.areas[2:])):
+            total = totals[(net, device.model)]
+            total[0] += area
+            total[1] += edge
+            total[2] += device.width
+    shared = []
+    for device in devices:
+        drain = totals[(device.drain, device.model)]
+        source = totals[(device.source, device.model)]
+        areas = (drain[0] * device.width / drain[2], drain[1] * device.width / drain[2],
+                 source[0] * device.width / source[2], source[1] * device.width / source[2])
+        shared.append(replace(device, areas=areas))
+    return shared
+
+
 def merge(devices):
     """Parallel devices (same gate, bulk, drain and source pair, model, w and l) as (device, count)."""
     groups = defaultdict(list)
-    for device in devices:
+    for device in share_junctions(devices):
         ends = tuple(sorted((device.drain, device.source)))
         key = (device.model, device.gate, device.bulk, ends, round(device.width * 1e9), round(device.length * 1e9))
         groups[key].append(device)

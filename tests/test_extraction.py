@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from potentiostat.extraction import ExtractionError, parse, schematic_ports, well_junction, write
+from potentiostat.extraction import (Device, ExtractionError, parse, schematic_ports, share_junctions,
+                                     well_junction, write)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PORTS = ["VDD", "VSS", "GP", "VCASP", "OUT", "SUM"]
@@ -25,8 +26,21 @@ def test_parallel_units_merge_in_either_orientation():
     assert len(devices) == 8
     counts = sorted(count for _, count in merged)
     assert counts == [1, 1, 1, 3]
-    assert "xm1 OUT GP VDD VDD sg13_hv_pmos w=1.5e-06 l=1e-05 ad=4.1e-13 pd=3.01333e-06 as=4.43333e-13 ps=3.34667e-06" in text
+    # OUT's 1.74 pF of diffusion over four terminals, VDD's 4.39 over nine
+    assert "xm1 OUT GP VDD VDD sg13_hv_pmos w=1.5e-06 l=1e-05 ad=4.35e-13 pd=3.18e-06 as=4.87778e-13 ps=3.56889e-06" in text
     assert text.count(" m=3\n") == 1
+
+
+def test_junctions_shared_by_width_across_wells():
+    # Magic puts the whole VSS diffusion of both wells on one device
+    first = Device("VSS", "FB", "VSS", "SUM", "sg13_hv_pmos", 10e-6, 10e-6, (2e-12, 10e-6, 30e-12, 60e-6))
+    second = Device("VSS", "SUM", "VSS", "FB", "sg13_hv_pmos", 30e-6, 10e-6, (0.0, 0.0, 0.0, 0.0))
+    other = Device("VSS", "A", "X", "VSS", "sg13_hv_nmos", 5e-6, 1e-6, (1e-12, 4e-6, 1e-12, 4e-6))
+    shared = share_junctions([first, second, other])
+    assert shared[0].areas == pytest.approx((4e-12, 8.75e-6, 4e-12, 8.75e-6))
+    assert shared[1].areas == pytest.approx((12e-12, 26.25e-6, 12e-12, 26.25e-6))
+    assert shared[2].areas == other.areas
+    assert sum(d.areas[0] + d.areas[2] for d in shared[:2]) == pytest.approx(32e-12)
 
 
 def test_shorted_dummies_left_out():
