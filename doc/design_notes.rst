@@ -473,6 +473,50 @@ to 51.4 um instead of 71.4 um. Rf falls to 37.42 kohm (-6.5%), the model
 bench at tt still fits with codes 22 and 22, and cv_error_typ at tt reads
 29.5 uA against its 14 uA limit (patched copy, signoff sim).
 
+**The Cf array leaks into SUM at 85 C.** The group whose well is SUM has
+its source and drain at VSS, so its p+ junctions sit reversed between SUM and
+VSS and leak into the summing node: 0.2 nA at tt, 5.0 nA at fast_hot with OUT
+at VREF and 28 nA at fast_hot with OUT at VREF + 1.05 V (the fourth review's
+run on the schematic, design review R29). The well's own junction to the
+substrate adds about 0.75 nA at 85 C by the kit's diode figures, which the
+extraction does not carry, since it holds the well as a capacitor. The trim
+at 27 C sees almost none of it, so it stays in both budgets below, and the
+gain rows at fast_hot simulate the source and drain part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain after trim (limit +-2%)
+     - Share
+   * - Trim residual, nearest code with unit mismatch at the carries
+     - +-0.65%
+   * - Rf drift from 27 C to 0 C and 85 C after the rhigh share, trim aimed 0.1% low
+     - -0.07% to +0.39%
+   * - Copy ratio drift with temperature and supply
+     - +-0.3%
+   * - Drift of the 10 to 500 uA slope nonlinearity
+     - +-0.1%
+   * - SUM movement
+     - +-0.05%
+   * - Cf leakage, sinking slope at fast_hot
+     - +0.09%
+   * - Linear sum
+     - -1.17% to +1.58%
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset at zero current (limit +-4 uA, 3 sigma at tt)
+     - Share
+   * - Readout offset, 3 mV at 3 sigma
+     - 1.5 uA
+   * - Copy ratio mismatch at idle
+     - 1.7 uA
+   * - Cf leakage, 5 nA at fast_hot, referred to the cell
+     - 0.10 uA (0.004 uA at tt)
+   * - Root sum
+     - 2.3 uA
+
 Benches and trim
 ----------------
 
@@ -783,6 +827,161 @@ have one step over 1% and a range a little under +-15% once the fixed copy's
 mismatch shifts the whole span. The trim absorbs both: the procedure measures
 the chosen code and its neighbours and keeps the nearest, and the gain rows
 with 10 samples at every corner carry this mismatch.
+
+Drawn blocks
+------------
+
+The bias generator, the control amplifier and the readout amplifier are
+drawn by layout/bias_generator.tcl, layout/control_amp.tcl and
+layout/readout_amp.tcl from the kit's generator devices, in the manner of
+the mirrors. Each script prints the placement maps and every matched group's
+centroid as it runs. Every device of the schematic is drawn at its size,
+split into equal units where the schematic gives m or a long resistor, and
+LVS merges the units back. Each block sits in a p+ guard ring strapped to
+VSS, every well has its own n-tap, and a tie strip runs under every row, so
+LU.a holds in the kit's deck.
+
+**Bias generator.** The core NMOS is an 8 by 8 array of the 10 um by 2 um
+unit: the four diode units on the diagonals of the inner 4 by 4, the 32
+wide units around them, the four start-up sense units placed point-symmetric
+in the outer ring, and 24 dummies. The core cascodes, the output sinks with
+their cascodes, and the VCASP and VCASN replicas are arrays of their own,
+each with its groups' centroids at its centre. The PMOS mirror is a row of
+the 8 um by 2 um unit with a dummy at each end, and each PMOS cascode stands
+above its mirror device in a well tied to its source. Every resistor is one
+chain of equal segments: xr_core 4 by 55.75 um, xr_ctat 30 by 53.1 um,
+xr_vcasn 10 by 45.5 um and xr_vcasp 10 by 48 um. The nets that benches probe
+(degeneration, nmos_gate, nmos_cascode, pmos_gate, pmos_cascode, kick_gate)
+carry labels in the top cell, so the extraction keeps their names.
+
+**Control amplifier.** Both input pairs are cross-quads over two rows,
+DABBAD over DBAABD, each device four units; the PMOS pair shares the tail_p
+well with the two switch halves, which are a cross-quad of their own. The
+top mirror, the bottom sources and both cascode pairs are symmetric about
+the pair's axis, every group's centroid on it. The translinear loop's two
+100-unit devices are 10 by 10 arrays of the mirrors' own output unit (1.5 um
+by 10 um, on the same 11 um by 2.3 um pitch and in the same orientation),
+each in a ring of dummies. The bridge's three MIM units stand over the NMOS
+rows with guard off. bridge_out reaches only the top plate of xbridge_out,
+one end of the bridge's load resistor and the drain of xbridge, whose p+
+sits in the bridge's own n-well, so the net has no junction to the
+substrate.
+
+**Translinear loop across blocks.** The loop sets the output's idle current
+through the ratio of xtlp_out (100 units) to the PMOS mirror's output (2030
+units), and likewise on the NMOS side, and those devices lie in other
+blocks. With the kit's per-device mismatch (4.5 mV um for the hv PMOS and
+7 mV um for the hv NMOS) the two unit groups alone differ by 0.12 mV (PMOS)
+and 0.18 mV (NMOS) at 1 sigma. At 10 nA a unit the units are in weak
+inversion, where 1 mV moves the current by about 3%, so the cross-block ratio
+spreads the idle current by 0.4% (PMOS) and 0.6% (NMOS). The class-AB pair
+inside the loop spreads it far more: xtlp_ab against xclassp is 3.4 mV and
+xtln_ab against xclassn 8.3 mV at 1 sigma, about 10% and 25% of the idle
+current. A gradient of the threshold between the blocks adds 3% of idle
+current for each millivolt. These figures are from the kit's mismatch
+coefficients, not from a simulation; the offset rows, which run 30
+mismatch samples at tt, carry the class-AB pair's spread.
+
+**Readout amplifier.** The Cf array fills the south of the block, 650 um by
+about 320 um: 24 rows of six PMOS units (ten 10 um by 10 um fingers each)
+under the 12 MIM units, which stand 6 by 2 with their top plates on SUM
+(TopMetal1) and their bottom plates on FB (Metal5). Each pair of rows is one
+n-well island with its n-tap row between the two rows, and the islands run
+ABBA ABBA ABBA from the south, A on FB (xcfa, gate on SUM) and B on SUM
+(xcfb, gate on FB), so that each group's centroid lies within 0.74 um of the
+array's centre. p+ substrate strips run between every two islands and down
+both sides, so every SUM island sits in a p+ ring, and that ring returns to
+the VSS port on a 4 um metal4 strap of its own, apart from every other VSS
+path. Rf is one row D P P H P P D of its four rppd segments and the rhigh
+segment in the middle, both dummies on VSS. The input pair is the row D A B
+T T T T B A D, where T are the tail's four units, so xm1, xm2 and the tail
+share one centroid. The folding sources xm3 and xm4 are ABBA in one well
+with their degeneration resistors side by side between dummies, and the NMOS
+mirror xm7 and xm8 is ABBA of half-width units. SUM runs on the lowest
+channel track, about 140 um to the pair, and VDD runs between load_gate and
+OUT.
+
+**Cf well junctions.** Magic extracts no well junction, so the merged
+extraction measures every well of the top cell's labelled nets in the GDS
+and adds its junction to the substrate with the kit's deep n-well figures
+(0.070 fF/um² and 0.47 fF/um at 0 V), at 1.65 V of reverse bias. The two Cf
+wells are six islands of 631 um by 24 um each, 91,167 um² with 7,861 um of
+edge, which gives 5.8 pF on SUM and 5.8 pF on FB (7.4 pF to 5.0 pF over FB's
+swing). That is more than the 3.5 pF the schematic carried, because the long
+islands have seven times the edge that was assumed. The schematic no longer
+carries them, since LVS refuses the elements.
+
+**Shared diffusion of the Cf array.** Magic wrote the whole p+ diffusion of
+both groups (about 16,600 um² on VSS) on one device of the SUM-well group,
+and none on the FB-well group. That put twice the real junction between SUM
+and VSS. The merged extraction now spreads each net's diffusion area and
+edge over the terminals of one model on it, in proportion to width.
+
+**Drawing failures.** Each was met while the three blocks were drawn, and
+the fix is in the scripts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Failure
+     - Cause and fix
+   * - bias_generator
+     - LVS: resistor ends open, degeneration and wide_drain unmatched
+     - The resistor row's tracks lay at the bottom of its band, where the
+       stubs from the top heads did not reach. The tracks now run in the
+       channel above the tallest head.
+   * - bias_generator
+     - No free track in the output sink band
+     - The 7 um band was too short once the west slots were taken. The band
+       is 8.4 um and the cascode band 11 um.
+   * - bias_generator
+     - DRC M1.d, V1.c and V1.c1 at the four ends of the start-up chain
+     - The metal1 on a 0.3 um wide contact cannot hold a via1. A metal1 pad
+       below the contact carries the via.
+   * - control_amp
+     - DRC NW.e1
+     - The n-well reached 0.5 um past a thick-oxide n-tap, against 0.62 um.
+       The wells now reach 0.8 um past it.
+   * - control_amp
+     - DRC LU.a at the corners of the wide top-mirror rows
+     - Once the long rows were split, the narrower cascode row's tie strip
+       no longer reached under them. Tie strips now cross the whole core.
+   * - readout_amp
+     - Metal3 stubs of different nets met in the channel
+     - Adjacent devices' stubs landed on each other. The bias NMOS and
+       resistor banks moved by 1 um to 1.6 um, and the script now checks
+       the stubs and fails on a clash.
+   * - readout_amp
+     - DRC M2.d and M3.d (minimum area)
+     - 0.3 um via pads were too small. They are 0.4 um.
+   * - readout_amp
+     - DRC Cnt.b at the east side of the Cf grid's p+ strips
+     - The contacts of crossing tap strips met. The strips between islands
+       stop at the side strips, with metal1 across.
+   * - readout_amp
+     - DRC M1.b at the guard ring's corners and the grid's via pads
+     - The tap strips' inset metal1 left notches. The metal1 is full width.
+   * - readout_amp
+     - DRC V3.b on the VSS track
+     - Two VSS stubs landed 0.2 um apart. They share one via and a metal3
+       bridge.
+   * - readout_amp
+     - LVS split the net zero
+     - The via4 to the Cc top plates lay past the end of the zero track. It
+       sits on the track.
+   * - readout_amp
+     - The Cf grid's own VSS strap floated
+     - Its via stacks' pads did not overlap. LVS cannot see this, because
+       the substrate joins every tie, so it was found in the layout view.
+       Metal2 and metal3 bars now join them.
+   * - all three
+     - Magic's GDS failed the kit's resistor rules and LVS read rhigh as
+       rppd
+     - Magic writes rppd and rhigh without EXTBlock and rhigh without nSD.
+       scripts/resistor_marks.py adds both in every resistor cell after
+       ``gds write``, and each resistor is drawn in a cell named for its
+       model.
 
 Crossings
 ---------

@@ -16,7 +16,10 @@ was then reviewed again by a reader who had no part in it, with short
 simulations where a case needed one. That review added R10 to R18. A third
 review, of the drawn mirrors and the control amplifier's repairs, added R19
 to R24, and a review of the plan for the stretch rows and the MIM budget
-added R25 to R28.
+added R25 to R28. A fourth review, of the circuit before the last three
+blocks were drawn, added R29 to R33. The rows D1 to D8 are the matching
+choices of the drawn blocks that a reader should check against the placement
+maps that the layout scripts print.
 
 Findings
 --------
@@ -49,7 +52,7 @@ Findings
      - No Miller capacitor to GP. The dominant pole is the output gates'
        own capacitance, which ties GP to VDD and GN to VSS above the pole.
      - supply_transfer at vcell -0.8, 0 and 0.8 V, every corner, 10 samples.
-     - Yes (schematic; extracted core not drawn yet)
+     - Yes
    * - R3
      - The gain-after-trim budget summed to 2.02% to 2.17%.
      - Serious
@@ -344,4 +347,130 @@ Findings
        the fault shortens one 71.4 um segment to 51.4 um.
      - The readout_rf block bench (drift, both coefficients, both noises);
        the gain rows; cv_error_typ with the planted fault.
+     - Yes
+   * - R29
+     - The Cf group whose well is SUM leaks into SUM through its reversed
+       source and drain junctions: 0.2 nA at tt, 5.0 nA at fast_hot with OUT
+       at VREF and 28 nA at VREF + 1.05 V. It moves the sinking slope by
+       about +0.09% at fast_hot, which the trim at 27 C cannot remove.
+     - Minor
+     - Carried in the gain and offset budgets of the design notes (readout
+       amplifier) and in the datasheet's description of Cf. The merged
+       extraction gives each Cf group its own share of the shared source and
+       drain diffusion, where Magic had put both groups' share on the SUM
+       side.
+     - The gain and offset rows at fast_hot on the extracted core; the
+       extraction's unit tests (junctions shared by width).
+     - Yes
+   * - R30
+     - At the crossings the tail switch hands over earlier than recorded: at
+       ss, 3.0 V, 0 C with bcs passives it carries 4.24 uA at mid-supply and
+       starts at vcell -0.13 V.
+     - Minor
+     - The switch table in the design notes has the four crossings.
+     - The control_switch bench in ``make crossings``.
+     - Yes
+   * - R31
+     - The SUM-side well doubles the pick-up from VSS and the substrate in
+       the signal band (0.77 against 0.33 uA/V at 1 kHz, 6.2 against
+       3.3 uA/V at 10 kHz, tt, referred to the cell), and the drawn wells
+       may exceed the 3.5 pF that the schematic carried.
+     - Serious
+     - The SUM-side wells sit in p+ rings with their own VSS return on a
+       4 um metal4 strap. The merged extraction adds each well's junction
+       from its drawn area and edge (5.8 pF each on SUM and FB). The
+       datasheet gives the VSS-to-readout transfer at 1 kHz, 10 kHz and
+       100 kHz.
+     - readout_phase_margin on the drawn block (readout_amp configuration)
+       and on the extracted core; the readout_psr block bench on the drawn
+       block, recorded in the design notes and datasheet.
+     - Yes
+   * - R32
+     - The pole record stopped at OUT = VREF +-1.0 V, while the ports allow
+       +-1.05 V, where Cf is 1.5% higher.
+     - Minor
+     - benches/blocks/readout_pole.sp runs to +-1.05 V; the window is in the
+       design notes and datasheet.
+     - readout_pole at the corners and in ``make crossings``, on the drawn
+       block.
+     - Yes
+   * - R33
+     - The CI run took twice the time of earlier runs. The start-up bench ran
+       100,000 steps of a hundred-thousandth of 5 ramps plus 200 us, about
+       195 s a run, 1,171 CPU-s of 4,511 in the macro's rows.
+     - Minor
+     - The run stops 20 us after the ramp, with steps of at most 50 ns or a
+       200th of the ramp: 14 s for the 1 us ramps and 44 s for the 1 ms
+       ramps, with the same started_ratio at every corner.
+     - The startup row; the CI time in the README.
+     - Yes
+   * - D1
+     - Input pair offset and drift from gradients: the readout's pair and
+       both pairs of the control amplifier.
+     - Check
+     - Readout: D A B T T T T B A D, pair and tail on one centroid.
+       Control amplifier: both pairs cross-quads DABBAD over DBAABD, the
+       switch halves a cross-quad of their own.
+     - The offset row (30 samples) and the LVS match of each block; the
+       scripts print the maps and centroids.
+     - Yes
+   * - D2
+     - Rf's drift balance depends on rppd and rhigh seeing one temperature.
+     - Check
+     - One row D P P H P P D, rhigh in the middle, dummies on VSS.
+     - The gain rows at 0 C and 85 C on the extracted core; the planted
+       bridged-segment fault, caught by LVS.
+     - Yes
+   * - D3
+     - The two Cf groups' wells must see the same gradients, or the pole
+       and the leakage differ between SUM and FB.
+     - Check
+     - Islands of two rows, ABBA ABBA ABBA, each group's centroid within
+       0.74 um of the array's centre; equal well area and edge (91,167 um²,
+       7,861 um each).
+     - The merged extraction's well report; readout_loop and the pole bench.
+     - Yes
+   * - D4
+     - Folding sources, NMOS mirror and cascodes of the readout.
+     - Check
+     - xm3/xm4 ABBA in one well with xr3/xr4 side by side between dummies;
+       xm7/xm8 ABBA of half units; xm5/xm6 each in its own well.
+     - The offset row; the readout's LVS.
+     - Yes
+   * - D5
+     - The control amplifier's folded cascode sets the class-AB current and
+       the input offset.
+     - Check
+     - Top mirror and bottom sources cross-quads, both cascode pairs DABBAD,
+       every centroid on the pair's axis.
+     - The offset and re_error rows; the control amplifier's LVS.
+     - Yes
+   * - D6
+     - The translinear loop's ratio crosses blocks: 100 units in the control
+       amplifier against 2030 in each mirror.
+     - Check
+     - Both loop devices are 10 by 10 arrays of the mirrors' own output unit
+       and pitch, in rings of dummies. The design notes give the spread from
+       the kit's mismatch figures (0.4% and 0.6% of idle current for the
+       ratio, 10% and 25% for the class-AB pairs) and not from a simulation.
+     - The quiescent and offset rows; the loop rows.
+     - Yes
+   * - D7
+     - The beta multiplier's 1:8 ratio and its cascodes set every bias
+       current.
+     - Check
+     - An 8 by 8 array, the four diode units on the diagonals of the inner
+       4 by 4, 32 wide units, four start-up sense units point-symmetric in
+       the dummy ring; the cascodes, output sinks and replicas each in their
+       own common-centroid array.
+     - The startup row on the drawn block and the bias_op block bench.
+     - Yes
+   * - D8
+     - bridge_out swings from about -0.7 V to 2.4 V, so a junction to the
+       substrate on it would conduct.
+     - Check
+     - bridge_out reaches only xbridge_out's top plate, one end of the
+       bridge's load resistor and xbridge's drain, whose p+ sits in the
+       bridge's own n-well.
+     - The control amplifier's LVS and the loop rows on the extracted core.
      - Yes
