@@ -564,6 +564,23 @@ save list kept the noise vectors from being written. The bench now sets the
 AC value with alter, saves nothing, and reads the integrated plot that the
 noise analysis leaves current.
 
+**The start-up bench took a quarter of CI's simulation time.** In the clean
+CI run of the stretch-row circuit the macro's rows took 4,511 CPU-seconds, of
+which the six start-up runs took 1,171, about 195 s each, and the gain
+bench's 30 runs 1,696. The start-up deck ran to five ramps plus 200 us with
+a largest step of a hundred-thousandth of that, which the first run on the
+extracted mirrors had needed at slow_cold, so every run took 100,000 steps,
+and those of the 1 us ramps spent them on the 200 us of settling. The gain
+bench took the same time (116 s for two samples at tt) on the circuit before
+the stretch-row changes, so it was not the change. The run now stops 20 us
+after the ramp, which the core had settled by 4 us after a 1 us ramp at
+slow_cold, with steps of at most a 200th of the ramp or 50 ns, and its first
+step is 1 ns (a first step of 50 ns stopped with "timestep too small" at
+fast_hot with every block extracted). The six runs take 14 s (1 us ramps)
+and about 45 s (1 ms ramps) each, with the same started_ratio of 1 at every
+corner. Each of the gain bench's operating points still goes through gmin
+stepping; more Newton iterations (itl1 = 400) did not avoid it.
+
 Behavioural model
 -----------------
 

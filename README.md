@@ -78,22 +78,22 @@ I_cell is positive when CE sources current into the cell, and a sourced current 
 
 ## Running it
 
-You need the tools of the machine image (ngspice, Magic, the IHP SG13G2 kit under PDK_ROOT, and `signoff`) and Python 3 with its venv module. The first `make` or `make test` creates build/venv with the packages of requirements.txt (numpy, matplotlib and pytest), and every Python step of the Makefile runs in it, the command benches under `signoff` too.
+You need the tools of the machine image (ngspice, Magic, the IHP SG13G2 kit under PDK_ROOT, and `signoff`) and Python 3 with its venv module. The first `make` or `make test` creates build/venv with the packages of requirements.txt (numpy, matplotlib, pytest and klayout), and every Python step of the Makefile runs in it, the command benches under `signoff` too.
 
 ```
-make          # draw and extract the mirrors, then the typical voltammogram, plotted to doc/voltammogram.png
+make          # draw and extract the five blocks, then the typical voltammogram, plotted to doc/voltammogram.png
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner, checks the drawn mirrors' DRC and LVS, and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today all three configurations end in SIGNOFF PASS, and signoff/pending lists the three blocks that are not drawn yet (readout_amp, control_amp and bias_generator), which CI prints at the end.
+`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner, checks every drawn block's DRC and LVS, and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today all six configurations end in SIGNOFF PASS and signoff/pending lists nothing, which CI prints at the end.
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws both mirrors with layout/mirror.tcl into build/gds/ |
-| `make extracted` | Magic's flat extraction of each mirror with parallel units merged, into build/extracted/ |
+| `make layout` | draws the five blocks with the scripts in layout/ into build/gds/, and adds the resistor marks that Magic leaves out |
+| `make extracted` | Magic's flat extraction of each block with parallel units merged and the wells' junctions added, into build/extracted/ |
 | `make layout-plots` | the layout pictures in doc/ |
-| `make blocks` | the design benches of each block at tt |
-| `make crossings` | the block benches, and the macro benches of design/crossings.toml with the extracted mirrors and 5 mismatch samples, at the crossings of the specification's ranges |
+| `make blocks` | the design benches of each block at tt, on the drawn blocks except the control amplifier |
+| `make crossings` | the block benches, and the macro benches of design/crossings.toml on the extracted core with 5 mismatch samples, at the crossings of the specification's ranges |
 | `make carry` | each extracted mirror's copy-ratio bench with 30 mismatch samples at tt, and the spread of the largest trim step |
 | `make records` | the model and cv benches at tt, slow_cold and fast_hot, then the model's replays of five scan rates and the datasheet's plots and doc/model_records.csv |
 
@@ -103,13 +103,30 @@ CI runs `bash .ci/run`, which checks the machine's tools and calls `make test`. 
 
 The plot is from `make` (the cv_typ bench at tt, mirrors extracted): the true cell current and the readout over the triangle, and their difference against the true current.
 
-## Drawn mirrors
+## Layout
+
+Every block is drawn by a short Magic script in layout/ from the kit's generator devices, and signed off on its own configuration in signoff/ (DRC with the kit's KLayout decks, LVS against its schematic in spice/, and one bench on the block alone, loaded by its real neighbours). The areas are signoff's figures from the layouts of the CI run named under Results.
+
+| Block | Script | Size | Area |
+|---|---|---|---|
+| pmos_mirror | layout/mirror.tcl pmos | 279.8 um x 325.3 um | 91,346 um² |
+| nmos_mirror | layout/mirror.tcl nmos | 281.8 um x 327.3 um | 92,233 um² |
+| bias_generator | layout/bias_generator.tcl | 133.2 um x 177.2 um | 23,762 um² |
+| control_amp | layout/control_amp.tcl | 180.0 um x 476.0 um | 85,685 um² |
+| readout_amp | layout/readout_amp.tcl | 650.0 um x 496.4 um | 323,250 um² |
+| Sum | | | 616,276 um² |
+
+The blocks are not yet assembled into one macro cell, so the wiring between them is still the estimate in spice/potentiostat.spice.
 
 Both mirrors are drawn by one Magic script, layout/mirror.tcl, from the kit's generator devices. Each is a 21 by 115 array of 1.5 um by 10 um units, 2147 active units inside a ring of 268 dummies, with the output device, the fixed copy and each trim bit placed point-symmetrically about bit 0 at the centre. The cascodes form an array of their own on the east side and the unit switches sit below. The cells measure 279.8 um by 325.3 um (PMOS) and 281.8 um by 327.3 um (NMOS), with the array's own tie ring strapped on every side and an outer ring of the other tie (substrate to VSS around the PMOS array, an n-well ring to VDD around the NMOS array), because the output drains leave the chip at CE. The source rail is strapped on every row and column from metal2 to metal5 and fed from a metal5 spine, which keeps the groups' mean source potentials within 3 uV of each other at 500 uA. The output's drain wiring drops about 3 mV more than the copy's at 500 uA, which reads about 0.05% high and which the trim absorbs (both hand calculations are in doc/design_notes.rst). Only the mirror devices are in common centroid: the cascode array holds the bit cascodes, the fixed copy's and the output's in rows of their own, and the drain strap gives the units of different groups unequal gate-to-drain capacitance, both of which the trim at 27 C absorbs.
 
 ![pmos_mirror](doc/pmos_mirror_layout.png) ![nmos_mirror](doc/nmos_mirror_layout.png)
 
-Sign-off simulates the project's own extraction of each mirror (scripts/extract_merged.py): Magic's flat netlist, with the parallel units of each group merged into one instance and the capacitance between each pair of nets summed, because signoff's finger-by-finger netlist of 4,587 devices a mirror would take days of CPU time in the macro's benches.
+The bias generator's beta multiplier is an 8 by 8 array with the four diode units on the diagonals of its inner 4 by 4 and the start-up sense units in its dummy ring. The control amplifier's input pairs, switch halves, top mirror and bottom sources are cross-quads about one axis, and its translinear loop uses the mirrors' own output unit, so that its ratio to the output devices holds across blocks. The readout amplifier's Cf is 24 rows of PMOS units in two-row n-well islands, interleaved ABBA between the SUM-side and FB-side groups under the 12 MIM units, every SUM-side island inside a p+ ring with its own VSS return. Rf is one row of its four rppd segments with the rhigh segment in the middle and a dummy at each end, and the input pair shares one centroid with its tail. doc/design_notes.rst lists the placement of every block and each drawing failure, and doc/design_review.rst the matching choices to check (D1 to D8).
+
+![bias_generator](doc/bias_generator_layout.png) ![control_amp](doc/control_amp_layout.png) ![readout_amp](doc/readout_amp_layout.png)
+
+Sign-off simulates the project's own extraction of each block (scripts/extract_merged.py): Magic's flat netlist, with the parallel units of each group merged into one instance, the resistor segments and MIM units as drawn, the capacitance between each pair of nets summed, and the junction of every labelled well to the substrate, which Magic does not extract, added from the well's drawn area and edge with the kit's figures. signoff's finger-by-finger netlist of 4,587 devices a mirror would take days of CPU time in the macro's benches.
 
 ## Production trim
 
@@ -125,8 +142,8 @@ The record format is described in the module. The first records must be taken at
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file; potentiostat.spice holds the instances and estimated wire loads between blocks |
-| layout/ | the Magic script that draws both mirrors |
+| spice/ | one block a file; potentiostat.spice holds the instances and the estimated wire loads between blocks, which stay until the macro is assembled |
+| layout/ | the Magic scripts that draw the mirrors (one script for both halves) and the other three blocks |
 | benches/ | sign-off decks and command benches, the cell dummy and the shared fixture |
 | benches/mirrors/ | the mirrors' copy-ratio benches on the block alone |
 | benches/blocks/ | design benches of single blocks |
