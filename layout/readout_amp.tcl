@@ -3,63 +3,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set top readout_amp
 
-proc fail {message} {
-    global top
-    puts stderr "$top: $message"
-    exit 1
-}
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc place {cell x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-}
-
-proc new_cell {name} {
-    load $name -silent
-    box values 0 0 0 0
-}
-
-proc generate {device params} {
-    sg13g2::${device}_draw [dict merge [sg13g2::${device}_defaults] $params]
-}
-
-proc pin {name index layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
-proc text_label {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-}
-
-# Draw a tap strip with its contacts and metal1
-proc tap_strip {types x0 y0 x1 y1} {
-    lassign $types diffusion contact
-    rect $diffusion $x0 $y0 $x1 $y1
-    if {$x1 - $x0 > $y1 - $y0} {
-        rect $contact [expr {$x0 + 0.5}] [expr {$y0 + 0.12}] [expr {$x1 - 0.5}] [expr {$y1 - 0.12}]
-        rect m1 $x0 [expr {$y0 + 0.07}] $x1 [expr {$y1 - 0.07}]
-    } else {
-        rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.5}] [expr {$x1 - 0.12}] [expr {$y1 - 0.5}]
-        rect m1 [expr {$x0 + 0.07}] $y0 [expr {$x1 - 0.07}] $y1
-    }
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Draw a ring of ties strapped on metal1 and metal2
-proc tie_ring {types x0 y0 x1 y1 width} {
+proc guard_ring {types x0 y0 x1 y1 width} {
     foreach y [list $y0 [expr {$y1 - $width}]] {
         tap_strip $types $x0 $y $x1 [expr {$y + $width}]
         rect m1 $x0 $y $x1 [expr {$y + $width}]
@@ -823,7 +770,7 @@ dict for {net width} [dict create {*}$track_list] {
 puts "$top: [llength $stubs] stubs on [llength [dict keys $track_y]] tracks"
 
 # Guard ring strapped to VSS, the VSS track joined on both sides
-tie_ring {hvpsd hvpsc} 0 0 $east $north $ring_width
+guard_ring {hvpsd hvpsc} 0 0 $east $north $ring_width
 set vss_y [dict get $track_y VSS]
 foreach x [list 0.5 [expr {$east - 2.5}]] {
     rect m3 $x [expr {$vss_y - 1.4}] [expr {$x + 2.0}] [expr {$vss_y + 1.4}]
