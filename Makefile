@@ -36,11 +36,22 @@ test: unit signoff
 unit: venv
 	$(PYTHON) -m pytest -v tests
 
+# The macro's run goes in the background, and the blocks' runs share the
+# cores with it one after another; its report follows theirs.
+MACRO_CONFIG := signoff/potentiostat.toml
+
 signoff: extracted venv
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@$(SIGNOFF) run $(MACRO_CONFIG) > build/signoff-macro.log 2>&1 & macro=$$!; \
+	sleep 5; status=0; \
+	for config in $(filter-out $(MACRO_CONFIG),$(CONFIGS)); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	wait $$macro || status=1; \
+	echo "signoff run $(MACRO_CONFIG)"; \
+	cat build/signoff-macro.log; \
+	exit $$status
 
 # Block benches at typical
 blocks: extracted venv

@@ -37,9 +37,35 @@ Block diagram
                                | rhigh, Cf MIM and PMOS pairs      |
                                +-----------------------------------+
 
-The two mirrors are drawn (279.8 um by 325.3 um, 91,346 um², and 281.8 um by 327.3 um, 92,233 um²). The control
-amplifier, the readout amplifier and the bias generator exist as schematics
-with estimated wire loads and have no layout yet.
+Every block is drawn and extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - pmos_mirror
+     - 279.8 um x 325.3 um
+     - 91,346 um²
+   * - nmos_mirror
+     - 281.8 um x 327.3 um
+     - 92,233 um²
+   * - bias_generator
+     - 133.2 um x 177.2 um
+     - 23,762 um²
+   * - control_amp
+     - 180.0 um x 476.0 um
+     - 85,685 um²
+   * - readout_amp
+     - 650.0 um x 496.4 um
+     - 323,250 um²
+   * - Sum
+     -
+     - 616,276 um²
+
+The blocks are not yet assembled into one cell, so the wiring between them
+is an estimate.
 
 Ports
 -----
@@ -306,9 +332,11 @@ The runs named in the Source column are:
   copy-ratio bench on the extracted block alone with 30 mismatch samples at
   tt.
 
-Sources: *extracted* means the mirrors were simulated from their own
-extraction (Magic's flat netlist with each group's parallel units merged and
-every wiring capacitor kept) while the other blocks were on the schematic,
+Sources: *extracted* means every block was simulated from its own
+extraction (Magic's flat netlist with each group's parallel units merged,
+resistor segments and MIM units as drawn, every wiring capacitor kept, and
+each well's junction to the substrate added from its drawn area and edge),
+with the wiring between blocks estimated,
 and *model* means the behavioural model described below. The corners are tt (3.3 V, 27 C), slow_cold
 (ss with the slow resistor and capacitor corners, 3.0 V, 0 C) and fast_hot (ff
 with the fast resistor and capacitor corners, 3.6 V, 85 C). Rows marked with
@@ -515,11 +543,46 @@ on SUM and one on FB, each 71,000 um² of gate, with source and drain at VSS.
 Their channel never inverts, so the pair moves only between depletion and
 accumulation, 251 pF at OUT = VREF and 331 pF at +-1 V. The closed-loop
 pole stays within 8.2 kHz to 13.7 kHz over OUT's swing at every corner and
-crossing (readout_pole block bench). Each capacitor well adds about 3.5 pF
-of junction capacitance to the substrate on SUM and on FB, carried in the
-schematic as a wire load. It cost the readout block about 13 degrees of
-phase margin at fast_hot, which a larger zero resistor (now 6.2 kohm) gave
-back, and left the noise row unchanged.
+crossing on the schematic, and within 7.77 kHz to 13.09 kHz over OUT =
+VREF +-1.05 V on the drawn block (readout_pole block bench). Each group sits
+in its own n-well, six islands of 631 um by 24 um (91,167 um² with 7,861 um
+of edge), whose junction adds 5.8 pF from SUM and 5.8 pF from FB to the
+substrate (5.0 pF to 7.4 pF over FB's swing). A larger zero resistor (now
+6.2 kohm) keeps the readout's phase margin at least 83.6 degrees with them.
+
+The group whose well is SUM has its source and drain at VSS, so its reversed
+junctions leak into the summing node at high temperature: 0.2 nA at tt,
+5.0 nA at fast_hot with OUT at VREF and 28 nA with OUT at VREF + 1.05 V.
+Referred to the cell that is 0.10 uA at zero current at fast_hot, and it
+moves the sinking slope by about +0.09% there. The trim at 27 C does not see
+it, so it is part of the gain and offset after trim at 85 C. The well's own
+junction to the substrate adds about 0.75 nA at 85 C by the kit's diode
+figures, which the extraction does not simulate.
+
+**Pick-up from VSS.** The SUM wells and SUM's wiring couple VSS and the
+substrate into the summing node. With VSS moved against the outside VREF at
+zero current, the drawn readout block reads, referred to the cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - tt
+     - Worst of corners and crossings
+   * - 1 kHz
+     - 2.13 uA/V
+     - 2.43 uA/V
+   * - 10 kHz
+     - 16.2 uA/V
+     - 17.4 uA/V
+   * - 100 kHz
+     - 41.2 uA/V
+     - 50.4 uA/V
+
+(readout_psr block bench, with the bias generator, 2026-12-23). Each SUM
+island sits in a p+ ring that returns to the VSS port on its own strap, so
+keep VSS at the macro quiet against VREF, and return VREF's source to the
+same ground as VSS.
 
 **Start-up.** The bias generator has its own start-up circuit. The bias
 starts on supply ramps of 1 us and 1 ms at every corner, with no external
@@ -714,16 +777,17 @@ and the readout phase margin kept their margins.
 
 What was not run:
 
-- The control amplifier, the readout amplifier and the bias generator have
-  no layout. They were simulated on their schematics with estimated wire
-  loads, so their parasitics, their matching in layout and the wiring between
-  blocks are estimates. The junction capacitance of the feedback
-  capacitor's PMOS wells (about 3.5 pF each on SUM and FB) is an estimate
-  from the kit's well data, since the MOS model leaves it out.
+- The blocks are extracted for capacitance only, and the wiring between
+  them is an estimate until the macro is assembled. Magic extracts no well
+  junction, so each well's junction to the substrate is a fixed capacitor
+  from the kit's deep n-well figures at 1.65 V of reverse bias, without its
+  leakage or its change over the well's swing. The translinear loop's
+  ratio across blocks was estimated from the kit's mismatch coefficients
+  (design notes), not simulated across two layouts.
 - The opposed spread of rppd 10% high with rhigh 25% low, which no corner
   covers, was run only on a resistor replica at tt (+0.39% of drift at
   85 C).
-- The mirrors were extracted for capacitance only. Their source wiring's IR
+- The mirrors' source wiring's IR
   drop was calculated by hand from the drawn straps (within 2.6 uV between
   groups at 500 uA), not extracted. At +-500 uA the output's drain wiring
   drops about 3 mV more than the copy's, by the same kind of calculation,

@@ -4,7 +4,7 @@ Design notes
 Each entry is a failure met while the macro was designed and drawn, with its
 cause and the fix now in the circuit, layout or bench. Figures are from the
 named bench at the named corner, on the schematic unless an entry names the
-extracted mirrors. The crossing runs close the file.
+extracted blocks. The crossing runs close the file.
 
 Control amplifier and mirrors
 -----------------------------
@@ -220,6 +220,32 @@ control_switch bench gives the tail switch's hand-over:
      - 2.39 V, 0.54 V
      - 33.8 uA, 0.003 uA
      - 2.5%
+   * - ss, 3.0 V, 85 C, wcs
+     - 1.37 V, 0.80 V
+     - 1.72 V, 0.52 V
+     - 26.5 uA, 2.55 uA
+     - 2.2%
+   * - ff, 3.0 V, 85 C, bcs
+     - 1.44 V, 0.81 V
+     - 1.80 V, 0.53 V
+     - 32.6 uA, 0.97 uA
+     - 2.5%
+   * - ss, 3.0 V, 0 C, bcs
+     - 1.37 V, 0.70 V
+     - 1.67 V, 0.47 V
+     - 29.9 uA, 4.11 uA
+     - 2.5%
+   * - ff, 3.6 V, 85 C, wcs
+     - 2.13 V, 0.75 V
+     - 2.47 V, 0.49 V
+     - 27.0 uA, 0.0003 uA
+     - 2.5%
+
+The four crossings come from ``make crossings`` on the extracted bias
+generator (2026-12-23). At ss, 3.0 V, 0 C with bcs passives the switch
+starts at VSET = 1.37 V, which is vcell = -0.13 V, and carries 4.1 uA of
+the tail at mid-supply, so it hands over earlier there than at any corner.
+The loop rows at that crossing keep at least 59.6 degrees of margin.
 
 Before the fix the same bench gave, at slow_cold, 1% at 0.93 V (1.16 V
 across) and 16.5 uA in the switch at mid-supply, and at tt 1% at 1.24 V
@@ -934,6 +960,49 @@ and none on the FB-well group. That put twice the real junction between SUM
 and VSS. The merged extraction now spreads each net's diffusion area and
 edge over the terminals of one model on it, in proportion to width.
 
+**The drawn readout amplifier on its block benches.** The block benches of
+design/blocks.toml ran on the drawn readout amplifier and bias generator
+(``signoff sim design/blocks.toml`` at the corners, 2026-12-23, and
+``make crossings``). The closed-loop pole over OUT = VREF +-1.05 V, the
+ports' swing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Pole, lowest to highest
+   * - tt
+     - 9.02 kHz to 11.24 kHz
+   * - slow_cold
+     - 8.10 kHz to 9.95 kHz
+   * - fast_hot
+     - 10.06 kHz to 12.72 kHz
+   * - ss, 3.0 V, 85 C, wcs
+     - 8.05 kHz to 9.82 kHz
+   * - ff, 3.0 V, 85 C, bcs
+     - 10.07 kHz to 12.72 kHz
+   * - ss, 3.0 V, 0 C, bcs
+     - 10.55 kHz to 13.09 kHz
+   * - ff, 3.6 V, 85 C, wcs
+     - 7.77 kHz to 9.73 kHz
+
+The window is 7.77 kHz to 13.09 kHz. Its low end is at ff, 3.6 V, 85 C with
+wcs passives and OUT at VREF + 1.05 V, 0.27 kHz below the 8.04 kHz that the
+schematic gave at +-1.05 V, because the drawn wells and wiring add to Cf.
+
+With VSS moved against the outside VREF at zero current, the readout
+reads, referred to the cell through 2 kohm, 2.13 uA/V at 1 kHz, 16.2 uA/V at
+10 kHz and 41.2 uA/V at 100 kHz at tt, and at most 2.43, 17.4 and 50.4 uA/V
+over the corners and crossings (readout_psr). On the schematic, with the
+3.5 pF well estimate, the same bench read 1.13, 8.9 and 35.4 uA/V at tt.
+Most of the pick-up is the SUM well's 5.8 pF and SUM's 1.7 pF of wiring to
+VSS, through which VSS injects current into the summing node. The bench
+moves the substrate with VSS, as the extraction joins them, so the p+ ring
+around the SUM islands cannot show its benefit there; it matters where the
+substrate carries other blocks' noise. The readout block's phase margin on
+the same benches is at least 84.4 degrees (fast_hot 84.7, ff, 3.0 V, 85 C
+84.4).
+
 **Drawing failures.** Each was met while the three blocks were drawn, and
 the fix is in the scripts.
 
@@ -1006,15 +1075,17 @@ Crossings
 Each block's benches and the macro's gain, cv, re_track, trim_sweep, loop,
 psr and noise benches were run once outside sign-off at the crossings that
 the specification's ranges allow (``make crossings``, design/blocks.toml and
-design/crossings.toml, 2026-12-23, 16.5 minutes on 8 cores), on the circuit
-with the composite Rf, the MIM and PMOS Cf, the filtered readout bias and the
-control amplifier's bridge, with the mirrors extracted and 5 mismatch
-samples at each crossing. The loop bench ran at Cdl 100 nF and 1 uF and
-vcell -0.8 V, -0.35 V, 0 V and 0.8 V, the noise bench at both Cdl and vcell
--0.8 V, 0 V and 0.8 V, the psr bench at those three vcell, and each column
-gives the worst case over the points and samples. trim_sweep also ran
-without mismatch, as its rows are judged. Nothing missed a row, so no
-crossing was added as one.
+design/crossings.toml, 2026-12-23, 28 minutes on 8 cores), with every block
+of the core extracted from its layout and 5 mismatch samples at each
+crossing. The block benches ran on the drawn bias generator, readout
+amplifier and mirrors, and on the control amplifier's schematic, whose
+control_switch bench reads device currents by instance name. The loop bench
+ran at Cdl 100 nF and 1 uF and vcell -0.8 V, -0.35 V, 0 V and 0.8 V, the
+noise bench at both Cdl and vcell -0.8 V, 0 V and 0.8 V, the psr bench at
+those three vcell, and each column gives the worst case over the points and
+samples. trim_sweep also ran without mismatch, as its rows are judged
+(``signoff sim design/crossings.toml trim_sweep`` at the four crossings).
+Nothing missed a row, so no crossing was added as one.
 
 .. list-table::
    :header-rows: 1
@@ -1028,56 +1099,56 @@ crossing was added as one.
      - Supply transfer
      - Noise
    * - ss, 3.0 V, 85 C, wcs
-     - -0.62%, +0.31%
-     - 3.01 uA
-     - 0.31 mV
-     - 0.993%, -15.36%, +15.34%
-     - 60.2 deg
-     - 4.93 uA/V
-     - 7.87 nA
+     - -0.50%, -0.46%
+     - 2.64 uA
+     - 0.29 mV
+     - 0.993%, -15.37%, +15.35%
+     - 60.1 deg
+     - 4.21 uA/V
+     - 7.88 nA
    * - ff, 3.0 V, 85 C, bcs
-     - +0.42%, +0.54%
-     - 2.51 uA
-     - 0.36 mV
-     - 0.994%, -15.36%, +15.37%
-     - 57.8 deg
-     - 6.05 uA/V
-     - 7.61 nA
+     - +0.47%, +0.38%
+     - 2.21 uA
+     - 0.14 mV
+     - 0.995%, -15.36%, +15.37%
+     - 57.9 deg
+     - 5.07 uA/V
+     - 7.62 nA
    * - ss, 3.0 V, 0 C, bcs
-     - -0.21%, -0.49%
-     - 2.33 uA
+     - -0.52%, -0.39%
+     - 2.69 uA
      - 0.33 mV
-     - 0.990%, -15.32%, +15.32%
+     - 0.991%, -15.32%, +15.32%
      - 59.6 deg
-     - 4.75 uA/V
+     - 3.92 uA/V
      - 7.72 nA
    * - ff, 3.6 V, 85 C, wcs
-     - -0.57%, +0.43%
-     - 2.80 uA
-     - 0.24 mV
+     - -0.51%, -0.60%
+     - 2.92 uA
+     - 0.13 mV
      - 0.994%, -15.29%, +15.37%
-     - 59.3 deg
-     - 8.44 uA/V
-     - 7.51 nA
+     - 59.5 deg
+     - 7.20 uA/V
+     - 7.49 nA
 
-The gain after trim stayed within -0.62% and +0.54% at every crossing, so
-the stretch row of +-1% holds there too (it was +-1.29% with rppd alone).
-The supply transfer stayed within the stretch row's 10 uA/V, but reached
-8.44 uA/V at ff, 3.6 V, 85 C with wcs passives and 500 uA sourced, above the
-8 uA/V aimed at for the corners. The phase margin's worst case, 57.8
-degrees, is at 500 uA sunk with Cdl 100 nF at ff, 3.0 V, 85 C.
+The gain after trim stayed within -0.60% and +0.47% at every crossing, so
+the stretch row of +-1% holds there too. The supply transfer stayed within
+the stretch row's 10 uA/V, with 7.20 uA/V at ff, 3.6 V, 85 C with wcs
+passives and 500 uA sourced, where it had read 8.44 uA/V with three blocks
+on their schematics. The phase margin's worst case, 57.9 degrees, is at ff,
+3.0 V, 85 C with bcs passives.
 
-With mismatch the trim sweep's largest step reached 1.030% to 1.075%, and
-code 0 reached only -14.78% to -14.86% in some samples at every crossing,
-while code 31 stayed above +15.1%. That is the spread that ``make carry``
-shows at tt, and the gain after trim, which carries it, held in every
-sample. The cell current's own supply transfer reached 152 uA/V at 500 uA
-sourced (ff, 3.6 V, 85 C, wcs).
+With mismatch the trim sweep's largest step reached 1.025% to 1.114%, and
+code 0 reached only -14.79% to -14.87% and code 31 only +14.90% to +14.95%
+in some samples. That is the spread that ``make carry`` shows at tt, and the
+gain after trim, which carries it, held in every sample. The cell current's
+own supply transfer reached 166 uA/V at 500 uA sourced (ff, 3.6 V, 85 C,
+wcs).
 
 The first crossing is the headroom case of 500 uA sourced at the slowest,
 hottest and lowest supply, where CE sits 0.6 V below VDD. The output cascode
 kept the copy ratio there. The start-up, readout amplifier and bias benches
 also passed at every crossing (started_ratio 1, readout phase margin at
-least 91.1 degrees, the bias currents within 4.52 uA to 5.72 uA, readout
-supply rejection at most 2.4 uA/V, and OUT within 0.21 V of a rail at
+least 84.4 degrees, the bias currents within 4.50 uA to 5.69 uA, readout
+supply rejection at most 3.3 uA/V, and OUT within 0.21 V of a rail at
 29 uA in Rf at its closest).
