@@ -159,16 +159,16 @@ Electrical characteristics
      - Source
    * - Gain error after trim, sourced
      - slope from 10 uA to 500 uA, codes set at 3.3 V and 27 C, 10 samples a corner
-     - -0.59
-     - -0.59 to +0.30
-     - +0.50
+     - -0.55
+     - -0.55 to +0.23
+     - +0.46
      - %
      - extracted, S
    * - Gain error after trim, sunk
      - as above
-     - -0.50
-     - -0.50 to +0.30
-     - +0.63
+     - -0.55
+     - -0.55 to +0.29
+     - +0.59
      - %
      - extracted, S
    * - Reading error after trim
@@ -181,28 +181,28 @@ Electrical characteristics
    * - Reading error before trim
      - as above, codes 16 and 16
      -
-     - 2.93
+     - 2.92
      -
      - uA
      - extracted, S
    * - Offset before trim
      - zero current, codes 16 and 16, mean -+ 3 sigma of 30 samples at tt
-     - -0.71
+     - -0.66
      -
-     - +0.83
+     - +0.71
      - uA
      - extracted, S
    * - Offset before trim, 3 sigma
      - as above, about the mean
      -
-     - 0.83
+     - 0.68
      -
      - uA
      - extracted, S
    * - Largest trim step against 1:20
      - over the 32 codes, no mismatch
      - 0.990
-     - 0.991
+     - 0.992
      - 0.995
      - %
      - extracted, S
@@ -243,37 +243,37 @@ Electrical characteristics
      - extracted, S
    * - Supply transfer to the reading
      - 1 kHz to 1 MHz, input-referred, vcell -0.8, 0, +0.8 V, 10 samples
-     - 0.83
-     - 0.95 to 4.03
-     - 7.26
+     - 1.01
+     - 1.13 to 3.81
+     - 6.15
      - uA/V
      - extracted, S
    * - Supply transfer to the true cell current
-     - as above, largest at 500 uA sunk
+     - as above, largest at 500 uA sunk (sourced at fast_hot)
      -
-     - 114
-     - 124
+     - 137
+     - 143
      - uA/V
      - extracted, S
    * - Control loop phase margin
      - Cdl 100 nF and 1 uF, vcell -0.8, 0, +0.8 V
-     - 59.1
-     - 61.2 to 86.9
-     - 87.3
+     - 58.8
+     - 60.8 to 86.7
+     - 87.2
      - deg
      - extracted, S
    * - Control loop phase margin at part current
      - Cdl 100 nF, vcell +-0.2, +-0.35, +-0.5 V
-     - 59.0
-     - 61.0 to 81.4
-     - 84.6
+     - 58.9
+     - 60.9 to 81.1
+     - 84.4
      - deg
      - extracted, S
    * - Readout loop phase margin
      - vcell -0.8, 0, +0.8 V
-     - 96.8
-     - 101.5 to 108.6
-     - 109.5
+     - 84.7
+     - 90.4 to 99.9
+     - 103.0
      - deg
      - extracted, S
    * - Bias current after a supply ramp, against its steady value
@@ -322,9 +322,9 @@ Electrical characteristics
 The runs named in the Source column are:
 
 - S: ``signoff run signoff/potentiostat.toml`` in the CI run of 2026-12-23 on
-  a clean clone, ending in SIGNOFF PASS (rows 587 s, planted fault 60 s, on 8
-  cores), with the composite Rf, the MIM and PMOS Cf, the filtered readout
-  bias and the control amplifier's bridge.
+  a clean clone, ending in SIGNOFF PASS (rows 947 s, planted fault 200 s, on 8
+  cores, beside the blocks' own runs), with every block extracted from its
+  layout.
 - R: the runs of ``make records``, 2026-12-23, on the same circuit as S: the
   model and cv benches at tt, slow_cold and fast_hot, and scripts/records.py
   on their results.
@@ -353,14 +353,14 @@ Typical performance curves
 Voltammograms at tt after trim, from ``make records``: the model at 10 mV/s
 with Cdl of 100 nF and 1 uF (the capacitive current is then 1 nA to 10 nA,
 so the traces lie on each other), the model and the transistors (the cv
-bench, mirrors extracted) at 250 mV/s with Cdl 1 uF, and each reading's
+bench, every block extracted) at 250 mV/s with Cdl 1 uF, and each reading's
 error against the true cell current. The error is the trimmed gain, 0.44%
 low at tt.
 
 .. image:: readout_error.png
 
 Reading error against current after trim at the three corners, from the
-model bench's transfer curve (points, transistors with the mirrors extracted)
+model bench's transfer curve (points, transistors with every block extracted)
 and the model (lines), ``make records``. At tt the error is the trim's aim, 0.1%
 below 2 kohm, and the residual of the nearest code, 0.44% low in all. At
 the other corners the error is that corner's own code residual together
@@ -371,7 +371,7 @@ well (see the model's parameters below).
 .. image:: supply_transfer.png
 
 Supply transfer at zero cell current after trim, from the model bench's AC
-run (mirrors extracted), ``make records``. The solid lines are the readout's
+run (every block extracted), ``make records``. The solid lines are the readout's
 ripple referred to the input, which the supply-transfer row bounds between
 1 kHz and 1 MHz (black line, 40 uA/V). The dashed lines are the true cell
 current's own ripple, discussed under the integration notes.
@@ -379,7 +379,7 @@ current's own ripple, discussed under the integration notes.
 .. image:: noise_density.png
 
 Input-referred noise density at zero cell current, Cdl 1 uF, from the model
-bench's .noise run (mirrors extracted) and its fit, ``make records``. Above
+bench's .noise run (every block extracted) and its fit, ``make records``. Above
 about 3 kHz the readout's own pole filters the density, which the model
 leaves out, since its band ends at 1 kHz.
 
@@ -397,6 +397,17 @@ The drawn mirrors, from ``make layout-plots``. Each is a 21 by 115 array of
 device, the fixed copy and each trim bit placed point-symmetrically about bit
 0 at the centre. The cascodes form an array of their own on the east side,
 and the unit switches sit below.
+
+.. image:: bias_generator_layout.png
+
+.. image:: control_amp_layout.png
+
+.. image:: readout_amp_layout.png
+
+The bias generator, the control amplifier and the readout amplifier, from
+``make layout-plots``. The readout's Cf array fills its south half under the
+12 MIM units, with the Rf row, the input pair and the bias devices above it.
+The design notes give each block's placement and matching.
 
 Production trim
 ---------------
@@ -455,7 +466,7 @@ of the output's swing limit, a code out of range, a slope more than 30% from
 One code step adds or removes one unit against the 86 fixed units plus the
 code, so its weight against the trimmed gain depends on where the part trims.
 The model bench measured it from the trim's own neighbour records at each
-process corner (``make records``, transistors with the mirrors extracted):
+process corner (``make records``, transistors with every block extracted):
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +516,7 @@ range.
 **What the supply-transfer figure means.** The supply_transfer row is the
 ripple that VDD puts on OUT - VREF, divided by the transimpedance measured in
 the same run, so it is the error that ripple adds to your reading, referred
-to the cell current. At most 7.26 uA/V, 10 mV of ripple adds at most
+to the cell current. At most 6.15 uA/V, 10 mV of ripple adds at most
 0.07 uA to the reading between 1 kHz and 1 MHz.
 
 **What the cell current does under ripple.** Between 1 kHz and 1 MHz the
@@ -514,8 +525,8 @@ current, and the readout shows that through its 10 kHz pole only. At zero
 cell current and tt this transfer stays below 0.2 uA/V up to 10 kHz and
 reaches 2.9 uA/V at 100 kHz and 16 uA/V at 1 MHz (the dashed lines in the
 supply plot, R), and at 500 uA the psr bench measured
-up to 124 uA/V between 1 kHz and 1 MHz (S). 10 mV of ripple there can
-therefore move the current in your cell by up to 1.2 uA while the reading
+up to 143 uA/V between 1 kHz and 1 MHz (S). 10 mV of ripple there can
+therefore move the current in your cell by up to 1.4 uA while the reading
 moves by at most 0.07 uA. If your electrochemistry is sensitive to fast current ripple,
 keep the ripple on VDD well below 10 mV.
 
@@ -548,7 +559,7 @@ VREF +-1.05 V on the drawn block (readout_pole block bench). Each group sits
 in its own n-well, six islands of 631 um by 24 um (91,167 um² with 7,861 um
 of edge), whose junction adds 5.8 pF from SUM and 5.8 pF from FB to the
 substrate (5.0 pF to 7.4 pF over FB's swing). A larger zero resistor (now
-6.2 kohm) keeps the readout's phase margin at least 83.6 degrees with them.
+6.2 kohm) keeps the readout's phase margin at least 84.7 degrees with them (S).
 
 The group whose well is SUM has its source and drain at VSS, so its reversed
 junctions leak into the summing node at high temperature: 0.2 nA at tt,
@@ -639,7 +650,7 @@ whole macro's trimmed
 transfer curve at 19 currents from -500 uA to +500 uA and prints the largest
 difference between model and transistors as model.error_ua. Sign-off judges
 it at tt against 1.5 uA. The fitted parameters at the three corners were
-(``make records``, transistors with the mirrors extracted):
+(``make records``, transistors with every block extracted):
 
 .. list-table::
    :header-rows: 1
@@ -716,7 +727,7 @@ transistors at 500 uA sunk. Sign-off judges the model at tt only.
 The fitted noise floor and corner integrate to within 6% of the .noise
 spectrum itself from 1 Hz to 1 kHz (5% less at tt), because the density
 rises near 1 kHz ahead of the readout's pole. On the cv bench's 250 mV/s
-triangle (transistors, mirrors extracted), the model's readout of the
+triangle (transistors, every block extracted), the model's readout of the
 transistors' own cell current agreed with their OUT within 0.016 uA at tt
 and slow_cold and 0.17 uA at fast_hot, and the model's cell current agreed
 with the transistors' within 0.065 uA at tt and slow_cold and 0.17 uA at
@@ -735,10 +746,12 @@ Margins, stretch rows and what was not run
 ------------------------------------------
 
 Every row of the specification is met in the sign-off run S, and its
-planted circuit fault, one readout feedback segment of 51.4 um instead of
-71.4 um, was caught by the untrimmed voltammogram row at 29.5 uA in S. In a
-``signoff sim`` run of the model bench on a patched copy at tt, the fitted Rf
-fell to 37.42 kohm and the trim moved to codes 22 and 22.
+planted circuit fault, the four Rf segments typed as 66.4 um instead of
+71.4 um in the readout's schematic and layout alike (Rf 6.5% low), was
+caught by the untrimmed voltammogram row at 29.5 uA in S. The same CI run
+signed off every block on its own, each with zero DRC errors and an LVS
+match, and the readout's layout fault, two Rf segments bridged by a jumper,
+was caught by its LVS.
 
 Rows met with a thin margin:
 
@@ -746,7 +759,7 @@ Rows met with a thin margin:
   judged without mismatch. With mismatch, the 15 to 16 carry makes one step
   exceed 1% on most parts, 28 of 30 pmos_mirror samples and all 30
   nmos_mirror samples, up to 1.187% (C, see the trim-step plot). The gain after trim,
-  which carries it, stays within +-0.63% over the 30 samples of S.
+  which carries it, stays within +-0.59% over the 30 samples of S.
 - The trim range reaches -15.32% and +15.31% at slow_cold against +-15%.
   With mismatch, either end can fall short on some samples: code 0 reached
   only -14.83% (pmos_mirror) and -14.77% (nmos_mirror), and code 31 only
@@ -757,23 +770,27 @@ Rows met with a thin margin:
 Both stretch rows are met in S, where they gate nothing:
 
 - Gain within +-1% after trim: the 60 slopes (30 samples, sourced and sunk)
-  lie within -0.59% and +0.63%. The composite Rf holds the transimpedance
+  lie within -0.55% and +0.59%. The composite Rf holds the transimpedance
   within 0.3% of its 27 C value over temperature, which took the worst slope
   from +-1.16% to this.
 - Supply transfer of at most 10 uA/V: the worst of the 90 values is
-  7.26 uA/V (fast_hot, vcell +0.8 V), and at zero current it is at most
-  2 uA/V, since the readout's bias is filtered and the GP-to-GN bypass is
+  6.15 uA/V (fast_hot, vcell +0.8 V), and at zero current it is at most
+  1.7 uA/V, since the readout's bias is filtered and the GP-to-GN bypass is
   replaced by a bridge that carries no supply ripple.
 
 Both also held at the four crossings of the specification's ranges with 5
 samples each (``make crossings``, recorded in the design notes): the gain
-after trim within -0.62% and +0.54%, and the supply transfer at most
-8.44 uA/V (ff, 3.6 V, 85 C with wcs passives, 500 uA sourced).
+after trim within -0.60% and +0.47%, and the supply transfer at most
+7.20 uA/V (ff, 3.6 V, 85 C with wcs passives, 500 uA sourced), with every
+block extracted.
 
-Two rows lost a little margin with these changes. The quiescent current rose
-from 260 uA to 262 uA, the 2.4 uA of the control amplifier's bridge (half
-that current gave 0.5 degrees less phase margin). The noise, the RE error
-and the readout phase margin kept their margins.
+With every block extracted, the readout phase margin fell from 96.8 to
+84.7 degrees at its worst, because the drawn Cf wells (5.8 pF each against
+the 3.5 pF estimate) and Cf's wiring load SUM and FB, and the supply transfer
+fell from 7.26 to 6.15 uA/V. The control loop's margin fell by 0.3 degrees,
+the gain's worst slope came 0.04% nearer zero and the offset's 3 sigma
+0.12 uA, and the quiescent current (262 uA) and the noise (7.58 nA) stayed
+as they were.
 
 What was not run:
 

@@ -499,6 +499,17 @@ to 51.4 um instead of 71.4 um. Rf falls to 37.42 kohm (-6.5%), the model
 bench at tt still fits with codes 22 and 22, and cv_error_typ at tt reads
 29.5 uA against its 14 uA limit (patched copy, signoff sim).
 
+**A schematic-only fault stopped reaching the simulation.** Once the readout
+amplifier was drawn, the planted feedback fault still edited only the
+schematic, and sign-off refused the run because the drawn block's extraction
+no longer matched it. The fault now types the segment length as 66.4 um in
+both the schematic and the layout script, so all four rppd segments shrink
+together. Rf falls by 6.5% as before, and cv_error_typ at tt reads 29.54 uA
+(``signoff run signoff/potentiostat.toml --only faults``). A second planted
+fault, a metal2 jumper that bridges two Rf segments in the layout alone, is
+caught by the readout amplifier's LVS, which finds 142.8 um of rppd in the
+layout against 285.6 um in the schematic.
+
 **The Cf array leaks into SUM at 85 C.** The group whose well is SUM has
 its source and drain at VSS, so its p+ junctions sit reversed between SUM and
 VSS and leak into the summing node: 0.2 nA at tt, 5.0 nA at fast_hot with OUT

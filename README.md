@@ -22,44 +22,45 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
 
 ## Results
 
-The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-23 on a clean clone (ending in SIGNOFF PASS, its rows in 587 s and its planted fault in 60 s on 8 cores) with pmos_mirror and nmos_mirror extracted from their layout and bias_generator, control_amp and readout_amp on the schematic with estimated wire loads. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
+The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-23 on a clean clone (ending in SIGNOFF PASS, its rows in 947 s and its planted fault in 200 s on 8 cores, beside the blocks' own runs) with every block of the core extracted from its layout: both mirrors, the bias generator, the control amplifier and the readout amplifier. Only the wiring between the blocks is still an estimate. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
-| cv_error_typ, readout error over the 250 mV/s triangle, codes 16 | at most 14 uA | 2.93 uA | 2.93 uA | tt | met |
+| cv_error_typ, readout error over the 250 mV/s triangle, codes 16 | at most 14 uA | 2.92 uA | 2.92 uA | tt | met |
 | cv_error, the same after trim | at most 14 uA | 2.16 uA | 2.16 uA | tt | met |
-| gain_error_source, 10 samples | within +-2% | -0.59% | -0.59% | tt | met |
-| gain_error_sink, 10 samples | within +-2% | -0.50% | +0.63% | fast_hot | met |
-| gain within +-1% (stretch), both directions | within +-1% | -0.59% | +0.63% | fast_hot | met, gates nothing |
-| trim_step | at most 1% | 0.991% | 0.995% | fast_hot | met |
+| gain_error_source, 10 samples | within +-2% | -0.55% | -0.55% | tt | met |
+| gain_error_sink, 10 samples | within +-2% | -0.55% | +0.59% | slow_cold | met |
+| gain within +-1% (stretch), both directions | within +-1% | -0.55% | +0.59% | slow_cold | met, gates nothing |
+| trim_step | at most 1% | 0.992% | 0.995% | fast_hot | met |
 | trim_low | at most -15% | -15.35% | -15.32% | slow_cold | met |
 | trim_high | at least 15% | 15.35% | 15.31% | slow_cold | met |
-| offset, 3 sigma of 30 samples, before trim | within +-4 uA | 0.83 uA | 0.83 uA | tt | met |
+| offset, 3 sigma of 30 samples, before trim | within +-4 uA | 0.71 uA | 0.71 uA | tt | met |
 | re_error | at most 3 mV | 0.009 mV | 0.16 mV | fast_hot | met |
-| supply_transfer, 10 samples | at most 40 uA/V | 4.03 uA/V | 7.26 uA/V | fast_hot, vcell +0.8 V | met |
-| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 4.03 uA/V | 7.26 uA/V | fast_hot, vcell +0.8 V | met, gates nothing |
-| phase_margin, control loop | at least 45 deg | 61.2 deg | 59.1 deg | fast_hot, Cdl 100 nF, vcell -0.8 V | met |
-| phase_margin_part_current, Cdl 100 nF | at least 45 deg | 61.0 deg | 59.0 deg | fast_hot, vcell -0.5 V | met |
-| readout_phase_margin | at least 45 deg | 101.5 deg | 96.8 deg | fast_hot, vcell -0.8 V | met |
+| supply_transfer, 10 samples | at most 40 uA/V | 3.81 uA/V | 6.15 uA/V | fast_hot, vcell +0.8 V | met |
+| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 3.81 uA/V | 6.15 uA/V | fast_hot, vcell +0.8 V | met, gates nothing |
+| phase_margin, control loop | at least 45 deg | 60.8 deg | 58.8 deg | fast_hot, Cdl 100 nF, vcell -0.8 V | met |
+| phase_margin_part_current, Cdl 100 nF | at least 45 deg | 60.9 deg | 58.9 deg | fast_hot, vcell -0.5 V | met |
+| readout_phase_margin | at least 45 deg | 90.4 deg | 84.7 deg | fast_hot, vcell -0.8 V | met |
 | startup, ramps of 1 us and 1 ms | 0.9 to 1.1 | 1.00 | 1.00 | every corner | met |
 | quiescent_current | at most 500 uA | 262 uA | | tt only | met |
 | noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 7.45 nA | 7.58 nA | slow_cold, Cdl 1 uF, vcell -0.8 V | met |
-| model_agreement, model against transistors on the trimmed transfer curve | at most 1.5 uA | 0.0098 uA | | tt only | met |
+| model_agreement, model against transistors on the trimmed transfer curve | at most 1.5 uA | 0.0096 uA | | tt only | met |
 
 The macro holds 84,664 um² of MIM by the schematics' count (`python3 scripts/mim_area.py`, also run by the unit tests), within half of the kit's recommended MIM area for a whole chip (rule MIM.gR). The specification's 400 pF of cap_cmim for the readout's feedback capacitor would take more than that alone, so the datasheet's feedback-network notes describe the MIM and PMOS capacitor that replaces it.
 
-The two mirrors are also signed off on their own (`signoff run signoff/pmos_mirror.toml` and `signoff/nmos_mirror.toml`, in the same CI run), each ending in SIGNOFF PASS: zero DRC errors, an LVS match, its planted fault caught, and the copy-ratio step on the extracted block alone, loaded by the readout amplifier holding the summing node.
+Every drawn block is also signed off on its own configuration in the same CI run, each ending in SIGNOFF PASS: zero DRC errors in the kit's KLayout decks, an LVS match against its schematic, and one bench on the extracted block alone, loaded by its real neighbours.
 
-| Row | Limit | pmos_mirror, worst | nmos_mirror, worst |
-|---|---|---|---|
-| copy_step, largest step over the 32 codes, against 1:20 | at most 1% | 0.9853% (tt) | 0.9854% (slow_cold) |
-| DRC errors, the kit's KLayout decks | none | 0 | 0 |
-| LVS | match | match | match |
-| Area | | 91,346 um² | 92,233 um² |
+| Block | Row on the block alone | Limit | Worst | Planted fault, caught by |
+|---|---|---|---|---|
+| pmos_mirror | copy_step, largest step over the 32 codes | at most 1% | 0.9853% (tt) | copy_step (bit 3 two units short) |
+| nmos_mirror | copy_step | at most 1% | 0.9854% (slow_cold) | LVS (fixed copy on the output drain) |
+| bias_generator | startup, outputs loaded by the blocks they feed | 0.9 to 1.1 | 1.00 | |
+| control_amp | phase_margin, driving both mirrors into the cell dummy | at least 45 deg | 59.8 deg (fast_hot, Cdl 100 nF, vcell -0.8 V) | |
+| readout_amp | readout_phase_margin, SUM fed by both mirrors' copies | at least 45 deg | 84.9 deg (fast_hot) | LVS (two Rf segments bridged by a jumper) |
 
-The supply-transfer row is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure as cell_ua_per_v, which gates nothing: in the same run it reached 114 uA/V at tt, 111 uA/V at slow_cold and 124 uA/V at fast_hot, all at 500 uA sourced.
+The supply-transfer row is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure as cell_ua_per_v, which gates nothing: in the same run it reached 137 uA/V at tt and 143 uA/V at slow_cold, both at 500 uA sunk, and 138 uA/V at fast_hot at 500 uA sourced.
 
-The same run planted its circuit fault, one readout feedback segment of 51.4 um instead of 71.4 um, and the untrimmed voltammogram row caught it at 29.5 uA. In a run of the model bench at tt on a patched copy (`signoff sim`), the fitted Rf fell to 37.42 kohm (-6.5%) and the trim moved to codes 22 and 22. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off on the same circuit (`make crossings`, 2026-12-23, 5 samples at each of four crossings), where every row held, the gain after trim stayed within -0.62% and +0.54% and the supply transfer at most 8.44 uA/V. They and the trim-step spread over mismatch (`make carry`) are recorded in doc/design_notes.rst, and the datasheet's model parameters, curves and doc/model_records.csv come from `make records` on the same day. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
+The same run planted its circuit fault, the Rf segments typed as 66.4 um instead of 71.4 um in the readout's schematic and layout alike (Rf 6.5% low), and the untrimmed voltammogram row caught it at 29.5 uA. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off on the same circuit with every block extracted (`make crossings`, 2026-12-23, 5 samples at each of four crossings), where every row held, the gain after trim stayed within -0.60% and +0.47% and the supply transfer at most 7.20 uA/V. They and the trim-step spread over mismatch (`make carry`) are recorded in doc/design_notes.rst, and the datasheet's model parameters, curves and doc/model_records.csv come from `make records` on the same day. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
 
 ## Ports
 
@@ -101,7 +102,7 @@ CI runs `bash .ci/run`, which checks the machine's tools and calls `make test`. 
 
 ![Voltammogram at tt](doc/voltammogram.png)
 
-The plot is from `make` (the cv_typ bench at tt, mirrors extracted): the true cell current and the readout over the triangle, and their difference against the true current.
+The plot is from `make` (the cv_typ bench at tt, every block extracted): the true cell current and the readout over the triangle, and their difference against the true current.
 
 ## Layout
 
@@ -156,6 +157,4 @@ The record format is described in the module. The first records must be taken at
 
 ## CI time
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 17 min 7 s on the 8-core machine (2026-12-23): the Python environment, the two mirror layouts and their merged extractions, the unit tests, and signoff run on nmos_mirror (SIGNOFF PASS), pmos_mirror (SIGNOFF PASS, with its planted fault rebuilding both layouts) and potentiostat (SIGNOFF PASS, the run named under Results, with 587 s of rows and 60 s for its planted fault).
-
-The next clean-clone run, after the crossing and model records had changed only documentation, took 18 min 10 s and ended with the same verdicts and the same row figures. Its potentiostat rows took 648 s and its fault 68 s. With no circuit or bench changed between the two, that 61 s is the spread of run time on this machine, not a cost of a change.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 21 min 28 s on the 8-core machine (2026-12-23): the Python environment, the five layouts and their merged extractions, 255 unit tests, and signoff run on all six configurations, each ending in SIGNOFF PASS (the run named under Results). `make test` starts the macro's run in the background and runs the five blocks' configurations beside it, one after another; the macro's rows took 947 s and its planted fault 200 s, which redraws and re-extracts every block. Two changes keep it there. The start-up bench stops 20 us after its ramp with steps of at most 50 ns, where it had taken 100,000 steps and about 195 s a run (doc/design_notes.rst, Benches and trim), and the mirror fault re-extracts only the mirrors. The gain bench, 30 runs of about 90 s, is now the longest part of the macro's rows.
