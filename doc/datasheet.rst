@@ -229,9 +229,9 @@ Electrical characteristics
      - extracted, S
    * - One code against the trimmed gain
      - at the trimmed codes, from the trim's records
-     - 0.855
+     - 0.854
      - 0.968
-     - 1.078
+     - 1.077
      - %
      - extracted, R
    * - RE error beyond its zero-current offset
@@ -313,9 +313,9 @@ Electrical characteristics
      - extracted, R
    * - Model against transistors
      - trimmed transfer curve, -500 uA to +500 uA
-     - 0.0098
-     - 0.0098
-     - 0.1672
+     - 0.0096
+     - 0.0096
+     - 0.1638
      - uA
      - model and extracted, S (tt) and R
 
@@ -478,15 +478,15 @@ process corner (``make records``, transistors with every block extracted):
    * - tt
      - 15, 15
      - 0.968%
-     - 0.969%
+     - 0.968%
    * - slow_cold (ss, slow rppd)
      - 5, 5
+     - 1.076%
      - 1.077%
-     - 1.078%
    * - fast_hot (ff, fast rppd)
      - 28, 28
-     - 0.855%
-     - 0.857%
+     - 0.854%
+     - 0.856%
 
 Each figure is the change of that half's slope between the two nearest pairs
 one code apart, against the trimmed slope. It lies 2% to 2.5% below one
@@ -668,60 +668,60 @@ it at tt against 1.5 uA. The fitted parameters at the three corners were
      - 44.498 kohm
      - 35.675 kohm
    * - V_os
-     - -83.4 uV
-     - -71.4 uV
-     - +130.3 uV
+     - -90.9 uV
+     - -79.1 uV
+     - +123.7 uV
    * - Largest residual of the readout's straight-line fit
-     - 4.6 uV
-     - 1.6 uV
-     - 207.8 uV
+     - 6.3 uV
+     - 1.1 uV
+     - 207.7 uV
    * - Sourcing k0, against 1:20
      - -0.494%
      - -10.345%
      - +12.315%
    * - Sourcing change at 500 uA, order
-     - +0.037%, 6.38
-     - +0.032%, 6.65
-     - +0.051%, 6.16
+     - +0.037%, 6.28
+     - +0.032%, 6.67
+     - +0.051%, 6.18
    * - Sinking k0, against 1:20
      - -0.490%
      - -10.342%
      - +12.318%
    * - Sinking change at 500 uA, order
-     - +0.086%, 2.93
-     - +0.088%, 2.83
+     - +0.086%, 2.92
+     - +0.088%, 2.85
      - +0.094%, 3.29
    * - Largest H(f), 1 kHz to 1 MHz, zero current
-     - 0.85 uA/V
-     - 0.82 uA/V
-     - 1.04 uA/V
+     - 1.19 uA/V
+     - 1.21 uA/V
+     - 1.41 uA/V
    * - Largest H(f), 1 kHz to 1 MHz, over the five currents
-     - 3.73 uA/V at -250 uA
-     - 3.45 uA/V at -500 uA
-     - 5.18 uA/V at -250 uA
+     - 3.54 uA/V at +500 uA
+     - 3.09 uA/V at +500 uA
+     - 5.52 uA/V at +500 uA
    * - Noise floor, flicker corner
      - 70.6 pA/rtHz, 141 Hz
      - 69.3 pA/rtHz, 138 Hz
      - 76.2 pA/rtHz, 141 Hz
    * - Noise 1 Hz to 1 kHz, model and .noise
      - 3.14 and 3.32 nA
-     - 3.06 and 3.00 nA
+     - 3.06 and 3.24 nA
      - 3.39 and 3.59 nA
    * - model.error_ua
-     - 0.0098 uA
-     - 0.0114 uA
-     - 0.1672 uA
+     - 0.0096 uA
+     - 0.0107 uA
+     - 0.1638 uA
 
 The copies' change with current is small and mostly at the top of the range,
 where each output cascode nears the edge of saturation as CE moves 0.9 V
-from mid-supply. The sign-off run S found the same 0.0098 uA at tt.
+from mid-supply. The sign-off run S found the same 0.0096 uA at tt.
 
 At fast_hot the readout is not quite a straight line. Its slope is 0.06%
 steeper with OUT above VREF (current sunk) than below, and the fit leaves
 208 uV at the ends against under 5 uV at the other corners. That is the
 size of the leakage of the feedback capacitor's SUM-side well at 85 C,
 which grows from about 5 nA at OUT = VREF to about 20 nA at VREF + 0.9 V.
-The model leaves it out, so at fast_hot it reads 0.17 uA apart from the
+The model leaves it out, so at fast_hot it reads 0.16 uA apart from the
 transistors at 500 uA sunk. Sign-off judges the model at tt only.
 
 The fitted noise floor and corner integrate to within 6% of the .noise
@@ -737,7 +737,7 @@ fast_hot.
 250 mV/s at Cdl 100 nF and 1 uF at the three corners, and writes
 doc/model_records.csv and the plots above. Over those 30 replays the peak
 currents were +-496.90 uA to +-497.06 uA, the largest reading error was
-2.17 uA at tt, 1.14 uA at slow_cold and 1.40 uA at fast_hot, almost all of
+2.17 uA at tt, 1.14 uA at slow_cold and 1.39 uA at fast_hot, almost all of
 it the trimmed gain, and the noise in the reading was 3.2 to 4.0 nA rms (it
 grows at the slow rates, whose longer records reach further into the
 flicker noise).

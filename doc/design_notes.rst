@@ -670,7 +670,8 @@ prints both figures.
 **The model missed the transistors by 0.17 uA at fast_hot.** With the MIM
 and PMOS feedback capacitor, the records run of the model bench gave
 model.error_ua of 0.0098 uA at tt and 0.0114 uA at slow_cold but 0.167 uA
-at fast_hot, at 500 uA sunk. The readout fit left 208 uV at fast_hot
+at fast_hot, at 500 uA sunk. With every block extracted, ``make records`` gave 0.0096,
+0.0107 and 0.164 uA. The readout fit left 208 uV at fast_hot
 against under 5 uV elsewhere, and the readout's slope was 0.06% steeper with
 OUT above VREF. That matches the SUM-side well's leakage at 85 C, which
 grows with OUT. The model keeps a straight-line readout, since the row is
