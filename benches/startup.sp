@@ -1,5 +1,7 @@
 * Bias generator start-up
 .include spice/potentiostat.spice
+* Every block's schematic, for a configuration that lists one block; signoff
+* puts the listed blocks' netlists in their place
 .include spice/bias_generator.spice
 .include spice/control_amp.spice
 .include spice/pmos_mirror.spice

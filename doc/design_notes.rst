@@ -972,6 +972,25 @@ and none on the FB-well group. That put twice the real junction between SUM
 and VSS. The merged extraction now spreads each net's diffusion area and
 edge over the terminals of one model on it, in proportion to width.
 
+**Benches and extraction that broke on the drawn blocks.**
+
+* trim_sweep and readout_rf hold a replica of Rf from the readout_feedback
+  subcircuit, which lives in the readout's schematic. With the readout
+  extracted, signoff no longer brought that file in, and every run stopped
+  on an unknown subcircuit. Both decks now include the schematic, and signoff
+  still replaces the readout itself with its extraction.
+* The block benches of design/blocks.toml gave false operating points on the
+  extracted bias generator (IB_CTRL at 2 uA to 4.5 uA, negative cascode
+  margins) and failed at two crossings, because the extraction's rppd
+  segments leave nodes that join only resistors, and the configuration had
+  no rshunt. The configuration now sets rshunt=1e12, as sign-off does, in
+  place of the five readout decks' own copies of that option.
+* Magic writes the bias generator's .subckt line with continuation lines,
+  which the merged extraction refused as a garbled line. It joins them now.
+* The well measure first summed every circuit of KLayout's hierarchy, so
+  each well drawn inside a device's own cell counted once there, unnamed,
+  and again in the top cell. It now reads the top cell's nets only.
+
 **The drawn readout amplifier on its block benches.** The block benches of
 design/blocks.toml ran on the drawn readout amplifier and bias generator
 (``signoff sim design/blocks.toml`` at the corners, 2026-12-23, and

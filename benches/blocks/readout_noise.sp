@@ -12,11 +12,6 @@ cout out vss 10p
 
 xdut vdd vss vref sum out out ib readout_amp
 
-* Tie every node to ground through 1 Tohm. Nodes that join two rppd segments
-* otherwise leave the matrix singular, and the operating point can settle with
-* those nodes unconverged or with nodes at hundreds of volts near full scale.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 

@@ -13,10 +13,6 @@ xbias vdd vss vdd ib vcasp vcasn bias_generator
 
 xdut vdd vss vref sum out out ib readout_amp
 
-* Tie every node to ground through 1 Tohm, to avoid false operating points
-* between rppd segments.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 

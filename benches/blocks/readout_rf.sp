@@ -1,4 +1,7 @@
 Readout transimpedance and feedback resistor over temperature
+* The Rf replica comes from the schematic, which the drawn readout's
+* extraction does not hold as a subcircuit.
+.include spice/readout_amp.spice
 
 * Amplifier in its loop, biased from the generator
 vdd vdd 0 {vdd}
@@ -14,10 +17,6 @@ xdut vdd vss vref sum out out ib readout_amp
 * Replica of Rf at the full-scale current
 irf 0 rf_top dc 25u ac 1
 xrf rf_top 0 0 readout_feedback
-
-* Tie every node to ground through 1 Tohm, to avoid false operating points
-* between rppd segments.
-.option rshunt=1e12
 
 .control
 set num_threads=1
