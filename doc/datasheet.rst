@@ -322,7 +322,7 @@ Electrical characteristics
 The runs named in the Source column are:
 
 - S: ``signoff run signoff/potentiostat.toml`` in the CI run of 2026-12-23 on
-  a clean clone, ending in SIGNOFF PASS (rows 947 s, planted fault 200 s, on 8
+  a clean clone, ending in SIGNOFF PASS (rows 910 s, planted fault 200 s, on 8
   cores, beside the blocks' own runs), with every block extracted from its
   layout.
 - R: the runs of ``make records``, 2026-12-23, on the same circuit as S: the

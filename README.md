@@ -22,7 +22,7 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
 
 ## Results
 
-The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-23 on a clean clone (ending in SIGNOFF PASS, its rows in 947 s and its planted fault in 200 s on 8 cores, beside the blocks' own runs) with every block of the core extracted from its layout: both mirrors, the bias generator, the control amplifier and the readout amplifier. Only the wiring between the blocks is still an estimate. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
+The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-23 on a clean clone (ending in SIGNOFF PASS, its rows in 910 s and its planted fault in 200 s on 8 cores, beside the blocks' own runs; an earlier clean-clone run that day gave the same rows) with every block of the core extracted from its layout: both mirrors, the bias generator, the control amplifier and the readout amplifier. Only the wiring between the blocks is still an estimate. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -157,4 +157,12 @@ The record format is described in the module. The first records must be taken at
 
 ## CI time
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 21 min 28 s on the 8-core machine (2026-12-23): the Python environment, the five layouts and their merged extractions, 255 unit tests, and signoff run on all six configurations, each ending in SIGNOFF PASS (the run named under Results). `make test` starts the macro's run in the background and runs the five blocks' configurations beside it, one after another; the macro's rows took 947 s and its planted fault 200 s, which redraws and re-extracts every block. Two changes keep it there. The start-up bench stops 20 us after its ramp with steps of at most 50 ns, where it had taken 100,000 steps and about 195 s a run (doc/design_notes.rst, Benches and trim), and the mirror fault re-extracts only the mirrors. The gain bench, 30 runs of about 90 s, is now the longest part of the macro's rows.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 20 min 57 s on the 8-core machine (2026-12-23): the Python environment, the five layouts and their merged extractions, 255 unit tests, and signoff run on all six configurations, each ending in SIGNOFF PASS (the run named under Results). `make test` starts the macro's run in the background and runs the five blocks' configurations beside it, one after another. The macro's rows took 910 s and its planted fault 200 s. Plain `make` on a fresh clone with an empty HOME took 4 min 6 s.
+
+That is longer than the 17 min 7 s and 18 min 10 s of the runs before, when only the mirrors were drawn. Summing each run folder's time, the macro's rows took 5,116 CPU-seconds against 4,511, and three things cost it:
+
+- The extracted blocks make every operating point slower. The gain bench's 30 runs took 2,478 CPU-seconds against 1,696. In working-tree runs the gain bench rose to about 2,130 CPU-seconds with the bias generator and control amplifier extracted, and to about 2,610 with the readout amplifier extracted as well. The trim sweep, cv and psr benches rose in the same way.
+- The macro's planted fault now patches the readout's layout as well as its schematic, so it redraws and re-extracts every block: 200 s against 68 s.
+- Three new configurations and three more extractions were added.
+
+The start-up bench paid for part of it. It had taken 100,000 steps and about 195 s a run. It now stops 20 us after its ramp, with steps of at most 50 ns, and its six runs take 244 CPU-seconds against 1,171 (doc/design_notes.rst, Benches and trim). The mirror fault re-extracts only the mirrors, and the blocks' configurations run beside the macro's. The gain bench, 30 runs of about 80 s, is now the longest part of the macro's rows. Each of its operating points goes through gmin stepping.
