@@ -21,15 +21,14 @@ xrr3 bias_p_r2 bias_p_r3 VSS rppd w=1u l=57u
 xrr4 bias_p_r3 bias_p_source VSS rppd w=1u l=57u
 xmpr bias_p bias_p bias_p_source VDD sg13_hv_pmos w=12u l=6u
 
-* Bias the cascodes
-* The diode runs at 9x the cascode current density, so 2 Vov of the cascode is left
-* across each folding source, and the resistors track the degeneration drop.
+* Bias the cascodes from VREF
+* The folding nodes carry the compensation capacitor, so they must sit still
+* against OUT when either rail moves. A follower from VREF holds the cascode
+* gates about one VGS below mid-supply, and the folding nodes one VSG above
+* that. Its body effect still moves them by about a fifth of any VSS ripple,
+* which the balance capacitor on fold2 cancels.
 xmnc cascode_p bias_n VSS VSS sg13_hv_nmos w=4u l=2u
-xrc1 VDD cascode_r1 VSS rppd w=1u l=57u
-xrc2 cascode_r1 cascode_r2 VSS rppd w=1u l=57u
-xrc3 cascode_r2 cascode_r3 VSS rppd w=1u l=57u
-xrc4 cascode_r3 cascode_source VSS rppd w=1u l=57u
-xmpc cascode_p cascode_p cascode_source cascode_source sg13_hv_pmos w=1.1u l=2u
+xmfc VDD VREF cascode_p VSS sg13_hv_nmos w=4u l=2u
 
 * Input pair
 xmtail tail bias_n VSS VSS sg13_hv_nmos w=4u l=2u m=4
@@ -43,8 +42,10 @@ xm3 fold1 bias_p source1 VDD sg13_hv_pmos w=48u l=6u
 xm4 fold2 bias_p source2 VDD sg13_hv_pmos w=48u l=6u
 
 * Cascodes in their own wells
-xm5 gate cascode_p fold1 fold1 sg13_hv_pmos w=20u l=2u
-xm6 mirror cascode_p fold2 fold2 sg13_hv_pmos w=20u l=2u
+* Wide and short, in weak inversion: xm5's source takes the compensation
+* current, so its 1/gm is the compensation's series resistance.
+xm5 gate cascode_p fold1 fold1 sg13_hv_pmos w=80u l=0.5u ng=4
+xm6 mirror cascode_p fold2 fold2 sg13_hv_pmos w=80u l=0.5u ng=4
 
 * NMOS mirror
 xm7 gate mirror VSS VSS sg13_hv_nmos w=10u l=10u
@@ -52,18 +53,31 @@ xm8 mirror mirror VSS VSS sg13_hv_nmos w=10u l=10u
 
 * Output stage
 * OUT is pulled up by a fixed 80 uA, so the sourcing limit is that current less
-* the Rf current. The NMOS gate stays referred to VSS, which keeps VDD out of
-* the Miller path.
+* the Rf current.
 xm11 OUT gate VSS VSS sg13_hv_nmos w=40u l=1u
 xm12 OUT load_gate VDD VDD sg13_hv_pmos w=8u l=2u m=16
 
-* Miller compensation
-* Rz moves the zero into the left half-plane, below the output pole.
-xrz gate zero VSS rppd w=1u l=24u    $ 6.2 kohm
-xcc1 zero OUT cap_cmim w=63u l=63u
-xcc2 zero OUT cap_cmim w=63u l=63u
-xcc3 zero OUT cap_cmim w=63u l=63u
-xcc4 zero OUT cap_cmim w=63u l=63u
+* Cascode compensation
+* Cc returns OUT into xm5's source rather than onto the driver's gate. A Miller
+* capacitor on the gate ties OUT to VSS above the loop's crossover, through
+* xm11 as a diode, and carries ground ripple straight to the readout.
+xcc1 fold1 OUT cap_cmim w=63u l=63u    $ 11.9 pF with xcc2
+xcc2 fold1 OUT cap_cmim w=63u l=63u
+
+* Balance fold2 against fold1
+* Rail ripple that moves both folding nodes alike then reaches the mirror as
+* common mode.
+xcb1 fold2 VREF cap_cmim w=63u l=63u
+xcb2 fold2 VREF cap_cmim w=63u l=63u
+
+* Damp the driver's gate
+* The inner loop through Cc, xm5 and xm11 has two integrators above the
+* cascode's gm/Cc. The RC to VSS makes the gate resistive there, and holds the
+* gate to VSS at high frequency.
+xrg1 gate snub1 VSS rppd w=1u l=57u    $ 44 kohm in three
+xrg2 snub1 snub2 VSS rppd w=1u l=57u
+xrg3 snub2 snub VSS rppd w=1u l=57u
+xcg snub VSS cap_cmim w=26u l=26u    $ 1 pF
 
 * Rf
 xrf SUM FB VSS readout_feedback

@@ -37,6 +37,9 @@ ac dec 20 1k 1meg
 meas ac vss_1k find vm(out) at=1k
 meas ac vss_10k find vm(out) at=10k
 meas ac vss_100k find vm(out) at=100k
+let ripple = vm(out)
+let vss_1meg = ripple[length(ripple) - 1]
+let vss_worst = vecmax(ripple)
 
 * Report
 * Referred to the cell current through the macro's 2 kohm
@@ -44,10 +47,14 @@ let psr_ua_per_v = worst/2e3*1e6
 let vss_1k_ua_per_v = vss_1k/2e3*1e6
 let vss_10k_ua_per_v = vss_10k/2e3*1e6
 let vss_100k_ua_per_v = vss_100k/2e3*1e6
+let vss_1meg_ua_per_v = vss_1meg/2e3*1e6
+let vss_ua_per_v = vss_worst/2e3*1e6
 echo "psr_v_per_v = $&worst"
 echo "psr_ua_per_v = $&psr_ua_per_v"
 echo "vss_1k_ua_per_v = $&vss_1k_ua_per_v"
 echo "vss_10k_ua_per_v = $&vss_10k_ua_per_v"
 echo "vss_100k_ua_per_v = $&vss_100k_ua_per_v"
+echo "vss_1meg_ua_per_v = $&vss_1meg_ua_per_v"
+echo "vss_ua_per_v = $&vss_ua_per_v"
 .endc
 .end
