@@ -74,9 +74,10 @@ xcb2 fold2 VREF cap_cmim w=63u l=63u
 * The inner loop through Cc, xm5 and xm11 has two integrators above the
 * cascode's gm/Cc. The RC to VSS makes the gate resistive there, and holds the
 * gate to VSS at high frequency.
-xrg1 gate snub1 VSS rppd w=1u l=57u    $ 44 kohm in three
+xrg1 gate snub1 VSS rppd w=1u l=57u    $ 59 kohm in four
 xrg2 snub1 snub2 VSS rppd w=1u l=57u
-xrg3 snub2 snub VSS rppd w=1u l=57u
+xrg3 snub2 snub3 VSS rppd w=1u l=57u
+xrg4 snub3 snub VSS rppd w=1u l=57u
 xcg snub VSS cap_cmim w=26u l=26u    $ 1 pF
 
 * Rf
