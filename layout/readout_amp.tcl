@@ -311,7 +311,8 @@ set floor_high [expr {$channel_north + 1.0}]
 # Device placement
 # mos: cell, centre x, floor, nets {drain gate source bulk}, pin side. The
 # source contacts join on metal1 below the channel, the drains on metal2
-# over it, the gates on the contact strip above; a tap row runs below.
+# over it, the gates on the contact strip above; a tap row runs below, and
+# one above as well on a device taller than 18 um.
 proc mos {cell x floor nets {side west} {name ""}} {
     global mos_info placed
     lassign [dict get $mos_info $cell] device w l nf
@@ -343,14 +344,22 @@ proc mos {cell x floor nets {side west} {name ""}} {
     # Gate strip widened for its via
     rect m1 [expr {$x - $half}] [expr {$yt + 0.14}] [expr {$x + $half}] [expr {$yt + 0.44}]
 
-    # Tap row and well
+    # Tap rows and well
+    # A device taller than 18 um gets a second tap row over its gate
+    # contacts, because the row below alone leaves its far end more than
+    # 20 um from a tie (LU.a, LU.b).
+    set tall [expr {$w > 18.0}]
     if {$device eq "sg13_hv_pmos"} {
         set tap {hvnsd hvnsc}
-        rect nwell [expr {$x - $half - 1.7}] [expr {$yb - 2.6}] [expr {$x + $half + 1.7}] [expr {$yt + 0.9}]
+        set well_top [expr {$yt + ($tall ? 2.6 : 0.9)}]
+        rect nwell [expr {$x - $half - 1.7}] [expr {$yb - 2.6}] [expr {$x + $half + 1.7}] $well_top
     } else {
         set tap {hvpsd hvpsc}
     }
     tap_strip $tap [expr {$x - $half - 1.0}] [expr {$yb - 1.85}] [expr {$x + $half + 1.0}] [expr {$yb - 1.35}]
+    if {$tall} {
+        tap_strip $tap [expr {$x - $half - 1.0}] [expr {$yt + 1.35}] [expr {$x + $half + 1.0}] [expr {$yt + 1.85}]
+    }
 
     # Pins: bulk, source, drain, gate, from one end of the device
     if {$side eq "west"} {
@@ -367,6 +376,10 @@ proc mos {cell x floor nets {side west} {name ""}} {
     }
     pin_via1 $xb [expr {$yb - 1.6}]
     riser $bulk $xb [expr {$yb - 1.6}]
+    if {$tall} {
+        pin_via1 $xb [expr {$yt + 1.6}]
+        riser $bulk $xb [expr {$yt + 1.6}]
+    }
     pin_via1 $xs [expr {$yb - 0.6}]
     riser $source $xs [expr {$yb - 0.6}]
     riser $drain $xd $yc
