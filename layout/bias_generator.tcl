@@ -418,4 +418,7 @@ file mkdir $gds_dir
 gds write [file join $gds_dir $top.gds]
 puts [format "%s: %.1f x %.1f um, %.0f um2, wrote build/gds/%s.gds" \
     $top [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}] $top]
+
+# Check the tie distances of the written GDS
+check_ties [file join $gds_dir $top.gds]
 quit -noprompt

@@ -87,3 +87,15 @@ proc tie_ring {types x0 y0 x1 y1 width} {
         strap $x [expr {$y0 + $width}] [expr {$x + $width}] [expr {$y1 - $width}] 2
     }
 }
+
+# Check the written GDS for actives beyond 20 um of their own kind of tie
+# The kit's deck passes a device that merely touches its sized tie (LU.a,
+# LU.b), so the distance is measured here on every layout.
+proc check_ties {gds} {
+    global root top
+    set python [file join $root build venv bin python]
+    if {![file executable $python]} {fail "no Python environment at $python for the tie check"}
+    set failed [catch {exec $python [file join $root scripts tie_check.py] $gds $top 2>@1} output]
+    puts $output
+    if {$failed} {fail "tie check failed on $gds"}
+}

@@ -604,4 +604,7 @@ set gds_dir [file join $root build gds]
 file mkdir $gds_dir
 gds write [file join $gds_dir $top.gds]
 puts [format "%s: %.1f x %.1f um, wrote build/gds/%s.gds" $top [expr {($x1 - $x0)}] [expr {($y1 - $y0)}] $top]
+
+# Check the tie distances of the written GDS
+check_ties [file join $gds_dir $top.gds]
 quit -noprompt

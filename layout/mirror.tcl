@@ -692,4 +692,7 @@ foreach {letter nf} $cascode_rows {incr fingers $nf}
 puts [format "%s: %d units, %d cascode fingers, %d switch devices, %.1f x %.1f um, wrote build/gds/%s.gds" \
     $top [expr {$row_count * $column_count}] $fingers [expr {5 * [llength $switch_devices] / 6}] \
     [expr {$x1 - $x0}] [expr {$y1 - $y0}] $top]
+
+# Check the tie distances of the written GDS
+check_ties [file join $gds_dir $top.gds]
 quit -noprompt

@@ -826,4 +826,7 @@ file mkdir $gds_dir
 gds write [file join $gds_dir $top.gds]
 puts [format "%s: %.1f x %.1f um, %.0f um2, wrote build/gds/%s.gds" $top [expr {$bx1 - $bx0}] \
     [expr {$by1 - $by0}] [expr {($bx1 - $bx0) * ($by1 - $by0)}] $top]
+
+# Check the tie distances of the written GDS
+check_ties [file join $gds_dir $top.gds]
 quit -noprompt
