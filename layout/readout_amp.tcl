@@ -30,6 +30,14 @@ proc via {level x y {half_x 0.1} {half_y 0.1}} {
     rect via$level [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
+# Drop a Cf grid strip's metal2 onto a metal4 strap: via2 and via3 side by
+# side under one metal3 pad, so that neither stands on the other
+proc grid_return {x2 x3 y} {
+    rect m3 [expr {min($x2, $x3) - 0.7}] [expr {$y - 1.2}] [expr {max($x2, $x3) + 0.7}] [expr {$y + 1.2}]
+    rect via2 [expr {$x2 - 0.6}] [expr {$y - 1.0}] [expr {$x2 + 0.6}] [expr {$y + 1.0}]
+    rect via3 [expr {$x3 - 0.6}] [expr {$y - 1.0}] [expr {$x3 + 0.6}] [expr {$y + 1.0}]
+}
+
 # Metal3 shapes, kept per net for the overlap check
 set metal3 {}
 
@@ -273,16 +281,22 @@ foreach x [list $grid_west [expr {$grid_east - 0.6}]] {
     tap_strip {hvpsd hvpsc} $x $grid_south [expr {$x + 0.6}] $grid_north
 }
 
-# The grid's own VSS return: a via stack on every strip's west end into a
-# metal4 strap that runs south to the VSS port, apart from all other VSS wiring
-set grid_strap [list [expr {$cf_west - 2.0}] [expr {$cf_west + 2.0}]]
+# The grid's own VSS return
+# Each strip carries a metal2 strap over its whole length with via1 all
+# along it. The strap keeps 0.24 um from the islands' line ends on metal2 at
+# the west, the wide-line space of M2.e. Via stacks at both ends drop it onto
+# a metal4 strap on each side, and both straps run south to the VSS port
+# apart from all other VSS wiring.
+set strap_half [expr {1.6 - 0.24}]
 foreach y $grid_strips {
-    via 1 [expr {$cf_west - 1.0}] $y
-    via 2 [expr {$cf_west - 0.2}] $y
-    via 3 [expr {$cf_west + 0.6}] $y
-    rect m2 [expr {$cf_west - 1.3}] [expr {$y - 0.2}] [expr {$cf_west + 0.1}] [expr {$y + 0.2}]
-    rect m3 [expr {$cf_west - 0.5}] [expr {$y - 0.2}] [expr {$cf_west + 0.9}] [expr {$y + 0.2}]
+    rect m2 $grid_west [expr {$y - $strap_half}] $grid_east [expr {$y + $strap_half}]
+    rect via1 [expr {$grid_west + 0.3}] [expr {$y - 0.1}] [expr {$grid_east - 0.3}] [expr {$y + 0.1}]
+    grid_return [expr {$cf_west - 0.5}] [expr {$cf_west + 1.1}] $y
+    grid_return [expr {$cf_east + 0.5}] [expr {$cf_east - 1.1}] $y
 }
+set grid_strap [list [expr {$cf_west - 2.0}] [expr {$cf_west + 2.0}]]
+set grid_strap_east [list [expr {$cf_east - 2.0}] [expr {$cf_east + 2.0}]]
+set grid_strap_north [expr {[lindex $grid_strips end] + 1.2}]
 puts "$top: Cf array drawn, [llength $cf_rows] rows of $cf_columns"
 
 # Rows and channel heights
@@ -791,9 +805,13 @@ foreach x [list 0.5 [expr {$east - 2.5}]] {
     rect via2 [expr {$x + 0.2}] [expr {$vss_y - 1.2}] [expr {$x + 1.8}] [expr {$vss_y - 0.3}]
 }
 
-# VSS port: the Cf grid's strap meets the ring's south side
+# VSS port: the Cf grid's west strap meets the ring's south side, and its
+# east strap joins it there along the south edge on metal4 alone
+lassign $grid_strap_east east_x0 east_x1
+rect m4 $east_x0 0.3 $east_x1 $grid_strap_north
 lassign $grid_strap x0 x1
-rect m4 $x0 0.3 $x1 [expr {$grid_north - 0.3}]
+rect m4 $x0 0.3 $x1 $grid_strap_north
+rect m4 $x0 0.3 $east_x1 [expr {[island_y 0] - 0.3}]
 rect m3 $x0 0.3 $x1 2.7
 rect via2 [expr {$x0 + 0.2}] 0.6 [expr {$x0 + 1.8}] 2.4
 rect via3 [expr {$x0 + 2.2}] 0.6 [expr {$x1 - 0.2}] 2.4
