@@ -396,9 +396,11 @@ rect m3 [expr {$x - 0.15}] $from [expr {$x + 1.6}] $to
 rect via3 [expr {$x - 0.1}] [expr {$from + 0.05}] [expr {$x + 0.1}] [expr {$to - 0.05}]
 rect via2 [expr {$x + 1.15}] [expr {$from + 0.05}] [expr {$x + 1.45}] [expr {$to - 0.05}]
 
-# Labels: ports in the order of the .subckt, then the nets that benches probe
+# Labels: ports in the order of the .subckt, the nets that benches probe,
+# then the nets of the cascodes' own wells
 set index 1
-foreach net {VDD VSS IB_CTRL IB_READ VCASP VCASN degeneration nmos_gate nmos_cascode pmos_gate pmos_cascode kick_gate} {
+foreach net {VDD VSS IB_CTRL IB_READ VCASP VCASN degeneration nmos_gate nmos_cascode pmos_gate pmos_cascode kick_gate
+        copy_drain ref_drain vcasn_drain} {
     set x [dict get $bus_x $net]
     set ys [dict get $bus_y $net]
     set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]

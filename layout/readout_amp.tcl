@@ -828,6 +828,14 @@ foreach net {VREF SUM OUT FB IB} {
     incr index
 }
 
+# Labels: the nets of the cascodes' own wells, as the schematic names them
+foreach net {fold1 fold2 cascode_source} {
+    set ty [dict get $track_y $net]
+    set half [expr {[dict get $track_width $net] / 2.0}]
+    set x [dict get $track_west $net]
+    text_label $net m4 $x [expr {$ty - $half}] [expr {$x + 1.0}] [expr {$ty + $half}]
+}
+
 # Well figures of the Cf array
 foreach {letter net} {A FB B SUM} {
     set islands [dict get $well_islands $letter]
