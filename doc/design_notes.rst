@@ -893,8 +893,12 @@ the mirrors. Each script prints the placement maps and every matched group's
 centroid as it runs. Every device of the schematic is drawn at its size,
 split into equal units where the schematic gives m or a long resistor, and
 LVS merges the units back. Each block sits in a p+ guard ring strapped to
-VSS, every well has its own n-tap, and a tie strip runs under every row, so
-LU.a holds in the kit's deck.
+VSS, every well has its own n-tap, and a tie strip runs under every row.
+After writing its GDS each script runs scripts/tie_check.py, which fails
+the script when any part of an NMOS active lies more than 20 um from a p+
+substrate tie (LU.b) or any part of a PMOS active more than 20 um from an
+n+ tie in its own well (LU.a). The kit's deck does not measure that
+distance.
 
 **Bias generator.** The core NMOS is an 8 by 8 array of the 10 um by 2 um
 unit: the four diode units on the diagonals of the inner 4 by 4, the 32
@@ -907,7 +911,9 @@ above its mirror device in a well tied to its source. Every resistor is one
 chain of equal segments: xr_core 4 by 55.75 um, xr_ctat 30 by 53.1 um,
 xr_vcasn 10 by 45.5 um and xr_vcasp 10 by 48 um. The nets that benches probe
 (degeneration, nmos_gate, nmos_cascode, pmos_gate, pmos_cascode, kick_gate)
-carry labels in the top cell, so the extraction keeps their names.
+and the nets of the PMOS cascodes' wells (copy_drain, ref_drain,
+vcasn_drain) carry labels in the top cell, so the extraction keeps their
+names.
 
 **Control amplifier.** Both input pairs are cross-quads over two rows,
 DABBAD over DBAABD, each device four units; the PMOS pair shares the tail_p
@@ -945,9 +951,10 @@ n-well island with its n-tap row between the two rows, and the islands run
 ABBA ABBA ABBA from the south, A on FB (xcfa, gate on SUM) and B on SUM
 (xcfb, gate on FB), so that each group's centroid lies within 0.74 um of the
 array's centre. p+ substrate strips run between every two islands and down
-both sides, so every SUM island sits in a p+ ring, and that ring returns to
-the VSS port on a 4 um metal4 strap of its own, apart from every other VSS
-path. Rf is one row D P P H P P D of its four rppd segments and the rhigh
+both sides, so every SUM island sits in a p+ ring. Each strip is strapped on
+metal2 along its whole length, and the grid returns to the VSS port from
+both of its ends on 4 um metal4 straps of its own, apart from every other
+VSS path. Rf is one row D P P H P P D of its four rppd segments and the rhigh
 segment in the middle, both dummies on VSS. The input pair is the row D A B
 T T T T B A D, where T are the tail's four units, so xm1, xm2 and the tail
 share one centroid. The folding sources xm3 and xm4 are ABBA in one well
@@ -990,6 +997,12 @@ edge over the terminals of one model on it, in proportion to width.
 * The well measure first summed every circuit of KLayout's hierarchy, so
   each well drawn inside a device's own cell counted once there, unnamed,
   and again in the top cell. It now reads the top cell's nets only.
+* The well measure left out the wells of every net without a label, 247 um²
+  in the readout (the cascodes' wells on fold1, fold2 and cascode_source)
+  and 389 um² in the bias generator (copy_drain, ref_drain and
+  vcasn_drain), so their junctions were missing from the merged
+  extractions. The scripts now label those nets on metal4, and
+  ``make extracted`` leaves out no well.
 
 **The drawn readout amplifier on its block benches.** The block benches of
 design/blocks.toml ran on the drawn readout amplifier and bias generator
@@ -1033,6 +1046,95 @@ around the SUM islands cannot show its benefit there; it matters where the
 substrate carries other blocks' noise. The readout block's phase margin on
 the same benches is at least 84.4 degrees (fast_hot 84.7, ff, 3.0 V, 85 C
 84.4).
+
+**The readout's input pair broke the latch-up rule for NMOS.** Each unit of
+xm1, xm2 and the pair's dummies is five 30 um fingers, and its only
+substrate tie ran under the row, so the top of every finger lay 31.35 um
+from a p+ tie. The kit's deck passed it, because its LU.b check asks only
+that a device touch the tie sized by 20 um. The tie check in ``make layout``
+failed readout_amp on six pieces of 195.2 um² (1,171 um² in all) at
+y = 342.56 um to 353.91 um, x = 59.05 um to 191.87 um. Every device taller
+than 18 um now gets a second tap row over its gate contacts, 1.35 um above
+its channel as the first lies below it, and joined to VSS through its bulk
+stub. The pair's farthest point now lies 16.35 um from a tie, the centroids
+of xm1, xm2 and the tail did not move, and the other four blocks passed as
+drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Outline
+     - Largest distance, NMOS
+     - Largest distance, PMOS
+   * - pmos_mirror
+     - 280.34 um x 325.84 um
+     - 3.99 um
+     - 15.90 um
+   * - nmos_mirror
+     - 281.80 um x 327.30 um
+     - 15.90 um
+     - 3.99 um
+   * - bias_generator
+     - 133.69 um x 177.74 um
+     - 10.62 um
+     - 8.70 um
+   * - control_amp
+     - 180.00 um x 476.03 um
+     - 13.75 um
+     - 13.76 um
+   * - readout_amp
+     - 650.54 um x 496.90 um
+     - 16.35 um (31.35 um before)
+     - 13.35 um
+
+The outlines are the GDS bounding boxes. Except in nmos_mirror they reach
+about 0.5 um past the sizes that the scripts print from Magic's box.
+
+**The p+ rings around the SUM islands returned through thin metal1 at one
+end.** Each of the Cf grid's 13 strips was 0.46 um of metal1 over 633.6 um,
+151.5 ohm end to end at 110 mohm/square, and reached its metal4 strap only
+at the west end, through one cut each of via1, via2 and via3 (27 ohm). A
+point at the east end of the northern strip sat about 185 ohm from the VSS
+port. Each strip now carries a 2.72 um metal2 strap over its whole length,
+0.24 um from the islands' metal2 line ends at the west (M2.e), with via1
+cuts all along it. Both ends drop through 15 via2 and 15 via3 cuts onto a
+4 um metal4 strap. The east strap runs south and then west along the south
+edge on 5.4 um of metal4, over the guard ring but not joined to it, to the
+VSS port.
+
+The hand calculation uses the kit's figures: metal1 110 mohm/square and
+metal2 to metal4 88 mohm/square typical (135 and 103 at the high corner),
+9 ohm a via cut (20 ohm). It takes one strip alone and leaves out the side
+strips, which join the strips' ends and only lower the figures.
+
+* Strip: 232.9 squares of metal2 (20.5 ohm) in parallel with the metal1
+  (151.5 ohm) give 18.1 ohm end to end (21.3 ohm at the high corner),
+  against 151.5 ohm before. The via1 cuts along it add under 0.01 ohm.
+* Each end's via stack: 0.6 ohm of via2 and 0.6 ohm of via3 (2.7 ohm in
+  all at the high corner).
+* West return of the northern strip: 316 um of the 4 um strap to the VSS
+  pin, 7.0 ohm, so 8.2 ohm from the strip's west end (10.8 ohm).
+* East return of the northern strip: 315 um of the east strap (6.9 ohm) and
+  631 um of the south run (10.3 ohm), so 18.4 ohm from the strip's east end
+  (22.8 ohm).
+* The worst point of a strip fed at both ends lies where its two paths to
+  the port are equal, and sits a quarter of the loop through both returns
+  from the port. On the northern strip that is 497 um from its west end,
+  11.2 ohm from the VSS port (13.7 ohm at the high corner), against about
+  185 ohm before. On the southern strip, beside the south run, it is
+  7.7 ohm.
+
+The strap lies over the edges of the wells and beside the Cf gate lines,
+so the merged extraction now gives SUM 2.18 pF and FB 2.39 pF of wiring to
+VSS, against 1.71 pF and 1.86 pF. readout_amp's own sign-off
+(``signoff run signoff/readout_amp.toml``) gives a readout phase margin of
+84.2 degrees at fast_hot, against 84.9 degrees before, and readout_psr
+at tt (``signoff sim design/blocks.toml readout_psr --corner tt``) reads
+2.19, 16.6 and 41.7 uA/V with VSS moved at 1 kHz, 10 kHz and 100 kHz,
+against the 2.13, 16.2 and 41.2 uA/V given above. A strap confined to
+the 2 um gap between the wells would add 0.32 pF to SUM instead of 0.47 pF,
+at 24 ohm end to end.
 
 **Drawing failures.** Each was met while the three blocks were drawn, and
 the fix is in the scripts.

@@ -376,11 +376,11 @@ Findings
        3.3 uA/V at 10 kHz, tt, referred to the cell), and the drawn wells
        may exceed the 3.5 pF that the schematic carried.
      - Serious
-     - The SUM-side wells sit in p+ rings with their own VSS return on a
-       4 um metal4 strap. The merged extraction adds each well's junction
-       from its drawn area and edge (5.8 pF each on SUM and FB). The
-       datasheet gives the VSS-to-readout transfer at 1 kHz, 10 kHz and
-       100 kHz.
+     - The SUM-side wells sit in p+ rings, strapped on metal2, with their
+       own VSS return from both ends on 4 um metal4 straps. The merged
+       extraction adds each well's junction from its drawn area and edge
+       (5.8 pF each on SUM and FB). The datasheet gives the VSS-to-readout
+       transfer at 1 kHz, 10 kHz and 100 kHz.
      - readout_phase_margin on the drawn block (readout_amp configuration)
        and on the extracted core; the readout_psr block bench on the drawn
        block, recorded in the design notes and datasheet.

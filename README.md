@@ -90,7 +90,7 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the five blocks with the scripts in layout/ into build/gds/, and adds the resistor marks that Magic leaves out |
+| `make layout` | draws the five blocks with the scripts in layout/ into build/gds/, checks that every active lies within 20 um of a tie of its own kind, and adds the resistor marks that Magic leaves out |
 | `make extracted` | Magic's flat extraction of each block with parallel units merged and the wells' junctions added, into build/extracted/ |
 | `make layout-plots` | the layout pictures in doc/ |
 | `make blocks` | the design benches of each block at tt, on the drawn blocks except the control amplifier |
@@ -117,13 +117,15 @@ Every block is drawn by a short Magic script in layout/ from the kit's generator
 | readout_amp | layout/readout_amp.tcl | 650.0 um x 496.4 um | 323,250 um² |
 | Sum | | | 616,276 um² |
 
+Each layout script runs scripts/tie_check.py on the GDS it has just written and stops if any part of an NMOS active lies more than 20 um from a p+ substrate tie, or any part of a PMOS active more than 20 um from an n+ tie in its own well (the kit's rules LU.b and LU.a, whose distance the kit's deck does not measure). The largest distances are 16.35 um in readout_amp and at most 15.90 um in the other blocks.
+
 The blocks are not yet assembled into one macro cell, so the wiring between them is still the estimate in spice/potentiostat.spice.
 
 Both mirrors are drawn by one Magic script, layout/mirror.tcl, from the kit's generator devices. Each is a 21 by 115 array of 1.5 um by 10 um units, 2147 active units inside a ring of 268 dummies, with the output device, the fixed copy and each trim bit placed point-symmetrically about bit 0 at the centre. The cascodes form an array of their own on the east side and the unit switches sit below. The cells measure 279.8 um by 325.3 um (PMOS) and 281.8 um by 327.3 um (NMOS), with the array's own tie ring strapped on every side and an outer ring of the other tie (substrate to VSS around the PMOS array, an n-well ring to VDD around the NMOS array), because the output drains leave the chip at CE. The source rail is strapped on every row and column from metal2 to metal5 and fed from a metal5 spine, which keeps the groups' mean source potentials within 3 uV of each other at 500 uA. The output's drain wiring drops about 3 mV more than the copy's at 500 uA, which reads about 0.05% high and which the trim absorbs (both hand calculations are in doc/design_notes.rst). Only the mirror devices are in common centroid: the cascode array holds the bit cascodes, the fixed copy's and the output's in rows of their own, and the drain strap gives the units of different groups unequal gate-to-drain capacitance, both of which the trim at 27 C absorbs.
 
 ![pmos_mirror](doc/pmos_mirror_layout.png) ![nmos_mirror](doc/nmos_mirror_layout.png)
 
-The bias generator's beta multiplier is an 8 by 8 array with the four diode units on the diagonals of its inner 4 by 4 and the start-up sense units in its dummy ring. The control amplifier's input pairs, switch halves, top mirror and bottom sources are cross-quads about one axis, and its translinear loop uses the mirrors' own output unit, so that its ratio to the output devices holds across blocks. The readout amplifier's Cf is 24 rows of PMOS units in two-row n-well islands, interleaved ABBA between the SUM-side and FB-side groups under the 12 MIM units, every SUM-side island inside a p+ ring with its own VSS return. Rf is one row of its four rppd segments with the rhigh segment in the middle and a dummy at each end, and the input pair shares one centroid with its tail. doc/design_notes.rst lists the placement of every block and each drawing failure, and doc/design_review.rst the matching choices to check (D1 to D8).
+The bias generator's beta multiplier is an 8 by 8 array with the four diode units on the diagonals of its inner 4 by 4 and the start-up sense units in its dummy ring. The control amplifier's input pairs, switch halves, top mirror and bottom sources are cross-quads about one axis, and its translinear loop uses the mirrors' own output unit, so that its ratio to the output devices holds across blocks. The readout amplifier's Cf is 24 rows of PMOS units in two-row n-well islands, interleaved ABBA between the SUM-side and FB-side groups under the 12 MIM units, every SUM-side island inside a p+ ring strapped on metal2 and returned to the VSS port from both ends. Rf is one row of its four rppd segments with the rhigh segment in the middle and a dummy at each end, and the input pair shares one centroid with its tail. doc/design_notes.rst lists the placement of every block and each drawing failure, and doc/design_review.rst the matching choices to check (D1 to D8).
 
 ![bias_generator](doc/bias_generator_layout.png) ![control_amp](doc/control_amp_layout.png) ![readout_amp](doc/readout_amp_layout.png)
 
