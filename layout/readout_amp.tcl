@@ -30,6 +30,14 @@ proc via {level x y {half_x 0.1} {half_y 0.1}} {
     rect via$level [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
+# Drop a Cf grid strip's metal2 onto a metal4 strap: via2 and via3 side by
+# side under one metal3 pad, so that neither stands on the other
+proc grid_return {x2 x3 y} {
+    rect m3 [expr {min($x2, $x3) - 0.7}] [expr {$y - 1.2}] [expr {max($x2, $x3) + 0.7}] [expr {$y + 1.2}]
+    rect via2 [expr {$x2 - 0.6}] [expr {$y - 1.0}] [expr {$x2 + 0.6}] [expr {$y + 1.0}]
+    rect via3 [expr {$x3 - 0.6}] [expr {$y - 1.0}] [expr {$x3 + 0.6}] [expr {$y + 1.0}]
+}
+
 # Metal3 shapes, kept per net for the overlap check
 set metal3 {}
 
@@ -273,16 +281,22 @@ foreach x [list $grid_west [expr {$grid_east - 0.6}]] {
     tap_strip {hvpsd hvpsc} $x $grid_south [expr {$x + 0.6}] $grid_north
 }
 
-# The grid's own VSS return: a via stack on every strip's west end into a
-# metal4 strap that runs south to the VSS port, apart from all other VSS wiring
-set grid_strap [list [expr {$cf_west - 2.0}] [expr {$cf_west + 2.0}]]
+# The grid's own VSS return
+# Each strip carries a metal2 strap over its whole length with via1 all
+# along it. The strap keeps 0.24 um from the islands' line ends on metal2 at
+# the west, the wide-line space of M2.e. Via stacks at both ends drop it onto
+# a metal4 strap on each side, and both straps run south to the VSS port
+# apart from all other VSS wiring.
+set strap_half [expr {1.6 - 0.24}]
 foreach y $grid_strips {
-    via 1 [expr {$cf_west - 1.0}] $y
-    via 2 [expr {$cf_west - 0.2}] $y
-    via 3 [expr {$cf_west + 0.6}] $y
-    rect m2 [expr {$cf_west - 1.3}] [expr {$y - 0.2}] [expr {$cf_west + 0.1}] [expr {$y + 0.2}]
-    rect m3 [expr {$cf_west - 0.5}] [expr {$y - 0.2}] [expr {$cf_west + 0.9}] [expr {$y + 0.2}]
+    rect m2 $grid_west [expr {$y - $strap_half}] $grid_east [expr {$y + $strap_half}]
+    rect via1 [expr {$grid_west + 0.3}] [expr {$y - 0.1}] [expr {$grid_east - 0.3}] [expr {$y + 0.1}]
+    grid_return [expr {$cf_west - 0.5}] [expr {$cf_west + 1.1}] $y
+    grid_return [expr {$cf_east + 0.5}] [expr {$cf_east - 1.1}] $y
 }
+set grid_strap [list [expr {$cf_west - 2.0}] [expr {$cf_west + 2.0}]]
+set grid_strap_east [list [expr {$cf_east - 2.0}] [expr {$cf_east + 2.0}]]
+set grid_strap_north [expr {[lindex $grid_strips end] + 1.2}]
 puts "$top: Cf array drawn, [llength $cf_rows] rows of $cf_columns"
 
 # Rows and channel heights
@@ -311,7 +325,8 @@ set floor_high [expr {$channel_north + 1.0}]
 # Device placement
 # mos: cell, centre x, floor, nets {drain gate source bulk}, pin side. The
 # source contacts join on metal1 below the channel, the drains on metal2
-# over it, the gates on the contact strip above; a tap row runs below.
+# over it, the gates on the contact strip above; a tap row runs below, and
+# one above as well on a device taller than 18 um.
 proc mos {cell x floor nets {side west} {name ""}} {
     global mos_info placed
     lassign [dict get $mos_info $cell] device w l nf
@@ -343,14 +358,22 @@ proc mos {cell x floor nets {side west} {name ""}} {
     # Gate strip widened for its via
     rect m1 [expr {$x - $half}] [expr {$yt + 0.14}] [expr {$x + $half}] [expr {$yt + 0.44}]
 
-    # Tap row and well
+    # Tap rows and well
+    # A device taller than 18 um gets a second tap row over its gate
+    # contacts, because the row below alone leaves its far end more than
+    # 20 um from a tie (LU.a, LU.b).
+    set tall [expr {$w > 18.0}]
     if {$device eq "sg13_hv_pmos"} {
         set tap {hvnsd hvnsc}
-        rect nwell [expr {$x - $half - 1.7}] [expr {$yb - 2.6}] [expr {$x + $half + 1.7}] [expr {$yt + 0.9}]
+        set well_top [expr {$yt + ($tall ? 2.6 : 0.9)}]
+        rect nwell [expr {$x - $half - 1.7}] [expr {$yb - 2.6}] [expr {$x + $half + 1.7}] $well_top
     } else {
         set tap {hvpsd hvpsc}
     }
     tap_strip $tap [expr {$x - $half - 1.0}] [expr {$yb - 1.85}] [expr {$x + $half + 1.0}] [expr {$yb - 1.35}]
+    if {$tall} {
+        tap_strip $tap [expr {$x - $half - 1.0}] [expr {$yt + 1.35}] [expr {$x + $half + 1.0}] [expr {$yt + 1.85}]
+    }
 
     # Pins: bulk, source, drain, gate, from one end of the device
     if {$side eq "west"} {
@@ -367,6 +390,10 @@ proc mos {cell x floor nets {side west} {name ""}} {
     }
     pin_via1 $xb [expr {$yb - 1.6}]
     riser $bulk $xb [expr {$yb - 1.6}]
+    if {$tall} {
+        pin_via1 $xb [expr {$yt + 1.6}]
+        riser $bulk $xb [expr {$yt + 1.6}]
+    }
     pin_via1 $xs [expr {$yb - 0.6}]
     riser $source $xs [expr {$yb - 0.6}]
     riser $drain $xd $yc
@@ -778,9 +805,13 @@ foreach x [list 0.5 [expr {$east - 2.5}]] {
     rect via2 [expr {$x + 0.2}] [expr {$vss_y - 1.2}] [expr {$x + 1.8}] [expr {$vss_y - 0.3}]
 }
 
-# VSS port: the Cf grid's strap meets the ring's south side
+# VSS port: the Cf grid's west strap meets the ring's south side, and its
+# east strap joins it there along the south edge on metal4 alone
+lassign $grid_strap_east east_x0 east_x1
+rect m4 $east_x0 0.3 $east_x1 $grid_strap_north
 lassign $grid_strap x0 x1
-rect m4 $x0 0.3 $x1 [expr {$grid_north - 0.3}]
+rect m4 $x0 0.3 $x1 $grid_strap_north
+rect m4 $x0 0.3 $east_x1 [expr {[island_y 0] - 0.3}]
 rect m3 $x0 0.3 $x1 2.7
 rect via2 [expr {$x0 + 0.2}] 0.6 [expr {$x0 + 1.8}] 2.4
 rect via3 [expr {$x0 + 2.2}] 0.6 [expr {$x1 - 0.2}] 2.4
@@ -795,6 +826,14 @@ foreach net {VREF SUM OUT FB IB} {
     set x [dict get $track_west $net]
     pin $net $index m4 $x [expr {$ty - $half}] [expr {$x + 1.0}] [expr {$ty + $half}]
     incr index
+}
+
+# Labels: the nets of the cascodes' own wells, as the schematic names them
+foreach net {fold1 fold2 cascode_source} {
+    set ty [dict get $track_y $net]
+    set half [expr {[dict get $track_width $net] / 2.0}]
+    set x [dict get $track_west $net]
+    text_label $net m4 $x [expr {$ty - $half}] [expr {$x + 1.0}] [expr {$ty + $half}]
 }
 
 # Well figures of the Cf array
@@ -813,4 +852,7 @@ file mkdir $gds_dir
 gds write [file join $gds_dir $top.gds]
 puts [format "%s: %.1f x %.1f um, %.0f um2, wrote build/gds/%s.gds" $top [expr {$bx1 - $bx0}] \
     [expr {$by1 - $by0}] [expr {($bx1 - $bx0) * ($by1 - $by0)}] $top]
+
+# Check the tie distances of the written GDS
+check_ties [file join $gds_dir $top.gds]
 quit -noprompt
