@@ -76,13 +76,12 @@ set mos_cells {
     pair_unit  sg13_hv_nmos 30  3   5  1
     bias_nmos  sg13_hv_nmos 4   2   1  1
     fold_unit  sg13_hv_pmos 12  6   2  1
-    cascode    sg13_hv_pmos 10  2   2  1
+    cascode    sg13_hv_pmos 20  0.5 4  1
     mirror     sg13_hv_nmos 5   10  1  1
     driver     sg13_hv_nmos 10  1   4  1
     load_unit  sg13_hv_pmos 8   2   8  1
     bias_pmos  sg13_hv_pmos 8   2   1  1
     replica    sg13_hv_pmos 12  6   1  1
-    cascode_pd sg13_hv_pmos 1.1 2   1  1
 }
 foreach {name device w l nf up} $mos_cells {
     new_cell ${top}_$name
@@ -97,7 +96,6 @@ set res_cells {
     rhigh_rf   rhigh 13  28
     rppd_bias  rppd  1   57
     rppd_load  rppd  0.5 38.5
-    rppd_zero  rppd  1   24
 }
 foreach {name device w l} $res_cells {
     new_cell ${top}_$name
@@ -110,6 +108,8 @@ new_cell ${top}_mim_cf
 generate cap_cmim {w 70 l 70 lmax 75 wmax 75 doports 0}
 new_cell ${top}_mim_cc
 generate cap_cmim {w 63 l 63 lmax 75 wmax 75 doports 0}
+new_cell ${top}_mim_damp
+generate cap_cmim {w 26 l 26 lmax 75 wmax 75 doports 0}
 
 # Cf tiles: unit, VSS vias on every S/D contact, metal2 VSS line, wide gate metal1
 foreach {tile unit mid gate_y0 gate_y1} {cf_tile_up cf_unit -0.095 5.045 5.345 cf_tile_down cf_down 0.095 -5.345 -5.045} {
@@ -310,8 +310,8 @@ set channel_south [expr {$floor_low + $low_height}]
 # OUT, the IB filter and the supplies; VDD keeps load_gate apart from OUT.
 set track_list {
     SUM 0.5 FB 0.5 VREF 0.5 tail 0.5 fold1 0.5 fold2 0.5 source1 0.5 source2 0.5
-    gate 0.5 mirror 0.5 bias_p 0.5 cascode_p 0.5 bias_n 0.5 zero 1.6 bias_p_source 0.5
-    cascode_source 0.5 VSS 3.0 IB 0.5 load_gate 0.5 VDD 3.0 OUT 2.0
+    gate 0.5 mirror 0.5 bias_p 0.5 cascode_p 0.5 bias_n 0.5 snub 0.5 bias_p_source 0.5
+    VSS 3.0 IB 0.5 load_gate 0.5 VDD 3.0 OUT 2.0
 }
 set y [expr {$channel_south + 1.0}]
 foreach {net width} $track_list {
@@ -388,6 +388,10 @@ proc mos {cell x floor nets {side west} {name ""}} {
         set xg [expr {$nf == 1 ? $x : ($xs + $xd) / 2.0}]
         if {$xs > $xd} {set xg [expr {$xd - 0.5 * $pitch}]}
     }
+
+    # Short fingers leave no room for the gate riser beside the drain's, so
+    # the gate is taken from the far end of its strip
+    if {$nf > 1 && $pitch < 1.2} {set xg [expr {$side eq "west" ? $x + $half : $x - $half}]}
     pin_via1 $xb [expr {$yb - 1.6}]
     riser $bulk $xb [expr {$yb - 1.6}]
     if {$tall} {
@@ -545,7 +549,7 @@ res_dummy rppd_bias $x $res_y 1
 # Cascodes xm5/xm6, each in a well on its own source
 set x [expr {$x + 4.0}]
 foreach {name nets} {xm5 {gate cascode_p fold1 fold1} xm6 {mirror cascode_p fold2 fold2}} {
-    set half 2.38
+    set half [expr {4 * 0.88 / 2.0}]
     set x [expr {$x + $half + 1.7}]
     mos cascode $x $floor_low $nets west $name
     set x [expr {$x + $half + 1.7 + 2.0}]
@@ -561,16 +565,17 @@ foreach letter {D A B B A D} {
     set x [expr {$x + $half + 1.2}]
 }
 
-# Output driver xm11 and Rz
+# Output driver xm11 and the gate's damping resistor xrg
 set x [expr {$x + 3.0 + 2 * 1.38}]
 mos driver $x $floor_low {OUT gate VSS VSS} west xm11
 set x [expr {$x + 2 * 1.38 + 4.0}]
-lassign [res rppd_zero $x $res_y] top_y bottom_y
-res_riser zero $x $top_y 1
-res_riser gate $x $bottom_y -1
-jog 1.2
-lappend placed xrz $x $res_y
-set low_end [expr {$x + 3.0}]
+set x [res_chain rppd_bias $x 2.5 $res_y gate snub 4 1]
+lappend placed xrg [expr {$x - 3.75}] $res_y
+
+# Damping capacitor xcg over the row's east end, top plate snub, bottom VSS
+set damp_x [expr {$x + 22.0}]
+set damp_y $res_y
+set low_end [expr {$damp_x + 17.0}]
 
 # Upper row, west to east
 puts "$top: upper row"
@@ -597,30 +602,26 @@ foreach {cell name nets} {
     set x [expr {$x + $half + 1.7}]
 }
 
-# xmpc in a well on its source
-set x [expr {$x + 2.5 + 1.19 + 1.7}]
-mos cascode_pd $x $floor_high {cascode_p cascode_p cascode_source cascode_source} west xmpc
-set x [expr {$x + 1.19 + 1.7 + 3.0}]
-
-# Bias NMOS between dummies
+# Bias NMOS and the cascode follower xmfc between dummies
+# The group keeps the place it had beside the cascode diode, clear of the
+# lower row's VSS stubs.
+set x [expr {$x + 11.28}]
 foreach {name nets} {
     dummy {VSS VSS VSS VSS} xmnb {bias_n bias_n VSS VSS} xmnr {bias_p bias_n VSS VSS}
-    xmnc {cascode_p bias_n VSS VSS} dummy {VSS VSS VSS VSS}
+    xmnc {cascode_p bias_n VSS VSS} xmfc {VDD VREF cascode_p VSS} dummy {VSS VSS VSS VSS}
 } {
     set x [expr {$x + 1.19 + 1.2}]
     mos bias_nmos $x $floor_high $nets west $name
     set x [expr {$x + 1.19 + 1.2}]
 }
 
-# Bias resistor chains xrr and xrc, four segments each, between dummies
+# Replica resistor chain xrr, four segments between dummies
 set res_high_y [expr {$floor_high + 31.0}]
 set x [expr {$x + 4.6}]
 res_dummy rppd_bias $x $res_high_y -1
 set x [expr {$x + 2.5}]
 set x [res_chain rppd_bias $x 2.5 $res_high_y VDD bias_p_source 4 -1]
 lappend placed xrr [expr {$x - 3.75}] $res_high_y
-set x [res_chain rppd_bias [expr {$x + 2.5}] 2.5 $res_high_y VDD cascode_source 4 -1]
-lappend placed xrc [expr {$x - 3.75}] $res_high_y
 set x [expr {$x + 2.5}]
 res_dummy rppd_bias $x $res_high_y -1
 
@@ -701,28 +702,59 @@ foreach yc $mim_rows {
 }
 puts "$top: Cf MIM, 12 units over the Cf array"
 
-# Cc MIM: 4 units in a row over the upper row's west part, bottom plates
-# OUT on Metal5 down to the OUT track, top plates zero on TopMetal1 down
-# to the zero track
+# Cc and Cb MIM: 4 units in a row over the upper row's west part. The west
+# pair is Cc, bottom plates OUT and top plates fold1; the east pair is Cb,
+# bottom plates VREF and top plates fold2. Bottom plates come down to their
+# tracks on Metal5, top plates on TopMetal1.
 set cc_y [expr {$floor_high + 31.0}]
 for {set k 0} {$k < 4} {incr k} {
     set xc [expr {16.0 + 32.1 + $k * 68.0}]
+    lappend cc_x $xc
     place ${top}_mim_cc $xc $cc_y
     rect m6 [expr {$xc - 31.7}] [expr {$cc_y - 31.7}] [expr {$xc + 31.7}] [expr {$cc_y + 31.7}]
 }
 if {16.0 + 4 * 68.0 > $filter_west - 2.0} {fail "Cc units reach over the IB filter"}
-rect m5 16.0 [expr {$cc_y - 25.0}] [expr {16.0 + 3 * 68.0 + 64.2}] [expr {$cc_y - 17.0}]
-rect m6 16.0 [expr {$cc_y + 17.0}] [expr {16.0 + 3 * 68.0 + 64.2}] [expr {$cc_y + 25.0}]
-set out_y [dict get $track_y OUT]
-rect m5 40.0 [expr {$out_y - 0.9}] 46.0 [expr {$cc_y - 31.0}]
-rect via4 40.5 [expr {$out_y - 0.6}] 45.5 [expr {$out_y + 0.6}]
-set zero_y [dict get $track_y zero]
-rect m6 60.0 [expr {$zero_y - 1.5}] 64.0 [expr {$cc_y - 31.0}]
-rect m5 60.2 [expr {$zero_y - 0.7}] 63.8 [expr {$zero_y + 1.6}]
-rect via5 61.5 [expr {$zero_y + 0.2}] 62.5 [expr {$zero_y + 1.2}]
-rect via4 61.7 [expr {$zero_y - 0.6}] 62.3 [expr {$zero_y - 0.2}]
-lappend stubs [list OUT 43.0 $out_y] [list zero 62.0 $zero_y]
-puts "$top: Cc MIM, 4 units over the upper row"
+foreach {first last} {0 1 2 3} {
+    set x0 [expr {$first == 0 ? 16.0 : [lindex $cc_x $first] - 31.5}]
+    set x1 [expr {$last == 3 ? 16.0 + 3 * 68.0 + 64.2 : [lindex $cc_x $last] + 31.5}]
+    rect m5 $x0 [expr {$cc_y - 25.0}] $x1 [expr {$cc_y - 17.0}]
+    rect m6 $x0 [expr {$cc_y + 17.0}] $x1 [expr {$cc_y + 25.0}]
+}
+
+# Bottom plates down on Metal5
+foreach {net x} [list OUT 43.0 VREF [expr {[lindex $cc_x 2] - 5.0}]] {
+    set ty [dict get $track_y $net]
+    rect m5 [expr {$x - 3.0}] [expr {$ty - 0.9}] [expr {$x + 3.0}] [expr {$cc_y - 31.0}]
+    rect via4 [expr {$x - 2.5}] [expr {$ty - 0.2}] [expr {$x + 2.5}] [expr {$ty + 0.2}]
+    lappend stubs [list $net $x $ty]
+}
+
+# Top plates down on TopMetal1
+proc top_plate_riser {net x y_from} {
+    global track_y stubs
+    set ty [dict get $track_y $net]
+    rect m6 [expr {$x - 2.0}] [expr {$ty - 1.5}] [expr {$x + 2.0}] $y_from
+    rect m5 [expr {$x - 1.8}] [expr {$ty - 0.7}] [expr {$x + 1.8}] [expr {$ty + 1.6}]
+    rect via5 [expr {$x - 0.5}] [expr {$ty + 0.2}] [expr {$x + 0.5}] [expr {$ty + 1.2}]
+    rect via4 [expr {$x - 0.3}] [expr {$ty - 0.2}] [expr {$x + 0.3}] [expr {$ty + 0.2}]
+    lappend stubs [list $net $x $ty]
+}
+top_plate_riser fold1 [expr {[lindex $cc_x 1] + 5.0}] [expr {$cc_y - 31.0}]
+top_plate_riser fold2 [expr {[lindex $cc_x 3] + 5.0}] [expr {$cc_y - 31.0}]
+
+# Damping capacitor: top plate up to snub, bottom plate up to VSS
+place ${top}_mim_damp $damp_x $damp_y
+rect m6 [expr {$damp_x - 13.2}] [expr {$damp_y - 13.2}] [expr {$damp_x + 13.2}] [expr {$damp_y + 13.2}]
+set snub_y [dict get $track_y snub]
+rect m6 [expr {$damp_x - 8.0}] [expr {$damp_y + 12.0}] [expr {$damp_x - 4.0}] [expr {$snub_y + 1.5}]
+rect m5 [expr {$damp_x - 7.8}] [expr {$snub_y - 1.6}] [expr {$damp_x - 4.2}] [expr {$snub_y + 0.7}]
+rect via5 [expr {$damp_x - 6.5}] [expr {$snub_y - 1.2}] [expr {$damp_x - 5.5}] [expr {$snub_y - 0.2}]
+rect via4 [expr {$damp_x - 6.3}] [expr {$snub_y - 0.2}] [expr {$damp_x - 5.7}] [expr {$snub_y + 0.2}]
+lappend stubs [list snub [expr {$damp_x - 6.0}] $snub_y]
+set vss_y [dict get $track_y VSS]
+rect m5 [expr {$damp_x + 4.0}] [expr {$damp_y + 12.0}] [expr {$damp_x + 10.0}] [expr {$vss_y + 0.9}]
+rect via4 [expr {$damp_x + 4.5}] [expr {$vss_y - 0.6}] [expr {$damp_x + 9.5}] [expr {$vss_y + 0.6}]
+puts "$top: Cc and Cb MIM, 4 units over the upper row, damping MIM over the lower row"
 
 # Spines up to their tracks
 foreach {net x} $spine_x {
@@ -829,7 +861,7 @@ foreach net {VREF SUM OUT FB IB} {
 }
 
 # Labels: the nets of the cascodes' own wells, as the schematic names them
-foreach net {fold1 fold2 cascode_source} {
+foreach net {fold1 fold2} {
     set ty [dict get $track_y $net]
     set half [expr {[dict get $track_width $net] / 2.0}]
     set x [dict get $track_west $net]
