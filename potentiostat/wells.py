@@ -13,8 +13,30 @@ class WellError(ValueError):
     """A layout whose wells cannot be measured"""
 
 
+def connect_metals(extractor, layout, contact):
+    """Connect the contacts through the metal stack and its labels; return the metal layers."""
+    metals = []
+    below = contact
+    for level, (metal, via) in enumerate(zip(METALS, VIAS + [None]), 1):
+        conductor = extractor.make_layer(layout.layer(*metal), f"metal{level}")
+        label = extractor.make_text_layer(layout.layer(metal[0], TEXT), f"label{level}")
+        extractor.connect(conductor)
+        extractor.connect(below, conductor)
+        extractor.connect(conductor, label)
+        metals.append(conductor)
+        if via is not None:
+            below = extractor.make_layer(layout.layer(*via), f"via{level}")
+            extractor.connect(below)
+            extractor.connect(conductor, below)
+    return metals
+
+
 def measure(gds, cell):
-    """Map each labelled net that owns n-well to its (area um², edge um), and the unlabelled wells' total area."""
+    """Map each labelled net that owns n-well to its (area um², edge um).
+
+    A well on a net without a label would lose its junction in the merged
+    netlist, so any such well fails the measure.
+    """
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -38,32 +60,28 @@ def measure(gds, cell):
         extractor.connect(layer)
     extractor.connect(well, tap)
     extractor.connect(tap, contact)
-    below = contact
-    for level, (metal, via) in enumerate(zip(METALS, VIAS + [None]), 1):
-        conductor = extractor.make_layer(layout.layer(*metal), f"metal{level}")
-        label = extractor.make_text_layer(layout.layer(metal[0], TEXT), f"label{level}")
-        extractor.connect(conductor)
-        extractor.connect(below, conductor)
-        extractor.connect(conductor, label)
-        if via is not None:
-            below = extractor.make_layer(layout.layer(*via), f"via{level}")
-            extractor.connect(below)
-            extractor.connect(conductor, below)
+    connect_metals(extractor, layout, contact)
     extractor.extract_netlist()
 
     # Sum each of the top cell's nets over its subcells
-    wells, unlabelled = {}, 0.0
+    wells, unlabelled = {}, []
     scale = layout.dbu
     circuit = extractor.netlist().circuit_by_name(cell)
     for net in circuit.each_net():
         region = extractor.shapes_of_net(net, well, True).merged()
         if region.is_empty():
             continue
-        area = region.area() * scale * scale
         if not net.name:
-            unlabelled += area
+            unlabelled += list(region.each())
             continue
         if net.name in wells:
             raise WellError(f"two nets named {net.name} own wells in {cell}")
-        wells[net.name] = (area, region.perimeter() * scale)
-    return wells, unlabelled
+        wells[net.name] = (region.area() * scale * scale, region.perimeter() * scale)
+
+    # Refuse wells that no label names
+    if unlabelled:
+        unlabelled.sort(key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+        found = [f"{polygon.area() * scale * scale:.0f} um² centred at x={polygon.bbox().center().x * scale:.1f} um, "
+                 f"y={polygon.bbox().center().y * scale:.1f} um" for polygon in unlabelled]
+        raise WellError(f"wells of {cell} on nets without a label: {'; '.join(found)}")
+    return wells

@@ -70,13 +70,11 @@ def main(arguments):
         name, devices, passives, capacitors = parse(text)
 
         # Add the well junctions that Magic leaves out
-        wells, unlabelled = measure(gds, cell)
+        wells = measure(gds, cell)
         junctions = [(net, well_junction(area, edge, WELL_BIAS_V))
                      for net, (area, edge) in sorted(wells.items()) if net != "VSS"]
         for net, (area, edge) in sorted(wells.items()):
             print(f"  well {net}: {area:.0f} um2, {edge:.0f} um of edge", flush=True)
-        if unlabelled:
-            print(f"  wells on unlabelled nets, left out: {unlabelled:.0f} um2", flush=True)
         netlist, merged, farads = write(cell, ports, devices, capacitors, substrate="VSS",
                                         passives=passives, wells=junctions)
     except (ExtractionError, WellError, OSError, subprocess.TimeoutExpired) as error:

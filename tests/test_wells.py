@@ -14,8 +14,7 @@ def label(layout, cell, layer, text, x, y):
     cell.shapes(layout.layer(layer, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-@pytest.fixture
-def wells_gds(tmp_path):
+def draw_wells(path, unlabelled):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("wells")
@@ -38,12 +37,13 @@ def wells_gds(tmp_path):
     label(layout, top, 10, "FB", 29, 2.5)
 
     # A p+ contact in a third well joins no net to it
-    box(layout, top, (31, 0), 50, 0, 55, 6)
-    box(layout, top, (1, 0), 51, 1, 53, 3)
-    box(layout, top, (14, 0), 50.5, 0.5, 53.5, 3.5)
-    box(layout, top, (6, 0), 51.5, 1.5, 51.66, 1.66)
-    box(layout, top, (8, 0), 51, 1, 53, 3)
-    label(layout, top, 8, "VSS", 52, 2)
+    if unlabelled:
+        box(layout, top, (31, 0), 50, 0, 55, 6)
+        box(layout, top, (1, 0), 51, 1, 53, 3)
+        box(layout, top, (14, 0), 50.5, 0.5, 53.5, 3.5)
+        box(layout, top, (6, 0), 51.5, 1.5, 51.66, 1.66)
+        box(layout, top, (8, 0), 51, 1, 53, 3)
+        label(layout, top, 8, "VSS", 52, 2)
 
     # The same well drawn in a subcell, placed once and tapped in the top cell
     unit = layout.create_cell("unit")
@@ -54,16 +54,27 @@ def wells_gds(tmp_path):
     box(layout, top, (8, 0), 61, 1, 63, 3)
     label(layout, top, 8, "VDD", 62, 2)
 
-    path = tmp_path / "wells.gds"
     layout.write(str(path))
     return path
 
 
+@pytest.fixture
+def wells_gds(tmp_path):
+    return draw_wells(tmp_path / "wells.gds", unlabelled=False)
+
+
 def test_known_areas_and_edges(wells_gds):
-    wells, unlabelled = measure(wells_gds, "wells")
+    wells = measure(wells_gds, "wells")
+    print(wells)
     assert wells == {"SUM": pytest.approx((200.0, 60.0)), "FB": pytest.approx((300.0, 100.0)),
                      "VDD": pytest.approx((32.0, 24.0))}
-    assert unlabelled == pytest.approx(30.0)
+
+
+def test_unlabelled_well_refused(tmp_path):
+    path = draw_wells(tmp_path / "unlabelled.gds", unlabelled=True)
+    with pytest.raises(WellError, match=r"wells of wells on nets without a label: "
+                                        r"30 um² centred at x=52\.5 um, y=3\.0 um"):
+        measure(path, "wells")
 
 
 def test_missing_cell_refused(wells_gds):
