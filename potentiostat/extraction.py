@@ -120,34 +120,72 @@ def parse(text):
     return name, devices, passives, capacitors
 
 
-def share_junctions(devices):
-    """Spread each net's diffusion area and edge over the terminals of one model on it, by width.
+def node_positions(text):
+    """Position in um and Magic's layer type of each node of Magic's .ext file, by name."""
+    scale, nodes = None, {}
+    for number_line, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if fields[:1] == ["scale"]:
+            if len(fields) != 4 or not re.fullmatch(r"[0-9]*\.?[0-9]+", fields[3]):
+                raise ExtractionError(f".ext line {number_line}: '{line.strip()}' is no scale line")
+            scale = float(fields[3]) / 100
+        elif fields[:1] in (["node"], ["substrate"]):
+            if len(fields) < 7:
+                raise ExtractionError(f".ext line {number_line}: '{line.strip()}' is a short node line")
+            name = fields[1].strip('"')
+            if name in nodes:
+                raise ExtractionError(f".ext line {number_line}: a second node {name}")
+            try:
+                nodes[name] = (int(fields[4]), int(fields[5]), fields[6])
+            except ValueError:
+                raise ExtractionError(f".ext line {number_line}: '{line.strip()}' has no position") from None
 
-    Magic writes a net's whole diffusion on one of the devices it touches, and
-    that device can sit in another well than the rest, as in a capacitor array
-    whose two groups share their source and drain net.
-    """
+    # Scale to um, the scale line ending with Magic's unit in centimicrons
+    if scale is None:
+        raise ExtractionError("no scale line in Magic's .ext file")
+    return {name: (x * scale, y * scale, kind) for name, (x, y, kind) in nodes.items()}
+
+
+def terminals(devices):
+    """Magic's source and drain (area um², edge um, width um) of each (net, model)."""
     totals = defaultdict(lambda: [0.0, 0.0, 0.0])
     for device in devices:
         for net, area, edge in ((device.drain, *device.areas[:2]), (device.source, *device.areas[2:])):
             total = totals[(net, device.model)]
-            total[0] += area
-            total[1] += edge
-            total[2] += device.width
+            total[0] += area * 1e12
+            total[1] += edge * 1e6
+            total[2] += device.width * 1e6
+    return dict(totals)
+
+
+def share_junctions(devices, diffusion):
+    """Spread each net's drawn diffusion over the terminals of one model on it, by width.
+
+    diffusion maps (net, model) to the drawn source and drain (area um², edge
+    um), ties left out. Magic's own figures cannot serve: a terminal without
+    diffusion of its own, as on a PMOS with source and drain on one net, gets
+    the whole net's metal1 area and edge.
+    """
+    widths = {key: total[2] for key, total in terminals(devices).items()}
+    missing = sorted(key for key in widths if key not in diffusion)
+    if missing:
+        raise ExtractionError("no drawn source and drain for " + ", ".join(f"{model} on {net}" for net, model in missing))
     shared = []
     for device in devices:
-        drain = totals[(device.drain, device.model)]
-        source = totals[(device.source, device.model)]
-        areas = (drain[0] * device.width / drain[2], drain[1] * device.width / drain[2],
-                 source[0] * device.width / source[2], source[1] * device.width / source[2])
+        drain = diffusion[(device.drain, device.model)]
+        source = diffusion[(device.source, device.model)]
+        drain_share = device.width * 1e6 / widths[(device.drain, device.model)]
+        source_share = device.width * 1e6 / widths[(device.source, device.model)]
+        areas = (drain[0] * 1e-12 * drain_share, drain[1] * 1e-6 * drain_share,
+                 source[0] * 1e-12 * source_share, source[1] * 1e-6 * source_share)
         shared.append(replace(device, areas=areas))
     return shared
 
 
-def merge(devices):
+def merge(devices, diffusion):
     """Parallel devices (same gate, bulk, drain and source pair, model, w and l) as (device, count)."""
     groups = defaultdict(list)
-    for device in share_junctions(devices):
+    for device in share_junctions(devices, diffusion):
         ends = tuple(sorted((device.drain, device.source)))
         key = (device.model, device.gate, device.bulk, ends, round(device.width * 1e9), round(device.length * 1e9))
         groups[key].append(device)
@@ -205,14 +243,15 @@ def well_junction(area_um2, perimeter_um, reverse_v):
     return area_um2 * area + perimeter_um * edge
 
 
-def write(cell, ports, devices, capacitors, substrate=None, generator="scripts/extract_merged.py",
+def write(cell, ports, devices, capacitors, diffusion, substrate=None, generator="scripts/extract_merged.py",
           passives=(), wells=()):
     """Netlist of the cell with merged devices, drawn passives, summed capacitors and well junctions.
 
     Transistor dummies with every terminal on one net, and resistors or MIM
-    units whose two ends share a net, are left out. wells holds (net, farads).
+    units whose two ends share a net, are left out. diffusion is as for
+    share_junctions, and wells holds (net, farads).
     """
-    merged = [(device, count) for device, count in merge(devices)
+    merged = [(device, count) for device, count in merge(devices, diffusion)
               if len({device.drain, device.gate, device.source, device.bulk}) > 1]
     drawn = [passive for passive in passives if passive.terminals[0] != passive.terminals[1]]
     totals = sum_capacitors(capacitors)
