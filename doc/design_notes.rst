@@ -972,6 +972,27 @@ and none on the FB-well group. That put twice the real junction between SUM
 and VSS. The merged extraction now spreads each net's diffusion area and
 edge over the terminals of one model on it, in proportion to width.
 
+**Cf source and drain taken from VSS's metal1.** The spread still gave each
+Cf group 9,036 um² of p+ source and drain against 2,911 um² drawn, about 4 pF
+too much from SUM and from FB to VSS. A terminal that has no diffusion of its
+own in Magic's netlist, as on a PMOS with source and drain both on VSS, gets
+the whole net's metal1 area and edge instead (15,161 um² and 55,573 um on
+VSS, which is what KLayout measures for VSS's metal1). The figure in the
+entry above was this metal1 area, not diffusion. Every supply net carried the
+same fault, and so did the control amplifier's tail_p (917 um² against 375
+um² drawn). The merged extraction now finds each of Magic's nets in the GDS at
+the position that Magic's .ext file gives for it, measures the net's drawn
+source and drain of each model as the kit's LVS deck derives them, with
+substrate and well ties left out, and shares that by width. It fails when a
+net cannot be found, when the two names of a net differ, or when drawn
+diffusion and terminals do not pair up. In ``make extracted``, with the
+readout's fold1, fold2 and cascode_source wells labelled in a build copy, the
+p+ on VSS fell from 18,072 um² to 5,822 um². SUM's capacitance to VSS at
+1.65 V of reverse bias fell from 19.4 pF to 15.4 pF and FB's from 19.5 pF to
+15.5 pF, of which 7.5 pF is wiring, 5.8 pF the well and 2.1 pF the p+
+junction by the kit's PSP figures. The quiescent bench at tt still gave
+262 uA.
+
 **Benches and extraction that broke on the drawn blocks.**
 
 * trim_sweep and readout_rf hold a replica of Rf from the readout_feedback
