@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CV_RUN := build/signoff/potentiostat.sim.cv_typ/spec/cv_typ/tt
-BLOCK_BENCHES := bias_op bias_startup control_switch readout_dc readout_loop readout_noise readout_pole readout_psr
+BLOCK_BENCHES := bias_op bias_startup control_switch readout_dc readout_loop readout_noise readout_pole readout_psr ground_path
 CROSSINGS := slow_hot_low,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 MACRO_BENCHES := gain cv re_track trim_sweep
 
@@ -79,7 +79,7 @@ MIRROR_HALVES := pmos nmos
 BLOCKS := bias_generator control_amp readout_amp
 DRAWN := pmos_mirror nmos_mirror $(BLOCKS)
 
-.PHONY: layout layout-plots extracted records
+.PHONY: layout layout-plots extracted records supply-plot
 
 layout: venv
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -117,3 +117,8 @@ RECORD_CORNERS := tt,slow_cold,fast_hot
 records: extracted carry
 	$(SIGNOFF) sim signoff/potentiostat.toml model cv --corner $(RECORD_CORNERS) --out build/records/runs
 	$(PYTHON) scripts/records.py build/records/runs build/carry doc
+
+# Supply-to-readout curves of each rail at tt and fast_hot, outside CI
+supply-plot: extracted venv
+	$(SIGNOFF) sim signoff/potentiostat.toml psr --corner tt,fast_hot --at vcell=0.0 --samples 2 --out build/supply
+	$(PYTHON) scripts/plot_supply_rails.py build/supply doc/supply_rails.png tt fast_hot

@@ -45,6 +45,9 @@ let transfer = abs(v(out) - v(vref))/$transimpedance
 let cell = abs(vtrue#branch)
 let vdd_max = vecmax(transfer)
 let cell_vdd_max = vecmax(cell)
+set wr_singlescale
+set wr_vecnames
+wrdata psr_vdd.txt transfer cell
 let vdd_ua_per_v = vdd_max*1e6
 let cell_vdd_ua_per_v = cell_vdd_max*1e6
 set vdd_ua_per_v = "$&vdd_ua_per_v"
@@ -58,6 +61,7 @@ let transfer = abs(v(out) - v(vref))/$transimpedance
 let cell = abs(vtrue#branch)
 let vss_max = vecmax(transfer)
 let cell_vss_max = vecmax(cell)
+wrdata psr_vss.txt transfer cell
 
 * Figures
 * The row takes the worse rail. The true cell current's own ripple is printed

@@ -17,9 +17,12 @@ simulations where a case needed one. That review added R10 to R18. A third
 review, of the drawn mirrors and the control amplifier's repairs, added R19
 to R24, and a review of the plan for the stretch rows and the MIM budget
 added R25 to R28. A fourth review, of the circuit before the last three
-blocks were drawn, added R29 to R33. The rows D1 to D8 are the matching
-choices of the drawn blocks that a reader should check against the placement
-maps that the layout scripts print.
+blocks were drawn, added R29 to R33. A fifth review, of the three blocks
+drawn last and of the plan's sections on the logic interface, power-down
+and the macro cell, added R34 to R38 on the drawn blocks. Its findings R39
+to R44 concern parts that are not built yet and are added with them. The
+rows D1 to D8 are the matching choices of the drawn blocks that a reader
+should check against the placement maps that the layout scripts print.
 
 Findings
 --------
@@ -403,6 +406,58 @@ Findings
        200th of the ramp: 14 s for the 1 us ramps and 44 s for the 1 ms
        ramps, with the same started_ratio at every corner.
      - The startup row; the CI time in the README.
+     - Yes
+   * - R34
+     - The readout's input pair breaks the kit's NMOS latch-up rule: 1,171
+       um² of active in six pieces lies up to 31.4 um from a p+ tie, and the
+       kit's deck cannot see it.
+     - Serious
+     - Each 30 um pair finger has a second p+ tap row over its gate contacts,
+       strapped to VSS. Every layout script runs scripts/tie_check.py on the
+       GDS it has written and stops when any active lies more than 20 um from
+       a tie of its own kind.
+     - ``make layout`` (readout NMOS at most 16.35 um from a tie); readout_amp's
+       DRC and LVS; tests/test_tie_check.py.
+     - Yes
+   * - R35
+     - Ground ripple reaches the readout at 218 to 249 uA/V at 1 MHz, six
+       times the supply-transfer limit, and the psr bench drove VDD alone.
+     - Serious
+     - The psr bench drives each rail alone and the row takes the worse. The
+       readout's compensation returns OUT into the cascode's source, with a
+       balance capacitor on the other folding node, cascode gates from a
+       follower on VREF and an RC on the driver's gate. The path and each
+       attempt are in the design notes.
+     - supply_transfer and its stretch row (WORST_PSR); the ground_path and
+       readout_psr block benches; tests/test_decks.py.
+     - Yes
+   * - R36
+     - The merged extraction gives the Cf array three times its drawn source
+       and drain area, about 3.8 pF too much from SUM and FB to VSS.
+     - Serious
+     - The excess was the VSS net's metal1 area, which Magic writes on a
+       terminal that has no diffusion of its own. Each net's source and drain
+       are now measured from the drawn diffusion, ties left out, and Magic's
+       area figures are not used: 2,911 um² a Cf group against 9,036 um².
+     - tests/test_diffusion.py (a net's total against the drawn area, Magic
+       run on a small layout, refusals); tests/test_extraction.py.
+     - Yes
+   * - R37
+     - The SUM islands' p+ ring strips are 0.46 um of metal1 strapped at one
+       end, up to about 185 ohm from the VSS port.
+     - Minor
+     - A 2.72 um metal2 strap along each strip, with via1 along it and via
+       stacks at both ends onto metal4 returns west and east: 18.1 ohm end
+       to end, 11.2 ohm from the VSS port at the worst point.
+     - The design notes' hand calculation (drawn blocks).
+     - Yes
+   * - R38
+     - Wells on unlabelled nets were dropped from the extraction, and three
+       of the README's layout sizes did not match their areas.
+     - Minor
+     - The nets of every well are labelled, and the well measure fails on a
+       well of an unlabelled net. The README's sizes are the GDS outlines.
+     - tests/test_wells.py; ``make extracted``, which leaves no well out.
      - Yes
    * - D1
      - Input pair offset and drift from gradients: the readout's pair and
