@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CV_RUN := build/signoff/potentiostat.sim.cv_typ/spec/cv_typ/tt
-BLOCK_BENCHES := bias_op bias_startup control_switch readout_dc readout_loop readout_noise readout_pole readout_psr ground_path
+BLOCK_BENCHES := bias_op bias_startup control_switch readout_dc readout_loop readout_noise readout_pole readout_psr ground_path readout_leakage
 CROSSINGS := slow_hot_low,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 MACRO_BENCHES := gain cv re_track trim_sweep
 
@@ -77,32 +77,47 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 MIRROR_HALVES := pmos nmos
 BLOCKS := bias_generator control_amp readout_amp
-DRAWN := pmos_mirror nmos_mirror $(BLOCKS)
+MIRRORS := $(addsuffix _mirror,$(MIRROR_HALVES))
+DRAWN := $(MIRRORS) $(BLOCKS)
+LAYOUT_JOBS ?= 5
 
-.PHONY: layout layout-plots extracted records supply-plot
+.PHONY: layout layout-plots extracted records supply-plot $(addprefix draw-,$(DRAWN)) $(addprefix extract-,$(DRAWN))
 
+# Draw and extract the blocks side by side, each into its own log, which is
+# printed whole once the block is done
 layout: venv
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	@for half in $(MIRROR_HALVES); do \
-	  rm -f build/gds/$${half}_mirror.gds; \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mirror.tcl $$half </dev/null || exit 1; \
-	  test -f build/gds/$${half}_mirror.gds || { echo "$${half}_mirror: no GDS written"; exit 1; }; \
-	done
-	@for block in $(BLOCKS); do \
-	  rm -f build/gds/$$block.gds; \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null || exit 1; \
-	  test -f build/gds/$$block.gds || { echo "$$block: no GDS written"; exit 1; }; \
-	  $(PYTHON) scripts/resistor_marks.py build/gds/$$block.gds || exit 1; \
-	done
+	@mkdir -p build/logs
+	@$(MAKE) --no-print-directory -j$(LAYOUT_JOBS) $(addprefix draw-,$(DRAWN))
+
+$(addprefix draw-,$(MIRRORS)): draw-%_mirror:
+	@rm -f build/gds/$*_mirror.gds
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mirror.tcl $* </dev/null > build/logs/$*_mirror.layout.log 2>&1; \
+	  status=$$?; cat build/logs/$*_mirror.layout.log; \
+	  test $$status -eq 0 || { echo "$*_mirror: layout script failed"; exit 1; }
+	@test -f build/gds/$*_mirror.gds || { echo "$*_mirror: no GDS written"; exit 1; }
+
+$(addprefix draw-,$(BLOCKS)): draw-%:
+	@rm -f build/gds/$*.gds
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null > build/logs/$*.layout.log 2>&1; \
+	  status=$$?; cat build/logs/$*.layout.log; \
+	  test $$status -eq 0 || { echo "$*: layout script failed"; exit 1; }
+	@test -f build/gds/$*.gds || { echo "$*: no GDS written"; exit 1; }
+	@$(PYTHON) scripts/resistor_marks.py build/gds/$*.gds
 
 layout-plots: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 
 # Merged extractions that sign-off simulates
-extracted: layout venv
-	@for cell in $(DRAWN); do \
-	  $(PYTHON) scripts/extract_merged.py $$cell build/gds/$$cell.gds build/extracted/$$cell.spice || exit 1; \
-	done
+extracted: venv
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build/logs
+	@$(MAKE) --no-print-directory -j$(LAYOUT_JOBS) $(addprefix extract-,$(DRAWN))
+
+$(addprefix extract-,$(DRAWN)): extract-%: draw-%
+	@$(PYTHON) scripts/extract_merged.py $* build/gds/$*.gds build/extracted/$*.spice > build/logs/$*.extract.log 2>&1; \
+	  status=$$?; cat build/logs/$*.extract.log; \
+	  test $$status -eq 0 || { echo "$*: extraction failed"; exit 1; }
 
 # Trim step spread over 30 mismatch samples on the extracted mirrors, outside CI
 carry: extracted
@@ -118,7 +133,7 @@ records: extracted carry
 	$(SIGNOFF) sim signoff/potentiostat.toml model cv --corner $(RECORD_CORNERS) --out build/records/runs
 	$(PYTHON) scripts/records.py build/records/runs build/carry doc
 
-# Supply-to-readout curves of each rail at tt and fast_hot, outside CI
+# Supply-to-readout curves of each rail at the three corners, outside CI
 supply-plot: extracted venv
-	$(SIGNOFF) sim signoff/potentiostat.toml psr --corner tt,fast_hot --at vcell=0.0 --samples 2 --out build/supply
-	$(PYTHON) scripts/plot_supply_rails.py build/supply doc/supply_rails.png tt fast_hot
+	$(SIGNOFF) sim signoff/potentiostat.toml psr --corner tt,slow_cold,fast_hot --at vcell=0.0 --samples 2 --out build/supply
+	$(PYTHON) scripts/plot_supply_rails.py build/supply doc/supply_rails.png tt slow_cold fast_hot

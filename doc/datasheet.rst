@@ -32,12 +32,13 @@ Block diagram
    bias_generator ---+-- currents,               v  v
    (beta multiplier,     VCASP, VCASN          SUM node
     start-up)                  +-----------------------------------+
-   VREF ---------------------->| readout_amp: folded cascode and   |----> OUT
-                               | class-A output, Rf 40 kohm rppd + |
-                               | rhigh, Cf MIM and PMOS pairs      |
+   VREF ---------------------->| readout_amp: folded cascode,      |----> OUT
+                               | cascode-compensated class-A out,  |
+                               | Rf 40 kohm rppd + rhigh, Cf MIM   |
+                               | and PMOS pairs                    |
                                +-----------------------------------+
 
-Every block is drawn and extracted:
+Every block is drawn and extracted. The sizes are the GDS outlines:
 
 .. list-table::
    :header-rows: 1
@@ -46,23 +47,23 @@ Every block is drawn and extracted:
      - Size
      - Area
    * - pmos_mirror
-     - 279.8 um x 325.3 um
+     - 280.3 um x 325.8 um
      - 91,346 um²
    * - nmos_mirror
      - 281.8 um x 327.3 um
      - 92,233 um²
    * - bias_generator
-     - 133.2 um x 177.2 um
+     - 133.7 um x 177.7 um
      - 23,762 um²
    * - control_amp
      - 180.0 um x 476.0 um
      - 85,685 um²
    * - readout_amp
-     - 650.0 um x 496.4 um
-     - 323,250 um²
+     - 650.5 um x 494.7 um
+     - 321,822 um²
    * - Sum
      -
-     - 616,276 um²
+     - 614,848 um²
 
 The blocks are not yet assembled into one cell, so the wiring between them
 is an estimate.
@@ -159,16 +160,16 @@ Electrical characteristics
      - Source
    * - Gain error after trim, sourced
      - slope from 10 uA to 500 uA, codes set at 3.3 V and 27 C, 10 samples a corner
-     - -0.55
-     - -0.55 to +0.23
-     - +0.46
+     - -0.56
+     - -0.56 to +0.38
+     - +0.47
      - %
      - extracted, S
    * - Gain error after trim, sunk
      - as above
-     - -0.55
-     - -0.55 to +0.29
-     - +0.59
+     - -0.57
+     - -0.57 to +0.29
+     - +0.55
      - %
      - extracted, S
    * - Reading error after trim
@@ -187,15 +188,15 @@ Electrical characteristics
      - extracted, S
    * - Offset before trim
      - zero current, codes 16 and 16, mean -+ 3 sigma of 30 samples at tt
-     - -0.66
+     - -0.80
      -
-     - +0.71
+     - +0.80
      - uA
      - extracted, S
    * - Offset before trim, 3 sigma
      - as above, about the mean
      -
-     - 0.68
+     - 0.80
      -
      - uA
      - extracted, S
@@ -241,18 +242,32 @@ Electrical characteristics
      - 0.156
      - mV
      - extracted, S
-   * - Supply transfer to the reading
-     - 1 kHz to 1 MHz, input-referred, vcell -0.8, 0, +0.8 V, 10 samples
-     - 1.01
-     - 1.13 to 3.81
-     - 6.15
+   * - Supply transfer to the reading, worse rail
+     - 1 kHz to 1 MHz, input-referred, VDD alone and VSS alone, vcell -0.8, 0, +0.8 V, 10 samples
+     - 22.7
+     - 22.7 to 27.8
+     - 32.6
+     - uA/V
+     - extracted, S
+   * - Supply transfer to the reading, VDD
+     - as above, VDD alone
+     - 0.47
+     - 0.47 to 3.29
+     - 5.61
+     - uA/V
+     - extracted, S
+   * - Supply transfer to the reading, VSS
+     - as above, VSS alone against VREF, VSET and the WE return
+     - 22.7
+     - 22.7 to 27.8
+     - 32.6
      - uA/V
      - extracted, S
    * - Supply transfer to the true cell current
-     - as above, largest at 500 uA sunk (sourced at fast_hot)
+     - as above, VDD and VSS, largest at 500 uA
      -
-     - 137
-     - 143
+     - 123 and 189
+     - 132 and 226
      - uA/V
      - extracted, S
    * - Control loop phase margin
@@ -271,9 +286,9 @@ Electrical characteristics
      - extracted, S
    * - Readout loop phase margin
      - vcell -0.8, 0, +0.8 V
-     - 84.7
-     - 90.4 to 99.9
-     - 103.0
+     - 68.2
+     - 70.8 to 73.5
+     - 75.1
      - deg
      - extracted, S
    * - Bias current after a supply ramp, against its steady value
@@ -286,14 +301,14 @@ Electrical characteristics
    * - Quiescent supply current
      - no cell current, 3.3 V, 27 C
      -
-     - 262
+     - 261.5
      -
      - uA
      - extracted, S
    * - Input-referred noise, 1 Hz to 1 kHz
      - estimated from .noise, Cdl 100 nF and 1 uF, vcell -0.8, 0, +0.8 V
-     - 2.22
-     - 2.40 to 7.45
+     - 2.23
+     - 2.42 to 7.46
      - 7.58
      - nA rms
      - extracted, S
@@ -375,6 +390,53 @@ run (every block extracted), ``make records``. The solid lines are the readout's
 ripple referred to the input, which the supply-transfer row bounds between
 1 kHz and 1 MHz (black line, 40 uA/V). The dashed lines are the true cell
 current's own ripple, discussed under the integration notes.
+
+.. image:: supply_rails.png
+
+Readout ripple of each rail alone at zero cell current, referred to the cell
+(``make supply-plot``: the psr bench at vcell 0 and the three corners, its
+first mismatch sample, every block extracted). VSS is moved against VREF's
+and VSET's sources and the WE return, which stay on the bench's ground. The
+black line is the supply-transfer row's 40 uA/V. The same runs give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail, corner
+     - 1 kHz
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+   * - VDD, tt
+     - 0.03 uA/V
+     - 0.05 uA/V
+     - 0.42 uA/V
+     - 0.32 uA/V
+   * - VDD, slow_cold
+     - 0.07 uA/V
+     - 0.07 uA/V
+     - 0.37 uA/V
+     - 0.35 uA/V
+   * - VDD, fast_hot
+     - 0.02 uA/V
+     - 0.11 uA/V
+     - 0.55 uA/V
+     - 0.45 uA/V
+   * - VSS, tt
+     - 1.68 uA/V
+     - 12.6 uA/V
+     - 19.1 uA/V
+     - 27.5 uA/V
+   * - VSS, slow_cold
+     - 1.71 uA/V
+     - 12.1 uA/V
+     - 17.3 uA/V
+     - 28.7 uA/V
+   * - VSS, fast_hot
+     - 1.67 uA/V
+     - 13.2 uA/V
+     - 21.4 uA/V
+     - 30.1 uA/V
 
 .. image:: noise_density.png
 
@@ -514,21 +576,23 @@ next to the macro so that ripple from 1 kHz to 1 MHz stays in the millivolt
 range.
 
 **What the supply-transfer figure means.** The supply_transfer row is the
-ripple that VDD puts on OUT - VREF, divided by the transimpedance measured in
-the same run, so it is the error that ripple adds to your reading, referred
-to the cell current. At most 6.15 uA/V, 10 mV of ripple adds at most
-0.07 uA to the reading between 1 kHz and 1 MHz.
+ripple that VDD alone, and then VSS alone, puts on OUT - VREF, divided by
+the transimpedance measured in the same run, and it takes the worse rail. It
+is the error that ripple adds to your reading, referred to the cell current.
+VSS is the worse rail: at most 32.6 uA/V, so 10 mV of ground ripple between
+the macro's VSS and VREF adds at most 0.33 uA to the reading between 1 kHz
+and 1 MHz. VDD alone gives at most 5.6 uA/V.
 
 **What the cell current does under ripple.** Between 1 kHz and 1 MHz the
 control loop has little gain, so supply ripple also moves the true cell
 current, and the readout shows that through its 10 kHz pole only. At zero
 cell current and tt this transfer stays below 0.2 uA/V up to 10 kHz and
 reaches 2.9 uA/V at 100 kHz and 16 uA/V at 1 MHz (the dashed lines in the
-supply plot, R), and at 500 uA the psr bench measured
-up to 143 uA/V between 1 kHz and 1 MHz (S). 10 mV of ripple there can
-therefore move the current in your cell by up to 1.4 uA while the reading
-moves by at most 0.07 uA. If your electrochemistry is sensitive to fast current ripple,
-keep the ripple on VDD well below 10 mV.
+supply plot, R), and at 500 uA the psr bench measured up to 132 uA/V
+from VDD and 226 uA/V from VSS between 1 kHz and 1 MHz (S). 10 mV of ripple
+there can therefore move the current in your cell by up to 2.3 uA while the
+reading moves by at most 0.33 uA. If your electrochemistry is sensitive to
+fast current ripple, keep the ripple on both rails well below 10 mV.
 
 **Feedback network and MIM area.** Rf is four 2 um by 71.4 um rppd
 segments in series with one 13 um by 28 um rhigh segment, 7.4% of the
@@ -546,9 +610,9 @@ The trim therefore aims 0.1% low.
 The specification names about 400 pF of cap_cmim for the readout's 10 kHz
 pole. That is 264,600 um² of MIM, more than the kit's recommended
 174,800 um² for a whole chip (rule MIM.gR), so the macro keeps its MIM
-within half of that figure: 84,664 um² by the schematic's count (the
-readout's Cf and Miller units and the control amplifier's three bridge
-units, none above 5,625 um²). Cf is 12 units of 70 um by 70 um (88 pF) in
+within half of that figure: 85,340 um² by the schematic's count (the
+readout's Cf, compensation, balance and damping units and the control
+amplifier's three bridge units, none above 5,625 um²). Cf is 12 units of 70 um by 70 um (88 pF) in
 parallel with two groups of PMOS gate-to-well capacitors, one with its gate
 on SUM and one on FB, each 71,000 um² of gate, with source and drain at VSS.
 Their channel never inverts, so the pair moves only between depletion and
@@ -558,42 +622,33 @@ crossing on the schematic, and within 7.77 kHz to 13.09 kHz over OUT =
 VREF +-1.05 V on the drawn block (readout_pole block bench). Each group sits
 in its own n-well, six islands of 631 um by 24 um (91,167 um² with 7,861 um
 of edge), whose junction adds 5.8 pF from SUM and 5.8 pF from FB to the
-substrate (5.0 pF to 7.4 pF over FB's swing). A larger zero resistor (now
-6.2 kohm) keeps the readout's phase margin at least 84.7 degrees with them (S).
+substrate (5.0 pF to 7.4 pF over FB's swing). The readout's phase margin is
+at least 68.2 degrees with them (S).
 
 The group whose well is SUM has its source and drain at VSS, so its reversed
-junctions leak into the summing node at high temperature: 0.2 nA at tt,
-5.0 nA at fast_hot with OUT at VREF and 28 nA with OUT at VREF + 1.05 V.
-Referred to the cell that is 0.10 uA at zero current at fast_hot, and it
-moves the sinking slope by about +0.09% there. The trim at 27 C does not see
+junctions draw current from the summing node at high temperature: 0.04 nA at
+tt, 4.95 nA at fast_hot with OUT at VREF and 28.3 nA with OUT at
+VREF + 1.05 V (readout_leakage block bench on the drawn block, with the
+source and drain area as drawn). Referred to the cell that is 0.10 uA at
+zero current at fast_hot, and it moves the sinking slope by about +0.09%
+there. The same bench on the readout's schematic gives the same figures
+within 1%. The trim at 27 C does not see
 it, so it is part of the gain and offset after trim at 85 C. The well's own
 junction to the substrate adds about 0.75 nA at 85 C by the kit's diode
 figures, which the extraction does not simulate.
 
-**Pick-up from VSS.** The SUM wells and SUM's wiring couple VSS and the
-substrate into the summing node. With VSS moved against the outside VREF at
-zero current, the drawn readout block reads, referred to the cell:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Frequency
-     - tt
-     - Worst of corners and crossings
-   * - 1 kHz
-     - 2.13 uA/V
-     - 2.43 uA/V
-   * - 10 kHz
-     - 16.2 uA/V
-     - 17.4 uA/V
-   * - 100 kHz
-     - 41.2 uA/V
-     - 50.4 uA/V
-
-(readout_psr block bench, with the bias generator, 2026-12-23). Each SUM
-island sits in a p+ ring that returns to the VSS port on its own strap, so
-keep VSS at the macro quiet against VREF, and return VREF's source to the
-same ground as VSS.
+**Pick-up from VSS.** Ground ripple reaches the reading mostly through
+SUM's capacitance to VSS, which the readout turns into OUT ripple through
+Cf above its pole. The extracted readout gives SUM 10.1 pF to VSS: 5.8 pF
+of the SUM-side well's junction to the substrate, 2.2 pF of wiring and
+about 2.1 pF of the Cf group's p+ junctions (2,911 um² drawn, by the kit's
+junction figures at 1.65 V). The mirrors' copy outputs add under 0.1 pF.
+That alone is about 15 uA/V at fast_hot. The readout's compensation returns
+OUT into its cascode rather than onto the output device's gate, so OUT does
+not follow VSS above the loop's crossover, which had given 228 uA/V at
+1 MHz. Each SUM island sits in a p+ ring that returns to the VSS port on its
+own straps. Keep VSS at the macro quiet against VREF, and return VREF's
+source and the WE return to the same ground as VSS.
 
 **Start-up.** The bias generator has its own start-up circuit. The bias
 starts on supply ramps of 1 us and 1 ms at every corner, with no external
@@ -759,7 +814,7 @@ Rows met with a thin margin:
   judged without mismatch. With mismatch, the 15 to 16 carry makes one step
   exceed 1% on most parts, 28 of 30 pmos_mirror samples and all 30
   nmos_mirror samples, up to 1.187% (C, see the trim-step plot). The gain after trim,
-  which carries it, stays within +-0.59% over the 30 samples of S.
+  which carries it, stays within +-0.57% over the 30 samples of S.
 - The trim range reaches -15.32% and +15.31% at slow_cold against +-15%.
   With mismatch, either end can fall short on some samples: code 0 reached
   only -14.83% (pmos_mirror) and -14.77% (nmos_mirror), and code 31 only
@@ -767,16 +822,20 @@ Rows met with a thin margin:
   The gain rows after trim, with their own 10 samples a corner, held in
   every sample.
 
-Both stretch rows are met in S, where they gate nothing:
+One stretch row is met in S and the other is missed. Neither gates
+anything:
 
-- Gain within +-1% after trim: the 60 slopes (30 samples, sourced and sunk)
-  lie within -0.55% and +0.59%. The composite Rf holds the transimpedance
-  within 0.3% of its 27 C value over temperature, which took the worst slope
-  from +-1.16% to this.
-- Supply transfer of at most 10 uA/V: the worst of the 90 values is
-  6.15 uA/V (fast_hot, vcell +0.8 V), and at zero current it is at most
-  1.7 uA/V, since the readout's bias is filtered and the GP-to-GN bypass is
-  replaced by a bridge that carries no supply ripple.
+- Gain within +-1% after trim is met: the 60 slopes (30 samples, sourced
+  and sunk) lie within -0.57% and +0.55%. The composite Rf holds the
+  transimpedance within 0.3% of its 27 C value over temperature, which took
+  the worst slope from +-1.16% to this.
+- Supply transfer of at most 10 uA/V is missed: the worst of the 90 values
+  is 32.6 uA/V (slow_cold, vcell 0), and every one of them is set by VSS.
+  VDD alone gives at most 5.6 uA/V, since the readout's bias is filtered
+  and the GP-to-GN bypass is replaced by a bridge that carries no supply
+  ripple. SUM's 10.1 pF to VSS gives about 15 uA/V through Cf by itself, so
+  the stretch row would need that capacitance, most of it the SUM-side
+  well of Cf, to fall by more than two thirds.
 
 Both also held at the four crossings of the specification's ranges with 5
 samples each (``make crossings``, recorded in the design notes): the gain
@@ -784,13 +843,14 @@ after trim within -0.60% and +0.47%, and the supply transfer at most
 7.20 uA/V (ff, 3.6 V, 85 C with wcs passives, 500 uA sourced), with every
 block extracted.
 
-With every block extracted, the readout phase margin fell from 96.8 to
-84.7 degrees at its worst, because the drawn Cf wells (5.8 pF each against
-the 3.5 pF estimate) and Cf's wiring load SUM and FB, and the supply transfer
-fell from 7.26 to 6.15 uA/V. The control loop's margin fell by 0.3 degrees,
-the gain's worst slope came 0.04% nearer zero and the offset's 3 sigma
-0.12 uA, and the quiescent current (262 uA) and the noise (7.58 nA) stayed
-as they were.
+The readout's compensation was changed for the ground's supply transfer
+(design notes, readout amplifier): the worst supply transfer went from
+228 uA/V with VSS moved to 32.6 uA/V, the readout phase margin from 84.7
+to 68.2 degrees at its worst, the offset's 3 sigma from 0.71 to 0.80 uA,
+and the quiescent current from 262 to 261.5 uA. The control loop's margin
+(58.8 degrees), the noise (7.58 nA) and the trim rows stayed as they were,
+and the gain's worst slopes moved from -0.55% and +0.59% to -0.57% and
++0.55%.
 
 What was not run:
 
@@ -811,6 +871,10 @@ What was not run:
   which makes the reading about 0.05% high (0.06% at the high
   sheet-resistance corner) in proportion to the cell current. The trim at
   27 C absorbs it.
+- The psr bench moves the macro's VSS with its substrate, which every
+  extraction ties to VSS. Ripple between the substrate and the VSS pin was
+  not simulated. The behavioural model's supply transfer is that of VDD
+  alone, and the ground's transfer is not modelled.
 - Noise is an estimate from .noise, since ngspice's devices are silent in a
   transient run. The model's replays carry that density as a time series.
 - The voltammograms at 10 mV/s to 100 mV/s and the Cdl 100 nF replays come

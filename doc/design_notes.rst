@@ -514,7 +514,11 @@ layout against 285.6 um in the schematic.
 its source and drain at VSS, so its p+ junctions sit reversed between SUM and
 VSS and leak into the summing node: 0.2 nA at tt, 5.0 nA at fast_hot with OUT
 at VREF and 28 nA at fast_hot with OUT at VREF + 1.05 V (the fourth review's
-run on the schematic, design review R29). The well's own junction to the
+run on the schematic, design review R29). The readout_leakage block bench,
+which holds SUM at VREF, sets FB by hand and takes an Rf replica's current
+from SUM's, gives 0.04 nA at tt and 4.95 nA and 28.3 nA at fast_hot on the
+drawn block with its source and drain area as drawn, and the same within 1%
+on the schematic. The well's own junction to the
 substrate adds about 0.75 nA at 85 C by the kit's diode figures, which the
 extraction does not carry, since it holds the well as a capacitor. The trim
 at 27 C sees almost none of it, so it stays in both budgets below, and the
@@ -1053,9 +1057,16 @@ segment in the middle, both dummies on VSS. The input pair is the row D A B
 T T T T B A D, where T are the tail's four units, so xm1, xm2 and the tail
 share one centroid. The folding sources xm3 and xm4 are ABBA in one well
 with their degeneration resistors side by side between dummies, and the NMOS
-mirror xm7 and xm8 is ABBA of half-width units. SUM runs on the lowest
-channel track, about 140 um to the pair, and VDD runs between load_gate and
-OUT.
+mirror xm7 and xm8 is ABBA of half-width units. The cascodes xm5 and xm6
+sit side by side, each in a well on its source, and take their gate pin from
+the far end of the gate strip, since their 0.5 um fingers leave no room for
+it beside the drain's. The compensation capacitors Cc (OUT to fold1) and the
+balance capacitors Cb (VREF to fold2) are the four MIM units over the upper
+row, bottom plates on OUT and VREF and top plates on the two folding nodes,
+and the gate's damping resistor runs east of xm11 to the damping MIM unit
+over the lower row's east end. The cascode follower xmfc sits in the upper
+row's bias NMOS group. SUM runs on the lowest channel track, about 140 um to
+the pair, and VDD runs between load_gate and OUT.
 
 **Cf well junctions.** Magic extracts no well junction, so the merged
 extraction measures every well of the top cell's labelled nets in the GDS
@@ -1309,6 +1320,15 @@ the fix is in the scripts.
      - Its via stacks' pads did not overlap. LVS cannot see this, because
        the substrate joins every tie, so it was found in the layout view.
        Metal2 and metal3 bars now join them.
+   * - readout_amp
+     - Metal3 stubs of xm5's drain and gate met, and of xm6's
+     - With 0.5 um fingers the drain and gate pins stood 0.44 um apart. The
+       gate pin of a device whose fingers are that short is taken from the
+       far end of its gate strip.
+   * - readout_amp
+     - Metal3 stubs of VSS from the lower row met bias_n from the upper row
+     - Without the cascode diode the bias NMOS group moved 8.3 um west, onto
+       the input pair's VSS stubs. The group keeps its old place.
    * - all three
      - Magic's GDS failed the kit's resistor rules and LVS read rhigh as
        rppd

@@ -75,9 +75,10 @@ set mos_cells {
     cf_down    sg13_hv_pmos 10  10  10 0
     pair_unit  sg13_hv_nmos 30  3   5  1
     bias_nmos  sg13_hv_nmos 4   2   1  1
+    follower   sg13_hv_nmos 10  2   4  1
     fold_unit  sg13_hv_pmos 12  6   2  1
     cascode    sg13_hv_pmos 20  0.5 4  1
-    mirror     sg13_hv_nmos 5   10  1  1
+    mirror     sg13_hv_nmos 10  10  1  1
     driver     sg13_hv_nmos 10  1   4  1
     load_unit  sg13_hv_pmos 8   2   8  1
     bias_pmos  sg13_hv_pmos 8   2   1  1
@@ -555,7 +556,7 @@ foreach {name nets} {xm5 {gate cascode_p fold1 fold1} xm6 {mirror cascode_p fold
     set x [expr {$x + $half + 1.7 + 2.0}]
 }
 
-# NMOS mirror xm7/xm8 in ABBA between dummies, each as two halves of 5 um
+# NMOS mirror xm7/xm8 in ABBA between dummies, each as two halves of 10 um
 set x [expr {$x + 1.0}]
 foreach letter {D A B B A D} {
     set half 5.19
@@ -602,13 +603,13 @@ foreach {cell name nets} {
     set x [expr {$x + $half + 1.7}]
 }
 
-# Bias NMOS and the cascode follower xmfc between dummies
+# Bias NMOS between dummies
 # The group keeps the place it had beside the cascode diode, clear of the
 # lower row's VSS stubs.
 set x [expr {$x + 11.28}]
 foreach {name nets} {
     dummy {VSS VSS VSS VSS} xmnb {bias_n bias_n VSS VSS} xmnr {bias_p bias_n VSS VSS}
-    xmnc {cascode_p bias_n VSS VSS} xmfc {VDD VREF cascode_p VSS} dummy {VSS VSS VSS VSS}
+    xmnc {cascode_p bias_n VSS VSS} dummy {VSS VSS VSS VSS}
 } {
     set x [expr {$x + 1.19 + 1.2}]
     mos bias_nmos $x $floor_high $nets west $name
@@ -624,6 +625,11 @@ set x [res_chain rppd_bias $x 2.5 $res_high_y VDD bias_p_source 4 -1]
 lappend placed xrr [expr {$x - 3.75}] $res_high_y
 set x [expr {$x + 2.5}]
 res_dummy rppd_bias $x $res_high_y -1
+
+# Cascode follower xmfc, alone between the replica chain and the IB filter
+set x [expr {$x + 6.0 + 4.76}]
+mos follower $x $floor_high {VDD VREF cascode_p VSS} west xmfc
+set x [expr {$x + 4.76}]
 
 # IB filter at the east end, away from SUM and under no MIM: xrl as ten
 # segments between dummies, then xcib and xcl as a 2 x 2 block

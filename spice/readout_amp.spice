@@ -26,9 +26,10 @@ xmpr bias_p bias_p bias_p_source VDD sg13_hv_pmos w=12u l=6u
 * against OUT when either rail moves. A follower from VREF holds the cascode
 * gates about one VGS below mid-supply, and the folding nodes one VSG above
 * that. Its body effect still moves them by about a fifth of any VSS ripple,
-* which the balance capacitor on fold2 cancels.
+* which the balance capacitor on fold2 cancels. The follower is wide, in weak
+* inversion, to leave the folding nodes 0.35 V above the NMOS mirror at 3.0 V.
 xmnc cascode_p bias_n VSS VSS sg13_hv_nmos w=4u l=2u
-xmfc VDD VREF cascode_p VSS sg13_hv_nmos w=4u l=2u
+xmfc VDD VREF cascode_p VSS sg13_hv_nmos w=40u l=2u ng=4
 
 * Input pair
 xmtail tail bias_n VSS VSS sg13_hv_nmos w=4u l=2u m=4
@@ -42,14 +43,16 @@ xm3 fold1 bias_p source1 VDD sg13_hv_pmos w=48u l=6u
 xm4 fold2 bias_p source2 VDD sg13_hv_pmos w=48u l=6u
 
 * Cascodes in their own wells
-* Wide and short, in weak inversion: xm5's source takes the compensation
-* current, so its 1/gm is the compensation's series resistance.
+* Wide and short for weak inversion. xm5's source takes the compensation
+* current, so its 1/gm sits in series with Cc.
 xm5 gate cascode_p fold1 fold1 sg13_hv_pmos w=80u l=0.5u ng=4
 xm6 mirror cascode_p fold2 fold2 sg13_hv_pmos w=80u l=0.5u ng=4
 
 * NMOS mirror
-xm7 gate mirror VSS VSS sg13_hv_nmos w=10u l=10u
-xm8 mirror mirror VSS VSS sg13_hv_nmos w=10u l=10u
+* W/L of 2 keeps its diode low enough for xm6 at 3.0 V, with the area of
+* 10u/10u doubled so that its flicker noise stays as it was.
+xm7 gate mirror VSS VSS sg13_hv_nmos w=20u l=10u ng=2
+xm8 mirror mirror VSS VSS sg13_hv_nmos w=20u l=10u ng=2
 
 * Output stage
 * OUT is pulled up by a fixed 80 uA, so the sourcing limit is that current less

@@ -14,9 +14,10 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
  bias_generator ---+-- currents,               v  v
  (beta multiplier,     VCASP, VCASN          SUM node
   start-up)                  +-----------------------------------+
- VREF ---------------------->| readout_amp: folded cascode and   |----> OUT
-                             | class-A output, Rf 40 kohm rppd + |
-                             | rhigh, Cf MIM and PMOS pairs      |
+ VREF ---------------------->| readout_amp: folded cascode,      |----> OUT
+                             | cascode-compensated class-A out,  |
+                             | Rf 40 kohm rppd + rhigh, Cf MIM   |
+                             | and PMOS pairs                    |
                              +-----------------------------------+
 ```
 
@@ -28,25 +29,25 @@ The figures below are from the `signoff run signoff/potentiostat.toml` of the CI
 |---|---|---|---|---|---|
 | cv_error_typ, readout error over the 250 mV/s triangle, codes 16 | at most 14 uA | 2.92 uA | 2.92 uA | tt | met |
 | cv_error, the same after trim | at most 14 uA | 2.16 uA | 2.16 uA | tt | met |
-| gain_error_source, 10 samples | within +-2% | -0.55% | -0.55% | tt | met |
-| gain_error_sink, 10 samples | within +-2% | -0.55% | +0.59% | slow_cold | met |
-| gain within +-1% (stretch), both directions | within +-1% | -0.55% | +0.59% | slow_cold | met, gates nothing |
+| gain_error_source, 10 samples | within +-2% | -0.56% | -0.56% | tt | met |
+| gain_error_sink, 10 samples | within +-2% | -0.57% | -0.57% | tt | met |
+| gain within +-1% (stretch), both directions | within +-1% | -0.57% | -0.57% | tt | met, gates nothing |
 | trim_step | at most 1% | 0.992% | 0.995% | fast_hot | met |
 | trim_low | at most -15% | -15.35% | -15.32% | slow_cold | met |
 | trim_high | at least 15% | 15.35% | 15.31% | slow_cold | met |
-| offset, 3 sigma of 30 samples, before trim | within +-4 uA | 0.71 uA | 0.71 uA | tt | met |
+| offset, 3 sigma of 30 samples, before trim | within +-4 uA | -0.80 uA | -0.80 uA | tt | met |
 | re_error | at most 3 mV | 0.009 mV | 0.16 mV | fast_hot | met |
-| supply_transfer, 10 samples | at most 40 uA/V | 3.81 uA/V | 6.15 uA/V | fast_hot, vcell +0.8 V | met |
-| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 3.81 uA/V | 6.15 uA/V | fast_hot, vcell +0.8 V | met, gates nothing |
+| supply_transfer, VDD alone and VSS alone, 10 samples | at most 40 uA/V | 27.8 uA/V | 32.6 uA/V | slow_cold, vcell 0 V, VSS | met |
+| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 27.8 uA/V | 32.6 uA/V | slow_cold, vcell 0 V, VSS | missed, gates nothing |
 | phase_margin, control loop | at least 45 deg | 60.8 deg | 58.8 deg | fast_hot, Cdl 100 nF, vcell -0.8 V | met |
 | phase_margin_part_current, Cdl 100 nF | at least 45 deg | 60.9 deg | 58.9 deg | fast_hot, vcell -0.5 V | met |
-| readout_phase_margin | at least 45 deg | 90.4 deg | 84.7 deg | fast_hot, vcell -0.8 V | met |
+| readout_phase_margin | at least 45 deg | 70.8 deg | 68.2 deg | fast_hot, vcell -0.8 V | met |
 | startup, ramps of 1 us and 1 ms | 0.9 to 1.1 | 1.00 | 1.00 | every corner | met |
-| quiescent_current | at most 500 uA | 262 uA | | tt only | met |
+| quiescent_current | at most 500 uA | 261.5 uA | | tt only | met |
 | noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 7.45 nA | 7.58 nA | slow_cold, Cdl 1 uF, vcell -0.8 V | met |
-| model_agreement, model against transistors on the trimmed transfer curve | at most 1.5 uA | 0.0096 uA | | tt only | met |
+| model_agreement, model against transistors on the trimmed transfer curve | at most 1.5 uA | 0.0093 uA | | tt only | met |
 
-The macro holds 84,664 um² of MIM by the schematics' count (`python3 scripts/mim_area.py`, also run by the unit tests), within half of the kit's recommended MIM area for a whole chip (rule MIM.gR). The specification's 400 pF of cap_cmim for the readout's feedback capacitor would take more than that alone, so the datasheet's feedback-network notes describe the MIM and PMOS capacitor that replaces it.
+The macro holds 85,340 um² of MIM by the schematics' count (`python3 scripts/mim_area.py`, also run by the unit tests), within half of the kit's recommended MIM area for a whole chip (rule MIM.gR). The specification's 400 pF of cap_cmim for the readout's feedback capacitor would take more than that alone, so the datasheet's feedback-network notes describe the MIM and PMOS capacitor that replaces it.
 
 Every drawn block is also signed off on its own configuration in the same CI run, each ending in SIGNOFF PASS: zero DRC errors in the kit's KLayout decks, an LVS match against its schematic, and one bench on the extracted block alone, loaded by its real neighbours.
 
@@ -56,9 +57,9 @@ Every drawn block is also signed off on its own configuration in the same CI run
 | nmos_mirror | copy_step | at most 1% | 0.9854% (slow_cold) | LVS (fixed copy on the output drain) |
 | bias_generator | startup, outputs loaded by the blocks they feed | 0.9 to 1.1 | 1.00 | |
 | control_amp | phase_margin, driving both mirrors into the cell dummy | at least 45 deg | 59.8 deg (fast_hot, Cdl 100 nF, vcell -0.8 V) | |
-| readout_amp | readout_phase_margin, SUM fed by both mirrors' copies | at least 45 deg | 84.9 deg (fast_hot) | LVS (two Rf segments bridged by a jumper) |
+| readout_amp | readout_phase_margin, SUM fed by both mirrors' copies | at least 45 deg | 68.3 deg (fast_hot) | LVS (two Rf segments bridged by a jumper) |
 
-The supply-transfer row is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure as cell_ua_per_v, which gates nothing: in the same run it reached 137 uA/V at tt and 143 uA/V at slow_cold, both at 500 uA sunk, and 138 uA/V at fast_hot at 500 uA sourced.
+The supply-transfer row moves VDD alone and then VSS alone against the bench's references (VREF's and VSET's sources and the WE return stay on the bench ground), and takes the worse rail. Its figure is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. VSS is the worse rail at every corner and current, and VDD alone gives at most 5.6 uA/V. The readout amplifier's compensation returns OUT into its cascode, so that OUT no longer follows VSS above the loop's crossover as it did with a Miller capacitor on the output device's gate (228 uA/V at 1 MHz, doc/design_notes.rst), and most of what is left is SUM's 10.1 pF to VSS seen through Cf. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure for each rail (cell_vdd_ua_per_v and cell_vss_ua_per_v), which gates nothing: in the same run it reached 123 uA/V from VDD and 189 uA/V from VSS at tt, and at most 132 uA/V from VDD (fast_hot) and 226 uA/V from VSS (slow_cold), at 500 uA.
 
 The same run planted its circuit fault, the Rf segments typed as 66.4 um instead of 71.4 um in the readout's schematic and layout alike (Rf 6.5% low), and the untrimmed voltammogram row caught it at 29.5 uA. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off on the same circuit with every block extracted (`make crossings`, 2026-12-23, 5 samples at each of four crossings), where every row held, the gain after trim stayed within -0.60% and +0.47% and the supply transfer at most 7.20 uA/V. They and the trim-step spread over mismatch (`make carry`) are recorded in doc/design_notes.rst, and the datasheet's model parameters, curves and doc/model_records.csv come from `make records` on the same day. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
 
@@ -97,6 +98,7 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 | `make crossings` | the block benches, and the macro benches of design/crossings.toml on the extracted core with 5 mismatch samples, at the crossings of the specification's ranges |
 | `make carry` | each extracted mirror's copy-ratio bench with 30 mismatch samples at tt, and the spread of the largest trim step |
 | `make records` | the model and cv benches at tt, slow_cold and fast_hot, then the model's replays of five scan rates and the datasheet's plots and doc/model_records.csv |
+| `make supply-plot` | the psr bench at vcell 0 and the three corners, and the datasheet's plot of each rail's supply transfer, doc/supply_rails.png |
 
 CI runs `bash .ci/run`, which checks the machine's tools and calls `make test`. The crossings, the trim-step spread and the model records take longer than CI allows, so they are make targets whose results are recorded in doc/design_notes.rst and the datasheet.
 
@@ -106,16 +108,16 @@ The plot is from `make` (the cv_typ bench at tt, every block extracted): the tru
 
 ## Layout
 
-Every block is drawn by a short Magic script in layout/ from the kit's generator devices, and signed off on its own configuration in signoff/ (DRC with the kit's KLayout decks, LVS against its schematic in spice/, and one bench on the block alone, loaded by its real neighbours). The areas are signoff's figures from the layouts of the CI run named under Results.
+Every block is drawn by a short Magic script in layout/ from the kit's generator devices, and signed off on its own configuration in signoff/ (DRC with the kit's KLayout decks, LVS against its schematic in spice/, and one bench on the block alone, loaded by its real neighbours). The sizes are the GDS outlines and the areas signoff's figures, from the layouts of the CI run named under Results.
 
 | Block | Script | Size | Area |
 |---|---|---|---|
-| pmos_mirror | layout/mirror.tcl pmos | 279.8 um x 325.3 um | 91,346 um² |
+| pmos_mirror | layout/mirror.tcl pmos | 280.3 um x 325.8 um | 91,346 um² |
 | nmos_mirror | layout/mirror.tcl nmos | 281.8 um x 327.3 um | 92,233 um² |
-| bias_generator | layout/bias_generator.tcl | 133.2 um x 177.2 um | 23,762 um² |
+| bias_generator | layout/bias_generator.tcl | 133.7 um x 177.7 um | 23,762 um² |
 | control_amp | layout/control_amp.tcl | 180.0 um x 476.0 um | 85,685 um² |
-| readout_amp | layout/readout_amp.tcl | 650.0 um x 496.4 um | 323,250 um² |
-| Sum | | | 616,276 um² |
+| readout_amp | layout/readout_amp.tcl | 650.5 um x 494.7 um | 321,822 um² |
+| Sum | | | 614,848 um² |
 
 Each layout script runs scripts/tie_check.py on the GDS it has just written and stops if any part of an NMOS active lies more than 20 um from a p+ substrate tie, or any part of a PMOS active more than 20 um from an n+ tie in its own well (the kit's rules LU.b and LU.a, whose distance the kit's deck does not measure). The largest distances are 16.35 um in readout_amp and at most 15.90 um in the other blocks.
 
@@ -125,7 +127,7 @@ Both mirrors are drawn by one Magic script, layout/mirror.tcl, from the kit's ge
 
 ![pmos_mirror](doc/pmos_mirror_layout.png) ![nmos_mirror](doc/nmos_mirror_layout.png)
 
-The bias generator's beta multiplier is an 8 by 8 array with the four diode units on the diagonals of its inner 4 by 4 and the start-up sense units in its dummy ring. The control amplifier's input pairs, switch halves, top mirror and bottom sources are cross-quads about one axis, and its translinear loop uses the mirrors' own output unit, so that its ratio to the output devices holds across blocks. The readout amplifier's Cf is 24 rows of PMOS units in two-row n-well islands, interleaved ABBA between the SUM-side and FB-side groups under the 12 MIM units, every SUM-side island inside a p+ ring strapped on metal2 and returned to the VSS port from both ends. Rf is one row of its four rppd segments with the rhigh segment in the middle and a dummy at each end, and the input pair shares one centroid with its tail. doc/design_notes.rst lists the placement of every block and each drawing failure, and doc/design_review.rst the matching choices to check (D1 to D8).
+The bias generator's beta multiplier is an 8 by 8 array with the four diode units on the diagonals of its inner 4 by 4 and the start-up sense units in its dummy ring. The control amplifier's input pairs, switch halves, top mirror and bottom sources are cross-quads about one axis, and its translinear loop uses the mirrors' own output unit, so that its ratio to the output devices holds across blocks. The readout amplifier's Cf is 24 rows of PMOS units in two-row n-well islands, interleaved ABBA between the SUM-side and FB-side groups under the 12 MIM units, every SUM-side island inside a p+ ring strapped on metal2 and returned to the VSS port from both ends. Rf is one row of its four rppd segments with the rhigh segment in the middle and a dummy at each end, and the input pair shares one centroid with its tail, each 30 um finger with a p+ tap row above its gate as well as below. The compensation and balance capacitors are the four MIM units over the upper row, and the gate's damping capacitor a small MIM unit over the lower row's east end. doc/design_notes.rst lists the placement of every block and each drawing failure, and doc/design_review.rst the matching choices to check (D1 to D8).
 
 ![bias_generator](doc/bias_generator_layout.png) ![control_amp](doc/control_amp_layout.png) ![readout_amp](doc/readout_amp_layout.png)
 
