@@ -160,43 +160,43 @@ Electrical characteristics
      - Source
    * - Gain error after trim, sourced
      - slope from 10 uA to 500 uA, codes set at 3.3 V and 27 C, 10 samples a corner
-     - -0.56
-     - -0.56 to +0.38
-     - +0.47
+     - -0.52
+     - -0.52 to +0.34
+     - +0.44
      - %
      - extracted, S
    * - Gain error after trim, sunk
      - as above
-     - -0.57
-     - -0.57 to +0.29
-     - +0.55
+     - -0.58
+     - -0.58 to +0.27
+     - +0.56
      - %
      - extracted, S
    * - Reading error after trim
      - 250 mV/s triangle of +-0.8 V, Cdl 1 uF
-     - 1.13
-     - 2.16
-     - 2.16
+     - 1.15
+     - 2.18
+     - 2.18
      - uA
      - extracted, S
    * - Reading error before trim
      - as above, codes 16 and 16
      -
-     - 2.92
+     - 2.94
      -
      - uA
      - extracted, S
    * - Offset before trim
      - zero current, codes 16 and 16, mean -+ 3 sigma of 30 samples at tt
-     - -0.80
+     - -0.76
      -
-     - +0.80
+     - +0.81
      - uA
      - extracted, S
    * - Offset before trim, 3 sigma
      - as above, about the mean
      -
-     - 0.80
+     - 0.79
      -
      - uA
      - extracted, S
@@ -210,8 +210,8 @@ Electrical characteristics
    * - Largest trim step against 1:20, with mismatch
      - 30 samples at tt, pmos_mirror / nmos_mirror
      -
-     - 1.033 / 1.068 mean
-     - 1.117 / 1.187
+     - 1.023 / 1.059 mean
+     - 1.116 / 1.263
      - %
      - extracted, C
    * - Trim range, code 0
@@ -230,7 +230,7 @@ Electrical characteristics
      - extracted, S
    * - One code against the trimmed gain
      - at the trimmed codes, from the trim's records
-     - 0.854
+     - 0.855
      - 0.968
      - 1.077
      - %
@@ -244,23 +244,23 @@ Electrical characteristics
      - extracted, S
    * - Supply transfer to the reading, worse rail
      - 1 kHz to 1 MHz, input-referred, VDD alone and VSS alone, vcell -0.8, 0, +0.8 V, 10 samples
-     - 22.7
-     - 22.7 to 27.8
-     - 32.6
+     - 21.0
+     - 22.4 to 27.6
+     - 30.3
      - uA/V
      - extracted, S
    * - Supply transfer to the reading, VDD
      - as above, VDD alone
-     - 0.47
-     - 0.47 to 3.29
-     - 5.61
+     - 0.86
+     - 0.99 to 3.29
+     - 5.60
      - uA/V
      - extracted, S
    * - Supply transfer to the reading, VSS
      - as above, VSS alone against VREF, VSET and the WE return
-     - 22.7
-     - 22.7 to 27.8
-     - 32.6
+     - 21.0
+     - 22.4 to 27.6
+     - 30.3
      - uA/V
      - extracted, S
    * - Supply transfer to the true cell current
@@ -286,9 +286,9 @@ Electrical characteristics
      - extracted, S
    * - Readout loop phase margin
      - vcell -0.8, 0, +0.8 V
-     - 68.2
-     - 70.8 to 73.5
-     - 75.1
+     - 65.5
+     - 68.3 to 71.1
+     - 73.0
      - deg
      - extracted, S
    * - Bias current after a supply ramp, against its steady value
@@ -307,16 +307,16 @@ Electrical characteristics
      - extracted, S
    * - Input-referred noise, 1 Hz to 1 kHz
      - estimated from .noise, Cdl 100 nF and 1 uF, vcell -0.8, 0, +0.8 V
-     - 2.23
-     - 2.42 to 7.46
-     - 7.58
+     - 2.21
+     - 2.39 to 7.45
+     - 7.57
      - nA rms
      - extracted, S
    * - Input-referred noise floor
      - zero current, Cdl 1 uF, fitted from .noise
-     - 69.3
-     - 70.6
-     - 76.2
+     - 69.1
+     - 70.5
+     - 76.1
      - pA/rtHz
      - extracted, R
    * - Flicker corner of the input-referred noise
@@ -328,9 +328,9 @@ Electrical characteristics
      - extracted, R
    * - Model against transistors
      - trimmed transfer curve, -500 uA to +500 uA
-     - 0.0096
-     - 0.0096
-     - 0.1638
+     - 0.0097
+     - 0.0097
+     - 0.1659
      - uA
      - model and extracted, S (tt) and R
 
@@ -340,7 +340,7 @@ The runs named in the Source column are:
   a clean clone, ending in SIGNOFF PASS (rows 910 s, planted fault 200 s, on 8
   cores, beside the blocks' own runs), with every block extracted from its
   layout.
-- R: the runs of ``make records``, 2026-12-23, on the same circuit as S: the
+- R: the runs of ``make records``, 2026-12-24, on the same circuit as S: the
   model and cv benches at tt, slow_cold and fast_hot, and scripts/records.py
   on their results.
 - C: ``make carry``, run by ``make records`` on the same day, each mirror's
@@ -408,33 +408,33 @@ black line is the supply-transfer row's 40 uA/V. The same runs give:
      - 100 kHz
      - 1 MHz
    * - VDD, tt
-     - 0.03 uA/V
+     - 0.02 uA/V
      - 0.05 uA/V
      - 0.42 uA/V
-     - 0.32 uA/V
+     - 1.03 uA/V
    * - VDD, slow_cold
      - 0.07 uA/V
      - 0.07 uA/V
-     - 0.37 uA/V
-     - 0.35 uA/V
+     - 0.38 uA/V
+     - 0.89 uA/V
    * - VDD, fast_hot
      - 0.02 uA/V
      - 0.11 uA/V
-     - 0.55 uA/V
-     - 0.45 uA/V
+     - 0.56 uA/V
+     - 1.21 uA/V
    * - VSS, tt
      - 1.68 uA/V
      - 12.6 uA/V
      - 19.1 uA/V
-     - 27.5 uA/V
+     - 27.4 uA/V
    * - VSS, slow_cold
-     - 1.71 uA/V
-     - 12.1 uA/V
-     - 17.3 uA/V
-     - 28.7 uA/V
+     - 1.70 uA/V
+     - 12.0 uA/V
+     - 17.1 uA/V
+     - 26.0 uA/V
    * - VSS, fast_hot
      - 1.67 uA/V
-     - 13.2 uA/V
+     - 13.1 uA/V
      - 21.4 uA/V
      - 30.1 uA/V
 
@@ -547,8 +547,8 @@ process corner (``make records``, transistors with every block extracted):
      - 1.077%
    * - fast_hot (ff, fast rppd)
      - 28, 28
-     - 0.854%
-     - 0.856%
+     - 0.855%
+     - 0.855%
 
 Each figure is the change of that half's slope between the two nearest pairs
 one code apart, against the trimmed slope. It lies 2% to 2.5% below one
@@ -579,8 +579,8 @@ range.
 ripple that VDD alone, and then VSS alone, puts on OUT - VREF, divided by
 the transimpedance measured in the same run, and it takes the worse rail. It
 is the error that ripple adds to your reading, referred to the cell current.
-VSS is the worse rail: at most 32.6 uA/V, so 10 mV of ground ripple between
-the macro's VSS and VREF adds at most 0.33 uA to the reading between 1 kHz
+VSS is the worse rail: at most 30.3 uA/V, so 10 mV of ground ripple between
+the macro's VSS and VREF adds at most 0.30 uA to the reading between 1 kHz
 and 1 MHz. VDD alone gives at most 5.6 uA/V.
 
 **What the cell current does under ripple.** Between 1 kHz and 1 MHz the
@@ -591,7 +591,7 @@ reaches 2.9 uA/V at 100 kHz and 16 uA/V at 1 MHz (the dashed lines in the
 supply plot, R), and at 500 uA the psr bench measured up to 132 uA/V
 from VDD and 226 uA/V from VSS between 1 kHz and 1 MHz (S). 10 mV of ripple
 there can therefore move the current in your cell by up to 2.3 uA while the
-reading moves by at most 0.33 uA. If your electrochemistry is sensitive to
+reading moves by at most 0.30 uA. If your electrochemistry is sensitive to
 fast current ripple, keep the ripple on both rails well below 10 mV.
 
 **Feedback network and MIM area.** Rf is four 2 um by 71.4 um rppd
@@ -618,12 +618,12 @@ on SUM and one on FB, each 71,000 um² of gate, with source and drain at VSS.
 Their channel never inverts, so the pair moves only between depletion and
 accumulation, 251 pF at OUT = VREF and 331 pF at +-1 V. The closed-loop
 pole stays within 8.2 kHz to 13.7 kHz over OUT's swing at every corner and
-crossing on the schematic, and within 7.77 kHz to 13.09 kHz over OUT =
+crossing on the schematic, and within 7.76 kHz to 13.08 kHz over OUT =
 VREF +-1.05 V on the drawn block (readout_pole block bench). Each group sits
 in its own n-well, six islands of 631 um by 24 um (91,167 um² with 7,861 um
 of edge), whose junction adds 5.8 pF from SUM and 5.8 pF from FB to the
 substrate (5.0 pF to 7.4 pF over FB's swing). The readout's phase margin is
-at least 68.2 degrees with them (S).
+at least 65.5 degrees with them (S).
 
 The group whose well is SUM has its source and drain at VSS, so its reversed
 junctions draw current from the summing node at high temperature: 0.04 nA at
@@ -723,21 +723,21 @@ it at tt against 1.5 uA. The fitted parameters at the three corners were
      - 44.498 kohm
      - 35.675 kohm
    * - V_os
-     - -90.9 uV
-     - -79.1 uV
-     - +123.7 uV
+     - -48.5 uV
+     - -43.1 uV
+     - +185.4 uV
    * - Largest residual of the readout's straight-line fit
-     - 6.3 uV
-     - 1.1 uV
-     - 207.7 uV
+     - 4.1 uV
+     - 2.3 uV
+     - 208.4 uV
    * - Sourcing k0, against 1:20
      - -0.494%
      - -10.345%
      - +12.315%
    * - Sourcing change at 500 uA, order
-     - +0.037%, 6.28
-     - +0.032%, 6.67
-     - +0.051%, 6.18
+     - +0.038%, 6.30
+     - +0.032%, 6.69
+     - +0.051%, 6.13
    * - Sinking k0, against 1:20
      - -0.490%
      - -10.342%
@@ -747,43 +747,43 @@ it at tt against 1.5 uA. The fitted parameters at the three corners were
      - +0.088%, 2.85
      - +0.094%, 3.29
    * - Largest H(f), 1 kHz to 1 MHz, zero current
-     - 1.19 uA/V
-     - 1.21 uA/V
-     - 1.41 uA/V
+     - 1.04 uA/V
+     - 0.99 uA/V
+     - 1.13 uA/V
    * - Largest H(f), 1 kHz to 1 MHz, over the five currents
-     - 3.54 uA/V at +500 uA
-     - 3.09 uA/V at +500 uA
-     - 5.52 uA/V at +500 uA
+     - 3.48 uA/V at -250 uA
+     - 3.13 uA/V at -500 uA
+     - 5.00 uA/V at +500 uA
    * - Noise floor, flicker corner
-     - 70.6 pA/rtHz, 141 Hz
-     - 69.3 pA/rtHz, 138 Hz
-     - 76.2 pA/rtHz, 141 Hz
+     - 70.5 pA/rtHz, 141 Hz
+     - 69.1 pA/rtHz, 138 Hz
+     - 76.1 pA/rtHz, 141 Hz
    * - Noise 1 Hz to 1 kHz, model and .noise
-     - 3.14 and 3.32 nA
-     - 3.06 and 3.24 nA
-     - 3.39 and 3.59 nA
+     - 3.13 and 3.31 nA
+     - 3.05 and 3.23 nA
+     - 3.38 and 3.58 nA
    * - model.error_ua
-     - 0.0096 uA
-     - 0.0107 uA
-     - 0.1638 uA
+     - 0.0097 uA
+     - 0.0101 uA
+     - 0.1659 uA
 
 The copies' change with current is small and mostly at the top of the range,
 where each output cascode nears the edge of saturation as CE moves 0.9 V
-from mid-supply. The sign-off run S found the same 0.0096 uA at tt.
+from mid-supply. The sign-off run S found the same 0.0097 uA at tt.
 
 At fast_hot the readout is not quite a straight line. Its slope is 0.06%
 steeper with OUT above VREF (current sunk) than below, and the fit leaves
 208 uV at the ends against under 5 uV at the other corners. That is the
 size of the leakage of the feedback capacitor's SUM-side well at 85 C,
 which grows from about 5 nA at OUT = VREF to about 20 nA at VREF + 0.9 V.
-The model leaves it out, so at fast_hot it reads 0.16 uA apart from the
+The model leaves it out, so at fast_hot it reads 0.17 uA apart from the
 transistors at 500 uA sunk. Sign-off judges the model at tt only.
 
 The fitted noise floor and corner integrate to within 6% of the .noise
 spectrum itself from 1 Hz to 1 kHz (5% less at tt), because the density
 rises near 1 kHz ahead of the readout's pole. On the cv bench's 250 mV/s
 triangle (transistors, every block extracted), the model's readout of the
-transistors' own cell current agreed with their OUT within 0.016 uA at tt
+transistors' own cell current agreed with their OUT within 0.017 uA at tt
 and slow_cold and 0.17 uA at fast_hot, and the model's cell current agreed
 with the transistors' within 0.065 uA at tt and slow_cold and 0.17 uA at
 fast_hot.
@@ -792,7 +792,7 @@ fast_hot.
 250 mV/s at Cdl 100 nF and 1 uF at the three corners, and writes
 doc/model_records.csv and the plots above. Over those 30 replays the peak
 currents were +-496.90 uA to +-497.06 uA, the largest reading error was
-2.17 uA at tt, 1.14 uA at slow_cold and 1.39 uA at fast_hot, almost all of
+2.19 uA at tt, 1.16 uA at slow_cold and 1.43 uA at fast_hot, almost all of
 it the trimmed gain, and the noise in the reading was 3.2 to 4.0 nA rms (it
 grows at the slow rates, whose longer records reach further into the
 flicker noise).
@@ -812,13 +812,13 @@ Rows met with a thin margin:
 
 - The largest trim step is 0.995% at fast_hot against at most 1%. The row is
   judged without mismatch. With mismatch, the 15 to 16 carry makes one step
-  exceed 1% on most parts, 28 of 30 pmos_mirror samples and all 30
-  nmos_mirror samples, up to 1.187% (C, see the trim-step plot). The gain after trim,
-  which carries it, stays within +-0.57% over the 30 samples of S.
+  exceed 1% on most parts, 22 of 30 pmos_mirror samples and all 30
+  nmos_mirror samples, up to 1.263% (C, see the trim-step plot). The gain after trim,
+  which carries it, stays within +-0.58% over the 30 samples of S.
 - The trim range reaches -15.32% and +15.31% at slow_cold against +-15%.
   With mismatch, either end can fall short on some samples: code 0 reached
-  only -14.83% (pmos_mirror) and -14.77% (nmos_mirror), and code 31 only
-  +14.74% and +14.58% (C).
+  only -14.97% (pmos_mirror) and -14.85% (nmos_mirror), and code 31 only
+  +14.66% and +14.41% (C).
   The gain rows after trim, with their own 10 samples a corner, held in
   every sample.
 
@@ -826,11 +826,11 @@ One stretch row is met in S and the other is missed. Neither gates
 anything:
 
 - Gain within +-1% after trim is met: the 60 slopes (30 samples, sourced
-  and sunk) lie within -0.57% and +0.55%. The composite Rf holds the
+  and sunk) lie within -0.58% and +0.56%. The composite Rf holds the
   transimpedance within 0.3% of its 27 C value over temperature, which took
   the worst slope from +-1.16% to this.
 - Supply transfer of at most 10 uA/V is missed: the worst of the 90 values
-  is 32.6 uA/V (slow_cold, vcell 0), and every one of them is set by VSS.
+  is 30.3 uA/V (fast_hot, vcell 0), and every one of them is set by VSS.
   VDD alone gives at most 5.6 uA/V, since the readout's bias is filtered
   and the GP-to-GN bypass is replaced by a bridge that carries no supply
   ripple. SUM's 10.1 pF to VSS gives about 15 uA/V through Cf by itself, so
@@ -845,12 +845,12 @@ block extracted.
 
 The readout's compensation was changed for the ground's supply transfer
 (design notes, readout amplifier): the worst supply transfer went from
-228 uA/V with VSS moved to 32.6 uA/V, the readout phase margin from 84.7
-to 68.2 degrees at its worst, the offset's 3 sigma from 0.71 to 0.80 uA,
+228 uA/V with VSS moved to 30.3 uA/V, the readout phase margin from 84.7
+to 65.5 degrees at its worst, the offset's 3 sigma from 0.71 to 0.81 uA,
 and the quiescent current from 262 to 261.5 uA. The control loop's margin
-(58.8 degrees), the noise (7.58 nA) and the trim rows stayed as they were,
-and the gain's worst slopes moved from -0.55% and +0.59% to -0.57% and
-+0.55%.
+(58.8 degrees), the noise (7.57 nA against 7.58 nA) and the trim rows
+stayed as they were, and the gain's worst slopes moved from -0.55% and
++0.59% to -0.58% and +0.56%.
 
 What was not run:
 

@@ -575,7 +575,7 @@ largest transfer from 1 kHz to 1 MHz:
      - Now
    * - readout_amp
      - 228 uA/V (at 1 MHz)
-     - 26.9 uA/V (at 1 MHz)
+     - 27.5 uA/V (at 1 MHz)
    * - nmos_mirror
      - 16.8 uA/V (near 10 kHz)
      - 16.8 uA/V
@@ -637,13 +637,30 @@ unless the row says otherwise.
        59 kohm and 1 pF to VSS
      - 13 and 0.6 uA/V
      - Readout phase margin 73 to 75 degrees at the three corners, noise
-       7.58 nA, every block's row kept.
+       7.58 nA, every block's row kept. At the 3.0 V crossings it failed
+       (below).
+   * - Follower 40 um by 2 um in weak inversion, NMOS mirror 20 um by 10 um
+     - 11 and 0.6 uA/V (at most 15 and 1.3 uA/V over the corners and
+       crossings)
+     - Readout phase margin 70 to 76 degrees, noise 7.57 nA.
+
+**The cascode collapsed at 3.0 V.** With a 4 um by 2 um follower, the
+cascode gates sat 0.98 V below VREF at ss, 3.0 V, 85 C, and the folding
+nodes only 0.05 V above the 10 um by 10 um NMOS mirror's diode, so xm6 was
+in triode. ``make crossings`` read up to 85 uA/V from VSS there, with a
+sigma of 5 uA/V over the samples, 66 uA/V at ff, 3.0 V, 85 C and at ss,
+3.0 V, 0 C with bcs passives, while the sign-off corners stayed under
+33 uA/V. The follower is now 40 um by 2 um in weak inversion and the mirror
+20 um by 10 um, twice the area at the same noise, which leaves the folding
+nodes 0.35 V to 0.40 V above the diode at the 3.0 V corners.
 
 The RC on the gate makes the gate node resistive above the cascode's gm/Cc,
 where the inner loop would otherwise have two integrators, and it holds the
 gate to VSS at high frequency. xm5 and xm6 are 80 um by 0.5 um in weak
 inversion, for a cascode gm about four times that of 20 um by 2 um. On the
-extracted core the row reads FINAL_PSR.
+extracted core the row reads at most 30.3 uA/V, all of it from VSS (fast_hot,
+vcell 0, 10 samples), with VDD alone at most 5.6 uA/V (``signoff run
+signoff/potentiostat.toml``).
 
 **The supply-transfer benches dropped their own 1 MHz point.** ngspice's
 largest-value measure over 1 kHz to 1 MHz, on a sweep that ended at 1 MHz,
@@ -768,8 +785,8 @@ prints both figures.
 **The model missed the transistors by 0.17 uA at fast_hot.** With the MIM
 and PMOS feedback capacitor, the records run of the model bench gave
 model.error_ua of 0.0098 uA at tt and 0.0114 uA at slow_cold but 0.167 uA
-at fast_hot, at 500 uA sunk. With every block extracted, ``make records`` gave 0.0096,
-0.0107 and 0.164 uA. The readout fit left 208 uV at fast_hot
+at fast_hot, at 500 uA sunk. With every block extracted, ``make records`` gave 0.0097,
+0.0101 and 0.166 uA. The readout fit left 208 uV at fast_hot
 against under 5 uV elsewhere, and the readout's slope was 0.06% steeper with
 OUT above VREF. That matches the SUM-side well's leakage at 85 C, which
 grows with OUT. The model keeps a straight-line readout, since the row is
@@ -947,8 +964,9 @@ bench now includes both as plain subcircuits, and the configuration lists
 the mirror alone.
 
 **Trim step over mismatch.** The copy_ratio bench of each extracted mirror
-was run with 30 mismatch samples at tt (``make carry``). The largest step of
-each sample, as a share of 1:20:
+was run with 30 mismatch samples at tt (``make carry``, 2026-12-24, on the
+extraction with its drawn source and drain areas). The largest step of each
+sample, as a share of 1:20:
 
 .. list-table::
    :header-rows: 1
@@ -961,19 +979,19 @@ each sample, as a share of 1:20:
      - Code 0, worst
      - Code 31, worst
    * - pmos_mirror
-     - 1.024%
-     - 0.026%
-     - 1.108%
-     - 25 of 30
-     - -14.66%
-     - +14.41%
+     - 1.023%
+     - 0.032%
+     - 1.116%
+     - 22 of 30
+     - -14.97%
+     - +14.66%
    * - nmos_mirror
-     - 1.067%
-     - 0.063%
-     - 1.250%
-     - 29 of 30
-     - -14.42%
-     - +14.25%
+     - 1.059%
+     - 0.059%
+     - 1.263%
+     - 30 of 30
+     - -14.85%
+     - +14.41%
 
 The drawn weights give 0.985% (both mirrors, every corner), so most parts
 have one step over 1% and a range a little under +-15% once the fixed copy's
@@ -1132,8 +1150,8 @@ junction by the kit's PSP figures. The quiescent bench at tt still gave
 
 **The drawn readout amplifier on its block benches.** The block benches of
 design/blocks.toml ran on the drawn readout amplifier and bias generator
-(``signoff sim design/blocks.toml`` at the corners, 2026-12-23, and
-``make crossings``). The closed-loop pole over OUT = VREF +-1.05 V, the
+(``signoff sim design/blocks.toml`` at the corners, 2026-12-24, and
+``make crossings``, on the readout with cascode compensation). The closed-loop pole over OUT = VREF +-1.05 V, the
 ports' swing:
 
 .. list-table::
@@ -1142,29 +1160,31 @@ ports' swing:
    * - Corner or crossing
      - Pole, lowest to highest
    * - tt
-     - 9.02 kHz to 11.24 kHz
+     - 9.01 kHz to 11.23 kHz
    * - slow_cold
-     - 8.10 kHz to 9.95 kHz
+     - 8.09 kHz to 9.95 kHz
    * - fast_hot
-     - 10.06 kHz to 12.72 kHz
+     - 10.06 kHz to 12.71 kHz
    * - ss, 3.0 V, 85 C, wcs
-     - 8.05 kHz to 9.82 kHz
+     - 8.04 kHz to 9.82 kHz
    * - ff, 3.0 V, 85 C, bcs
-     - 10.07 kHz to 12.72 kHz
+     - 10.06 kHz to 12.71 kHz
    * - ss, 3.0 V, 0 C, bcs
-     - 10.55 kHz to 13.09 kHz
+     - 10.54 kHz to 13.08 kHz
    * - ff, 3.6 V, 85 C, wcs
-     - 7.77 kHz to 9.73 kHz
+     - 7.76 kHz to 9.72 kHz
 
-The window is 7.77 kHz to 13.09 kHz. Its low end is at ff, 3.6 V, 85 C with
-wcs passives and OUT at VREF + 1.05 V, 0.27 kHz below the 8.04 kHz that the
+The window is 7.76 kHz to 13.08 kHz. Its low end is at ff, 3.6 V, 85 C with
+wcs passives and OUT at VREF + 1.05 V, 0.28 kHz below the 8.04 kHz that the
 schematic gave at +-1.05 V, because the drawn wells and wiring add to Cf.
 
 With VSS moved against the outside VREF at zero current, the readout
-reads, referred to the cell through 2 kohm, 2.13 uA/V at 1 kHz, 16.2 uA/V at
-10 kHz and 41.2 uA/V at 100 kHz at tt, and at most 2.43, 17.4 and 50.4 uA/V
-over the corners and crossings (readout_psr). On the schematic, with the
-3.5 pF well estimate, the same bench read 1.13, 8.9 and 35.4 uA/V at tt.
+block reads, referred to the cell through 2 kohm, 2.02 uA/V at 1 kHz,
+15.2 uA/V at 10 kHz, 22.8 uA/V at 100 kHz and 33.4 uA/V at 1 MHz at tt, and
+at most 2.27, 16.0, 23.7 and 39.2 uA/V over the corners and crossings
+(readout_psr, whose bench loads SUM with 3 pF and OUT with 10 pF, both to
+VSS). With the Miller compensation the same bench had read 2.13, 16.2 and
+41.2 uA/V at tt up to 100 kHz.
 Most of the pick-up is the SUM well's 5.8 pF and SUM's 1.7 pF of wiring to
 VSS, through which VSS injects current into the summing node. The bench
 moves the substrate with VSS, as the extraction joins them, so the p+ ring

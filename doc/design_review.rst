@@ -428,8 +428,9 @@ Findings
        balance capacitor on the other folding node, cascode gates from a
        follower on VREF and an RC on the driver's gate. The path and each
        attempt are in the design notes.
-     - supply_transfer and its stretch row (WORST_PSR); the ground_path and
-       readout_psr block benches; tests/test_decks.py.
+     - supply_transfer (at most 30.3 uA/V, from VSS) and its stretch row,
+       which it misses; the ground_path and readout_psr block benches;
+       tests/test_decks.py.
      - Yes
    * - R36
      - The merged extraction gives the Cf array three times its drawn source

@@ -5,6 +5,7 @@ from collections import defaultdict
 
 import klayout.db as db
 
+from potentiostat.layout_file import read_cell
 from potentiostat.wells import ACTIV, CONT, NWELL, PSD, connect_metals
 
 GATPOLY, NSD, RES, POLYRES, THICK_OXIDE = (5, 0), (7, 0), (24, 0), (128, 0), (44, 0)
@@ -32,14 +33,7 @@ class Drawn:
     """Nets of the flattened cell, each with its source and drain diffusion of every model."""
 
     def __init__(self, gds, cell, models):
-        layout = db.Layout()
-        try:
-            layout.read(str(gds))
-        except RuntimeError as error:
-            raise DiffusionError(f"cannot read {gds}: {error}") from error
-        top = layout.cell(cell)
-        if top is None:
-            raise DiffusionError(f"no cell {cell} in {gds}")
+        layout, top = read_cell(gds, cell, DiffusionError)
         layout.flatten(top.cell_index(), -1, True)
         self.scale = layout.dbu
 

@@ -2,6 +2,8 @@
 
 import klayout.db as db
 
+from potentiostat.layout_file import read_cell
+
 # Layers of the kit's GDS
 NWELL, ACTIV, PSD, CONT = (31, 0), (1, 0), (14, 0), (6, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
@@ -37,14 +39,7 @@ def measure(gds, cell):
     A well on a net without a label would lose its junction in the merged
     netlist, so any such well fails the measure.
     """
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise WellError(f"cannot read {gds}: {error}") from error
-    top = layout.cell(cell)
-    if top is None:
-        raise WellError(f"no cell {cell} in {gds}")
+    layout, top = read_cell(gds, cell, WellError)
     if layout.find_layer(*NWELL) is None:
         raise WellError(f"no n-well in {cell}")
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))

@@ -8,6 +8,9 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from potentiostat.layout_file import read_cell  # noqa: E402
+
 # Layers of the kit's GDS
 ACTIV, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
 
@@ -192,14 +195,7 @@ def measure(gds, cell):
     gds = Path(gds)
     if not gds.exists():
         raise TieError(f"no layout at {gds}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise TieError(f"cannot read {gds}: {error}") from error
-    top = layout.cell(cell)
-    if top is None:
-        raise TieError(f"no cell {cell} in {gds}")
+    layout, top = read_cell(gds, cell, TieError)
     dbu = layout.dbu
     outline = top.dbbox()
     result = Result((outline.width(), outline.height()))

@@ -27,25 +27,25 @@ The figures below are from the `signoff run signoff/potentiostat.toml` of the CI
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
-| cv_error_typ, readout error over the 250 mV/s triangle, codes 16 | at most 14 uA | 2.92 uA | 2.92 uA | tt | met |
-| cv_error, the same after trim | at most 14 uA | 2.16 uA | 2.16 uA | tt | met |
-| gain_error_source, 10 samples | within +-2% | -0.56% | -0.56% | tt | met |
-| gain_error_sink, 10 samples | within +-2% | -0.57% | -0.57% | tt | met |
-| gain within +-1% (stretch), both directions | within +-1% | -0.57% | -0.57% | tt | met, gates nothing |
+| cv_error_typ, readout error over the 250 mV/s triangle, codes 16 | at most 14 uA | 2.94 uA | 2.94 uA | tt | met |
+| cv_error, the same after trim | at most 14 uA | 2.18 uA | 2.18 uA | tt | met |
+| gain_error_source, 10 samples | within +-2% | -0.52% | -0.52% | tt | met |
+| gain_error_sink, 10 samples | within +-2% | -0.58% | -0.58% | tt | met |
+| gain within +-1% (stretch), both directions | within +-1% | -0.58% | -0.58% | tt | met, gates nothing |
 | trim_step | at most 1% | 0.992% | 0.995% | fast_hot | met |
 | trim_low | at most -15% | -15.35% | -15.32% | slow_cold | met |
 | trim_high | at least 15% | 15.35% | 15.31% | slow_cold | met |
-| offset, 3 sigma of 30 samples, before trim | within +-4 uA | -0.80 uA | -0.80 uA | tt | met |
+| offset, 3 sigma of 30 samples, before trim | within +-4 uA | 0.81 uA | 0.81 uA | tt | met |
 | re_error | at most 3 mV | 0.009 mV | 0.16 mV | fast_hot | met |
-| supply_transfer, VDD alone and VSS alone, 10 samples | at most 40 uA/V | 27.8 uA/V | 32.6 uA/V | slow_cold, vcell 0 V, VSS | met |
-| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 27.8 uA/V | 32.6 uA/V | slow_cold, vcell 0 V, VSS | missed, gates nothing |
+| supply_transfer, VDD alone and VSS alone, 10 samples | at most 40 uA/V | 27.6 uA/V | 30.3 uA/V | fast_hot, vcell 0 V, VSS | met |
+| supply transfer at 10 uA/V (stretch) | at most 10 uA/V | 27.6 uA/V | 30.3 uA/V | fast_hot, vcell 0 V, VSS | missed, gates nothing |
 | phase_margin, control loop | at least 45 deg | 60.8 deg | 58.8 deg | fast_hot, Cdl 100 nF, vcell -0.8 V | met |
 | phase_margin_part_current, Cdl 100 nF | at least 45 deg | 60.9 deg | 58.9 deg | fast_hot, vcell -0.5 V | met |
-| readout_phase_margin | at least 45 deg | 70.8 deg | 68.2 deg | fast_hot, vcell -0.8 V | met |
+| readout_phase_margin | at least 45 deg | 68.3 deg | 65.5 deg | fast_hot, vcell -0.8 V | met |
 | startup, ramps of 1 us and 1 ms | 0.9 to 1.1 | 1.00 | 1.00 | every corner | met |
 | quiescent_current | at most 500 uA | 261.5 uA | | tt only | met |
-| noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 7.45 nA | 7.58 nA | slow_cold, Cdl 1 uF, vcell -0.8 V | met |
-| model_agreement, model against transistors on the trimmed transfer curve | at most 1.5 uA | 0.0093 uA | | tt only | met |
+| noise, 1 Hz to 1 kHz, from .noise | at most 10 nA | 7.45 nA | 7.57 nA | slow_cold, Cdl 1 uF, vcell -0.8 V | met |
+| model_agreement, model against transistors on the trimmed transfer curve | at most 1.5 uA | 0.0097 uA | | tt only | met |
 
 The macro holds 85,340 um² of MIM by the schematics' count (`python3 scripts/mim_area.py`, also run by the unit tests), within half of the kit's recommended MIM area for a whole chip (rule MIM.gR). The specification's 400 pF of cap_cmim for the readout's feedback capacitor would take more than that alone, so the datasheet's feedback-network notes describe the MIM and PMOS capacitor that replaces it.
 
@@ -87,7 +87,7 @@ make          # draw and extract the five blocks, then the typical voltammogram,
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner, checks every drawn block's DRC and LVS, and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today all six configurations end in SIGNOFF PASS and signoff/pending lists nothing, which CI prints at the end.
+`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner, checks every drawn block's DRC and LVS, and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today all six configurations end in SIGNOFF PASS. signoff/pending, which CI prints at the end, lists only the level shifter of the logic interface, whose limits are locked but which is not built yet.
 
 | Target | What it does |
 |---|---|
