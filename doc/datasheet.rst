@@ -837,11 +837,11 @@ anything:
   the stretch row would need that capacitance, most of it the SUM-side
   well of Cf, to fall by more than two thirds.
 
-Both also held at the four crossings of the specification's ranges with 5
-samples each (``make crossings``, recorded in the design notes): the gain
-after trim within -0.60% and +0.47%, and the supply transfer at most
-7.20 uA/V (ff, 3.6 V, 85 C with wcs passives, 500 uA sourced), with every
-block extracted.
+The same held at the four crossings of the specification's ranges with 5
+samples each (``make crossings``, 2026-12-24, recorded in the design notes),
+with every block extracted: the gain after trim within -0.57% and +0.47%,
+and the supply transfer at most 31.0 uA/V (ff, 3.0 V, 85 C with bcs
+passives, zero current), all of it from VSS.
 
 The readout's compensation was changed for the ground's supply transfer
 (design notes, readout amplifier): the worst supply transfer went from

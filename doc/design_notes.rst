@@ -1363,17 +1363,20 @@ Crossings
 Each block's benches and the macro's gain, cv, re_track, trim_sweep, loop,
 psr and noise benches were run once outside sign-off at the crossings that
 the specification's ranges allow (``make crossings``, design/blocks.toml and
-design/crossings.toml, 2026-12-23, 28 minutes on 8 cores), with every block
-of the core extracted from its layout and 5 mismatch samples at each
-crossing. The block benches ran on the drawn bias generator, readout
-amplifier and mirrors, and on the control amplifier's schematic, whose
-control_switch bench reads device currents by instance name. The loop bench
-ran at Cdl 100 nF and 1 uF and vcell -0.8 V, -0.35 V, 0 V and 0.8 V, the
-noise bench at both Cdl and vcell -0.8 V, 0 V and 0.8 V, the psr bench at
-those three vcell, and each column gives the worst case over the points and
-samples. trim_sweep also ran without mismatch, as its rows are judged
-(``signoff sim design/crossings.toml trim_sweep`` at the four crossings).
-Nothing missed a row, so no crossing was added as one.
+design/crossings.toml, 2026-12-24, 31 minutes on 8 cores beside the model
+records), with every block of the core extracted from its layout and 5
+mismatch samples at each crossing. The block benches ran on the drawn bias
+generator, readout amplifier and mirrors, and on the control amplifier's
+schematic, whose control_switch bench reads device currents by instance
+name. The loop bench ran at Cdl 100 nF and 1 uF and vcell -0.8 V, -0.35 V,
+0 V and 0.8 V, the noise bench at both Cdl and vcell -0.8 V, 0 V and 0.8 V,
+the psr bench at those three vcell with each rail alone, and each column
+gives the worst case over the points and samples. trim_sweep also ran
+without mismatch, as its rows are judged (``signoff sim design/crossings.toml
+trim_sweep`` at the four crossings). Nothing missed a row, so no crossing
+was added as one. An earlier run of the same target, on the readout with a
+4 um follower and a 10 um by 10 um mirror, read up to 85 uA/V from VSS and
+led to the headroom fix in the readout amplifier's notes.
 
 .. list-table::
    :header-rows: 1
@@ -1384,59 +1387,62 @@ Nothing missed a row, so no crossing was added as one.
      - RE error
      - Trim step, code 0, code 31, drawn
      - Phase margin
-     - Supply transfer
+     - Supply transfer, worse rail
      - Noise
    * - ss, 3.0 V, 85 C, wcs
-     - -0.50%, -0.46%
-     - 2.64 uA
+     - -0.57%, -0.43%
+     - 2.89 uA
      - 0.29 mV
      - 0.993%, -15.37%, +15.35%
      - 60.1 deg
-     - 4.21 uA/V
-     - 7.88 nA
+     - 29.1 uA/V
+     - 7.87 nA
    * - ff, 3.0 V, 85 C, bcs
-     - +0.47%, +0.38%
-     - 2.21 uA
+     - +0.44%, +0.36%
+     - 2.16 uA
      - 0.14 mV
-     - 0.995%, -15.36%, +15.37%
+     - 0.995%, -15.36%, +15.38%
      - 57.9 deg
-     - 5.07 uA/V
-     - 7.62 nA
+     - 31.0 uA/V
+     - 7.61 nA
    * - ss, 3.0 V, 0 C, bcs
-     - -0.52%, -0.39%
-     - 2.69 uA
+     - -0.52%, -0.50%
+     - 2.74 uA
      - 0.33 mV
      - 0.991%, -15.32%, +15.32%
      - 59.6 deg
-     - 3.92 uA/V
+     - 29.4 uA/V
      - 7.72 nA
    * - ff, 3.6 V, 85 C, wcs
-     - -0.51%, -0.60%
-     - 2.92 uA
+     - -0.57%, +0.47%
+     - 2.91 uA
      - 0.13 mV
-     - 0.994%, -15.29%, +15.37%
+     - 0.994%, -15.29%, +15.38%
      - 59.5 deg
-     - 7.20 uA/V
+     - 27.7 uA/V
      - 7.49 nA
 
-The gain after trim stayed within -0.60% and +0.47% at every crossing, so
+The gain after trim stayed within -0.57% and +0.47% at every crossing, so
 the stretch row of +-1% holds there too. The supply transfer stayed within
-the stretch row's 10 uA/V, with 7.20 uA/V at ff, 3.6 V, 85 C with wcs
-passives and 500 uA sourced, where it had read 8.44 uA/V with three blocks
-on their schematics. The phase margin's worst case, 57.9 degrees, is at ff,
-3.0 V, 85 C with bcs passives.
+the row's 40 uA/V at every crossing, with 31.0 uA/V at ff, 3.0 V, 85 C with
+bcs passives and zero cell current, every figure from VSS. VDD alone gave at
+most 6.7 uA/V. The stretch row's 10 uA/V is missed there as at the sign-off
+corners. The phase margin's worst case, 57.9 degrees, is at ff, 3.0 V, 85 C
+with bcs passives.
 
-With mismatch the trim sweep's largest step reached 1.025% to 1.114%, and
-code 0 reached only -14.79% to -14.87% and code 31 only +14.90% to +14.95%
+With mismatch the trim sweep's largest step reached 1.025% to 1.113%, and
+code 0 reached only -14.79% to -14.87% and code 31 only +14.79% to +14.96%
 in some samples. That is the spread that ``make carry`` shows at tt, and the
 gain after trim, which carries it, held in every sample. The cell current's
-own supply transfer reached 166 uA/V at 500 uA sourced (ff, 3.6 V, 85 C,
-wcs).
+own supply transfer reached 159 uA/V from VDD (ff, 3.6 V, 85 C, wcs) and
+209 uA/V from VSS (ss, 3.0 V, 0 C, bcs), at 500 uA.
 
 The first crossing is the headroom case of 500 uA sourced at the slowest,
 hottest and lowest supply, where CE sits 0.6 V below VDD. The output cascode
 kept the copy ratio there. The start-up, readout amplifier and bias benches
-also passed at every crossing (started_ratio 1, readout phase margin at
-least 84.4 degrees, the bias currents within 4.50 uA to 5.69 uA, readout
-supply rejection at most 3.3 uA/V, and OUT within 0.21 V of a rail at
-29 uA in Rf at its closest).
+also passed at every crossing: started_ratio 1, readout phase margin at
+least 65.6 degrees, the bias currents within 4.50 uA to 5.69 uA, readout
+supply rejection from VDD at most 0.69 uA/V and from VSS at most 39.2 uA/V
+at 1 MHz on the block bench, the ground_path bench at most 30.9 uA/V with
+the whole VSS moved, Cf leakage at most 28.3 nA, and OUT within 0.21 V of a
+rail at 29 uA in Rf at its closest.
