@@ -37,7 +37,8 @@ unit: venv
 	$(PYTHON) -m pytest -v tests
 
 # The macro's run goes in the background, and the blocks' runs share the
-# cores with it one after another; its report follows theirs.
+# cores with it one after another, at a lower priority so that the macro's
+# longer run keeps the cores it can use; its report follows theirs.
 MACRO_CONFIG := signoff/potentiostat.toml
 
 signoff: extracted venv
@@ -46,7 +47,7 @@ signoff: extracted venv
 	sleep 5; status=0; \
 	for config in $(filter-out $(MACRO_CONFIG),$(CONFIGS)); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  nice -n 10 $(SIGNOFF) run $$config || status=1; \
 	done; \
 	wait $$macro || status=1; \
 	echo "signoff run $(MACRO_CONFIG)"; \
