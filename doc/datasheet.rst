@@ -336,10 +336,10 @@ Electrical characteristics
 
 The runs named in the Source column are:
 
-- S: ``signoff run signoff/potentiostat.toml`` in the CI run of 2026-12-23 on
-  a clean clone, ending in SIGNOFF PASS (rows 910 s, planted fault 200 s, on 8
-  cores, beside the blocks' own runs), with every block extracted from its
-  layout.
+- S: ``signoff run signoff/potentiostat.toml`` in the CI run of 2026-12-24 on
+  a clean clone, ending in SIGNOFF PASS (rows 923 s, planted fault 139 s,
+  on 8 cores, beside the blocks' own runs), with every block extracted from
+  its layout.
 - R: the runs of ``make records``, 2026-12-24, on the same circuit as S: the
   model and cv benches at tt, slow_cold and fast_hot, and scripts/records.py
   on their results.
@@ -637,13 +637,13 @@ it, so it is part of the gain and offset after trim at 85 C. The well's own
 junction to the substrate adds about 0.75 nA at 85 C by the kit's diode
 figures, which the extraction does not simulate.
 
-**Pick-up from VSS.** Ground ripple reaches the reading mostly through
+**Pick-up from VSS.** Ground ripple reaches the reading largely through
 SUM's capacitance to VSS, which the readout turns into OUT ripple through
 Cf above its pole. The extracted readout gives SUM 10.1 pF to VSS: 5.8 pF
 of the SUM-side well's junction to the substrate, 2.2 pF of wiring and
 about 2.1 pF of the Cf group's p+ junctions (2,911 um² drawn, by the kit's
 junction figures at 1.65 V). The mirrors' copy outputs add under 0.1 pF.
-That alone is about 15 uA/V at fast_hot. The readout's compensation returns
+That alone is about 15 uA/V at fast_hot, half of the row's figure there. The readout's compensation returns
 OUT into its cascode rather than onto the output device's gate, so OUT does
 not follow VSS above the loop's crossover, which had given 228 uA/V at
 1 MHz. Each SUM island sits in a p+ ring that returns to the VSS port on its
@@ -803,7 +803,7 @@ Margins, stretch rows and what was not run
 Every row of the specification is met in the sign-off run S, and its
 planted circuit fault, the four Rf segments typed as 66.4 um instead of
 71.4 um in the readout's schematic and layout alike (Rf 6.5% low), was
-caught by the untrimmed voltammogram row at 29.5 uA in S. The same CI run
+caught by the untrimmed voltammogram row at 29.6 uA in S. The same CI run
 signed off every block on its own, each with zero DRC errors and an LVS
 match, and the readout's layout fault, two Rf segments bridged by a jumper,
 was caught by its LVS.

@@ -23,7 +23,7 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
 
 ## Results
 
-The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-23 on a clean clone (ending in SIGNOFF PASS, its rows in 910 s and its planted fault in 200 s on 8 cores, beside the blocks' own runs; an earlier clean-clone run that day gave the same rows) with every block of the core extracted from its layout: both mirrors, the bias generator, the control amplifier and the readout amplifier. Only the wiring between the blocks is still an estimate. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
+The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-24 on a clean clone (ending in SIGNOFF PASS, its rows in 923 s and its planted fault in 139 s on 8 cores, beside the blocks' own runs; a local run of the same circuit that day gave the same rows) with every block of the core extracted from its layout: both mirrors, the bias generator, the control amplifier and the readout amplifier. Only the wiring between the blocks is still an estimate. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -59,9 +59,9 @@ Every drawn block is also signed off on its own configuration in the same CI run
 | control_amp | phase_margin, driving both mirrors into the cell dummy | at least 45 deg | 59.8 deg (fast_hot, Cdl 100 nF, vcell -0.8 V) | |
 | readout_amp | readout_phase_margin, SUM fed by both mirrors' copies | at least 45 deg | 68.3 deg (fast_hot) | LVS (two Rf segments bridged by a jumper) |
 
-The supply-transfer row moves VDD alone and then VSS alone against the bench's references (VREF's and VSET's sources and the WE return stay on the bench ground), and takes the worse rail. Its figure is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. VSS is the worse rail at every corner and current, and VDD alone gives at most 5.6 uA/V. The readout amplifier's compensation returns OUT into its cascode, so that OUT no longer follows VSS above the loop's crossover as it did with a Miller capacitor on the output device's gate (228 uA/V at 1 MHz, doc/design_notes.rst), and most of what is left is SUM's 10.1 pF to VSS seen through Cf. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure for each rail (cell_vdd_ua_per_v and cell_vss_ua_per_v), which gates nothing: in the same run it reached 123 uA/V from VDD and 189 uA/V from VSS at tt, and at most 132 uA/V from VDD (fast_hot) and 226 uA/V from VSS (slow_cold), at 500 uA.
+The supply-transfer row moves VDD alone and then VSS alone against the bench's references (VREF's and VSET's sources and the WE return stay on the bench ground), and takes the worse rail. Its figure is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. VSS is the worse rail at every corner and current, and VDD alone gives at most 5.6 uA/V. The readout amplifier's compensation returns OUT into its cascode, so that OUT no longer follows VSS above the loop's crossover as it did with a Miller capacitor on the output device's gate (228 uA/V at 1 MHz, doc/design_notes.rst), and SUM's 10.1 pF to VSS, seen through Cf, gives about half of what is left. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure for each rail (cell_vdd_ua_per_v and cell_vss_ua_per_v), which gates nothing: in the same run it reached 123 uA/V from VDD and 189 uA/V from VSS at tt, and at most 132 uA/V from VDD (fast_hot) and 226 uA/V from VSS (slow_cold), at 500 uA.
 
-The same run planted its circuit fault, the Rf segments typed as 66.4 um instead of 71.4 um in the readout's schematic and layout alike (Rf 6.5% low), and the untrimmed voltammogram row caught it at 29.5 uA. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off on the same circuit with every block extracted (`make crossings`, 2026-12-24, 5 samples at each of four crossings), where every row held, the gain after trim stayed within -0.57% and +0.47% and the supply transfer at most 31.0 uA/V. They and the trim-step spread over mismatch (`make carry`) are recorded in doc/design_notes.rst, and the datasheet's model parameters, curves and doc/model_records.csv come from `make records` on the same day, the plot of each rail's supply transfer from `make supply-plot`. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
+The same run planted its circuit fault, the Rf segments typed as 66.4 um instead of 71.4 um in the readout's schematic and layout alike (Rf 6.5% low), and the untrimmed voltammogram row caught it at 29.6 uA. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off on the same circuit with every block extracted (`make crossings`, 2026-12-24, 5 samples at each of four crossings), where every row held, the gain after trim stayed within -0.57% and +0.47% and the supply transfer at most 31.0 uA/V. They and the trim-step spread over mismatch (`make carry`) are recorded in doc/design_notes.rst, and the datasheet's model parameters, curves and doc/model_records.csv come from `make records` on the same day, the plot of each rail's supply transfer from `make supply-plot`. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
 
 ## Ports
 
@@ -161,12 +161,13 @@ The record format is described in the module. The first records must be taken at
 
 ## CI time
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 20 min 57 s on the 8-core machine (2026-12-23): the Python environment, the five layouts and their merged extractions, 255 unit tests, and signoff run on all six configurations, each ending in SIGNOFF PASS (the run named under Results). `make test` starts the macro's run in the background and runs the five blocks' configurations beside it, one after another. The macro's rows took 910 s and its planted fault 200 s. Plain `make` on a fresh clone with an empty HOME took 4 min 6 s.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 19 min 6 s on the 8-core machine (2026-12-24): the Python environment, the five layouts and their merged extractions, 313 unit tests, and signoff run on all six configurations, each ending in SIGNOFF PASS (the run named under Results). `make test` starts the macro's run in the background and runs the five blocks' configurations beside it, one after another and at a lower priority. The macro's rows took 923 s and its planted fault 139 s. Plain `make` in the same clone after that run, with its Python environment in place, took 2 min 46 s.
 
-That is longer than the 17 min 7 s and 18 min 10 s of the runs before, when only the mirrors were drawn. Summing each run folder's time, the macro's rows took 5,116 CPU-seconds against 4,511, and three things cost it:
+The run before this change took 20 min 57 s. Three changes shortened it, and one lengthened it:
 
-- The extracted blocks make every operating point slower. The gain bench's 30 runs took 2,478 CPU-seconds against 1,696. In working-tree runs the gain bench rose to about 2,130 CPU-seconds with the bias generator and control amplifier extracted, and to about 2,610 with the readout amplifier extracted as well. The trim sweep, cv and psr benches rose in the same way.
-- The macro's planted fault now patches the readout's layout as well as its schematic, so it redraws and re-extracts every block: 200 s against 68 s.
-- Three new configurations and three more extractions were added.
+- The five blocks are drawn and extracted side by side (`make layout` and `make extracted` run one job a block), in 42 s against 137 s.
+- The macro's planted fault redraws and re-extracts the readout amplifier alone, whose schematic and layout it patches.
+- The blocks' sign-off runs at a lower priority, so that the macro's rows, the longest part, keep the cores that they can use.
+- The psr bench runs two AC sweeps a point, one a rail, and its 90 runs took 998 CPU-seconds, about twice as many as before.
 
-The start-up bench paid for part of it. It had taken 100,000 steps and about 195 s a run. It now stops 20 us after its ramp, with steps of at most 50 ns, and its six runs take 244 CPU-seconds against 1,171 (doc/design_notes.rst, Benches and trim). The mirror fault re-extracts only the mirrors, and the blocks' configurations run beside the macro's. The gain bench, 30 runs of about 80 s, is now the longest part of the macro's rows. Each of its operating points goes through gmin stepping.
+The gain bench, 30 runs of about 100 s each, is still the longest part of the macro's rows. Each of its operating points goes through gmin stepping.
