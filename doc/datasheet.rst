@@ -385,10 +385,11 @@ well (see the model's parameters below).
 
 .. image:: supply_transfer.png
 
-Supply transfer at zero cell current after trim, from the model bench's AC
-run (every block extracted), ``make records``. The solid lines are the readout's
-ripple referred to the input, which the supply-transfer row bounds between
-1 kHz and 1 MHz (black line, 40 uA/V). The dashed lines are the true cell
+Supply transfer from VDD at zero cell current after trim, from the model
+bench's AC run (every block extracted), ``make records``. The solid lines are
+the readout's ripple referred to the input, which the supply-transfer row
+bounds between 1 kHz and 1 MHz for each rail (black line, 40 uA/V). The
+ground's transfer is in the next plot. The dashed lines are the true cell
 current's own ripple, discussed under the integration notes.
 
 .. image:: supply_rails.png
@@ -586,7 +587,7 @@ and 1 MHz. VDD alone gives at most 5.6 uA/V.
 **What the cell current does under ripple.** Between 1 kHz and 1 MHz the
 control loop has little gain, so supply ripple also moves the true cell
 current, and the readout shows that through its 10 kHz pole only. At zero
-cell current and tt this transfer stays below 0.2 uA/V up to 10 kHz and
+cell current and tt the transfer from VDD stays below 0.2 uA/V up to 10 kHz and
 reaches 2.9 uA/V at 100 kHz and 16 uA/V at 1 MHz (the dashed lines in the
 supply plot, R), and at 500 uA the psr bench measured up to 132 uA/V
 from VDD and 226 uA/V from VSS between 1 kHz and 1 MHz (S). 10 mV of ripple
@@ -643,8 +644,8 @@ Cf above its pole. The extracted readout gives SUM 10.1 pF to VSS: 5.8 pF
 of the SUM-side well's junction to the substrate, 2.2 pF of wiring and
 about 2.1 pF of the Cf group's p+ junctions (2,911 um² drawn, by the kit's
 junction figures at 1.65 V). The mirrors' copy outputs add under 0.1 pF.
-That alone is about 15 uA/V at fast_hot, half of the row's figure there. The readout's compensation returns
-OUT into its cascode rather than onto the output device's gate, so OUT does
+That alone is about 15 uA/V from VSS at fast_hot, half of the row's figure
+there. The readout's compensation returns OUT into its cascode rather than onto the output device's gate, so OUT does
 not follow VSS above the loop's crossover, which had given 228 uA/V at
 1 MHz. Each SUM island sits in a p+ ring that returns to the VSS port on its
 own straps. Keep VSS at the macro quiet against VREF, and return VREF's
@@ -699,8 +700,8 @@ The model bench (``signoff sim signoff/potentiostat.toml model``) fits every
 parameter at its own corner from block runs on the kit: each mirror's copy
 ratio from 10 uA to 500 uA at the trimmed codes with CE where the cell dummy
 puts it, the readout amplifier's transimpedance and offset with a current
-into the summing node, and the whole macro's supply transfer (AC) at the
-five currents and its noise (.noise) at zero cell current. It then runs the
+into the summing node, and the whole macro's supply transfer from VDD (AC)
+at the five currents and its noise (.noise) at zero cell current. It then runs the
 whole macro's trimmed
 transfer curve at 19 currents from -500 uA to +500 uA and prints the largest
 difference between model and transistors as model.error_ua. Sign-off judges
@@ -746,11 +747,11 @@ it at tt against 1.5 uA. The fitted parameters at the three corners were
      - +0.086%, 2.92
      - +0.088%, 2.85
      - +0.094%, 3.29
-   * - Largest H(f), 1 kHz to 1 MHz, zero current
+   * - Largest H(f) from VDD, 1 kHz to 1 MHz, zero current
      - 1.04 uA/V
      - 0.99 uA/V
      - 1.13 uA/V
-   * - Largest H(f), 1 kHz to 1 MHz, over the five currents
+   * - Largest H(f) from VDD, 1 kHz to 1 MHz, over the five currents
      - 3.48 uA/V at -250 uA
      - 3.13 uA/V at -500 uA
      - 5.00 uA/V at +500 uA

@@ -672,6 +672,20 @@ that spans the band exactly, and readout_psr runs its VSS case to 1 MHz.
 Benches and trim
 ----------------
 
+**The new benches printed nothing, the wrong name or the wrong sign at
+first.** The psr bench with both rails lost its VDD figures, because the
+measures of the first AC run are vectors of that run's plot and the second
+run starts a new one (ngspice: RHS invalid). Each rail's figures are now
+kept with ``set`` before the next run. The ground_path bench printed
+``$source_ua_per_v``, because ngspice does not expand ``${source}`` in
+echo, so the source name now ends each figure's name. The readout_leakage
+bench first took the replica's current from SUM's the wrong way round and
+printed -4.95 nA at fast_hot. It now prints the current that the array
+draws from SUM as positive. The linear stand-in of the deck tests had its
+readout referred to VSS, so moving VSS moved OUT one for one (545 uA/V).
+The stand-in's readout is now referred to the bench ground, with a known
+coupling for each rail.
+
 **The production trim rejected every wcs part.** At 3.3 V the 500 uA reading
 at codes 16 and 16 reads 0.545 V when rppd is 10% high, inside the 0.1 V band
 above the 0.45 V swing limit, so the trim rejected it as clipped. The gain
@@ -1349,6 +1363,12 @@ the fix is in the scripts.
      - Metal3 stubs of VSS from the lower row met bias_n from the upper row
      - Without the cascode diode the bias NMOS group moved 8.3 um west, onto
        the input pair's VSS stubs. The group keeps its old place.
+   * - readout_amp
+     - Metal3 stubs of VREF and cascode_p met the input pair's tail and
+       bias_n stubs
+     - The 40 um follower xmfc, placed in the bias NMOS group, moved the
+       group's east end over the pair's stubs. The follower now sits alone
+       between the replica resistor chain and the IB filter.
    * - all three
      - Magic's GDS failed the kit's resistor rules and LVS read rhigh as
        rppd

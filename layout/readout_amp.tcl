@@ -708,10 +708,10 @@ foreach yc $mim_rows {
 }
 puts "$top: Cf MIM, 12 units over the Cf array"
 
-# Cc and Cb MIM: 4 units in a row over the upper row's west part. The west
-# pair is Cc, bottom plates OUT and top plates fold1; the east pair is Cb,
-# bottom plates VREF and top plates fold2. Bottom plates come down to their
-# tracks on Metal5, top plates on TopMetal1.
+# Cc and Cb MIM, 4 units in a row over the upper row's west part
+# The west pair is Cc, with bottom plates on OUT and top plates on fold1. The
+# east pair is Cb, with bottom plates on VREF and top plates on fold2. Bottom
+# plates come down to their tracks on Metal5, top plates on TopMetal1.
 set cc_y [expr {$floor_high + 31.0}]
 for {set k 0} {$k < 4} {incr k} {
     set xc [expr {16.0 + 32.1 + $k * 68.0}]

@@ -173,7 +173,7 @@ def groups(layout, top):
     if activ.is_empty():
         raise TieError(f"no active in {top.name}")
 
-    # Split active by implant and well; a tie needs a contact
+    # Split active by implant and well, ties by their contacts
     n_plus = activ - psd
     p_plus = activ & psd
     nmos = (n_plus - nwell).merged()

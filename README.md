@@ -61,7 +61,7 @@ Every drawn block is also signed off on its own configuration in the same CI run
 
 The supply-transfer row moves VDD alone and then VSS alone against the bench's references (VREF's and VSET's sources and the WE return stay on the bench ground), and takes the worse rail. Its figure is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. VSS is the worse rail at every corner and current, and VDD alone gives at most 5.6 uA/V. The readout amplifier's compensation returns OUT into its cascode, so that OUT no longer follows VSS above the loop's crossover as it did with a Miller capacitor on the output device's gate (228 uA/V at 1 MHz, doc/design_notes.rst), and SUM's 10.1 pF to VSS, seen through Cf, gives about half of what is left. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure for each rail (cell_vdd_ua_per_v and cell_vss_ua_per_v), which gates nothing: in the same run it reached 123 uA/V from VDD and 189 uA/V from VSS at tt, and at most 132 uA/V from VDD (fast_hot) and 226 uA/V from VSS (slow_cold), at 500 uA.
 
-The same run planted its circuit fault, the Rf segments typed as 66.4 um instead of 71.4 um in the readout's schematic and layout alike (Rf 6.5% low), and the untrimmed voltammogram row caught it at 29.6 uA. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off on the same circuit with every block extracted (`make crossings`, 2026-12-24, 5 samples at each of four crossings), where every row held, the gain after trim stayed within -0.57% and +0.47% and the supply transfer at most 31.0 uA/V. They and the trim-step spread over mismatch (`make carry`) are recorded in doc/design_notes.rst, and the datasheet's model parameters, curves and doc/model_records.csv come from `make records` on the same day, the plot of each rail's supply transfer from `make supply-plot`. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
+The same run planted its circuit fault, the Rf segments typed as 66.4 um instead of 71.4 um in the readout's schematic and layout alike (Rf 6.5% low), and the untrimmed voltammogram row caught it at 29.6 uA. The noise is an estimate from .noise, as the specification asks. The crossings ran outside sign-off on the same circuit with every block extracted (`make crossings`, 2026-12-24, 5 samples at each of four crossings), where every row held, the gain after trim stayed within -0.57% and +0.47% and the supply transfer at most 31.0 uA/V, from VSS. They and the trim-step spread over mismatch (`make carry`) are recorded in doc/design_notes.rst, and the datasheet's model parameters, curves and doc/model_records.csv come from `make records` on the same day, the plot of each rail's supply transfer from `make supply-plot`. The datasheet, doc/datasheet.rst, gives every figure with its minimum, tt and maximum, the rows met with a thin margin, and what was not run.
 
 ## Ports
 
