@@ -337,7 +337,7 @@ Electrical characteristics
 The runs named in the Source column are:
 
 - S: ``signoff run signoff/potentiostat.toml`` in the CI run of 2026-12-24 on
-  a clean clone, ending in SIGNOFF PASS (rows 923 s, planted fault 139 s,
+  a clean clone, ending in SIGNOFF PASS (rows 960 s, planted fault 158 s,
   on 8 cores, beside the blocks' own runs), with every block extracted from
   its layout.
 - R: the runs of ``make records``, 2026-12-24, on the same circuit as S: the

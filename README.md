@@ -23,7 +23,7 @@ This is a current-mirror potentiostat hard macro for a wearable electrochemical 
 
 ## Results
 
-The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-24 on a clean clone (ending in SIGNOFF PASS, its rows in 923 s and its planted fault in 139 s on 8 cores, beside the blocks' own runs; a local run of the same circuit that day gave the same rows) with every block of the core extracted from its layout: both mirrors, the bias generator, the control amplifier and the readout amplifier. Only the wiring between the blocks is still an estimate. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
+The figures below are from the `signoff run signoff/potentiostat.toml` of the CI run of 2026-12-24 on a clean clone (ending in SIGNOFF PASS, its rows in 960 s and its planted fault in 158 s on 8 cores, beside the blocks' own runs; an earlier clean-clone run and a local run of the same circuit that day gave the same rows) with every block of the core extracted from its layout: both mirrors, the bias generator, the control amplifier and the readout amplifier. Only the wiring between the blocks is still an estimate. The tt column gives the worst value at tt over the row's cell conditions and samples, and the worst column the worst value over the three corners. A negative vcell sinks current, so vcell = -0.8 V is 500 uA sunk.
 
 | Row | Limit | tt | Worst | At | Status |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Every drawn block is also signed off on its own configuration in the same CI run
 | nmos_mirror | copy_step | at most 1% | 0.9854% (slow_cold) | LVS (fixed copy on the output drain) |
 | bias_generator | startup, outputs loaded by the blocks they feed | 0.9 to 1.1 | 1.00 | |
 | control_amp | phase_margin, driving both mirrors into the cell dummy | at least 45 deg | 59.8 deg (fast_hot, Cdl 100 nF, vcell -0.8 V) | |
-| readout_amp | readout_phase_margin, SUM fed by both mirrors' copies | at least 45 deg | 68.3 deg (fast_hot) | LVS (two Rf segments bridged by a jumper) |
+| readout_amp | readout_phase_margin, SUM fed by both mirrors' copies | at least 45 deg | 65.6 deg (fast_hot) | LVS (two Rf segments bridged by a jumper) |
 
 The supply-transfer row moves VDD alone and then VSS alone against the bench's references (VREF's and VSET's sources and the WE return stay on the bench ground), and takes the worse rail. Its figure is the readout's ripple over the DC transimpedance measured in the same run, so it refers the readout's own ripple to the input. VSS is the worse rail at every corner and current, and VDD alone gives at most 5.6 uA/V. The readout amplifier's compensation returns OUT into its cascode, so that OUT no longer follows VSS above the loop's crossover as it did with a Miller capacitor on the output device's gate (228 uA/V at 1 MHz, doc/design_notes.rst), and SUM's 10.1 pF to VSS, seen through Cf, gives about half of what is left. Supply ripple also moves the true cell current, because the control loop has little gain at 1 kHz to 1 MHz, and the readout shows that current only through its 10 kHz pole. The psr bench prints that transfer beside the row's figure for each rail (cell_vdd_ua_per_v and cell_vss_ua_per_v), which gates nothing: in the same run it reached 123 uA/V from VDD and 189 uA/V from VSS at tt, and at most 132 uA/V from VDD (fast_hot) and 226 uA/V from VSS (slow_cold), at 500 uA.
 
@@ -87,7 +87,7 @@ make          # draw and extract the five blocks, then the typical voltammogram,
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner, checks every drawn block's DRC and LVS, and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today all six configurations end in SIGNOFF PASS. signoff/pending, which CI prints at the end, lists only the level shifter of the logic interface, whose limits are locked but which is not built yet.
+`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at every corner, checks every drawn block's DRC and LVS, and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today all six configurations end in SIGNOFF PASS. signoff/pending, which CI prints at the end, lists what is not built yet (the level shifter of the logic interface, whose limits are locked, the power-down rows and the macro as one cell) and the supply-transfer stretch row, which is missed.
 
 | Target | What it does |
 |---|---|
@@ -161,7 +161,7 @@ The record format is described in the module. The first records must be taken at
 
 ## CI time
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 19 min 6 s on the 8-core machine (2026-12-24): the Python environment, the five layouts and their merged extractions, 313 unit tests, and signoff run on all six configurations, each ending in SIGNOFF PASS (the run named under Results). `make test` starts the macro's run in the background and runs the five blocks' configurations beside it, one after another and at a lower priority. The macro's rows took 923 s and its planted fault 139 s. Plain `make` in the same clone after that run, with its Python environment in place, took 2 min 46 s.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 20 min 1 s on the 8-core machine (2026-12-24): the Python environment, the five layouts and their merged extractions, 313 unit tests, and signoff run on all six configurations, each ending in SIGNOFF PASS (the run named under Results). `make test` starts the macro's run in the background and runs the five blocks' configurations beside it, one after another and at a lower priority. The macro's rows took 960 s and its planted fault 158 s. An earlier clean-clone run of the same circuit, whose later commits changed only documentation and signoff/pending, took 19 min 6 s (rows 923 s, fault 139 s), so the run time varies by about a minute and sits at the 20 minutes that CI should stay under. Plain `make` in a fresh clone with an empty HOME took 3 min 12 s.
 
 The run before this change took 20 min 57 s. Three changes shortened it, and one lengthened it:
 
